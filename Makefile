@@ -1,0 +1,40 @@
+# knight-drive
+
+PYTHON := /usr/bin/python3
+CONFIG := signoff/eam_driver.toml
+APT_PACKAGES := python3-numpy python3-scipy python3-matplotlib python3-pytest iverilog
+
+.PHONY: deps rtl stimulus pam4 signoff test clean
+
+# install what the benches and tests import
+deps:
+	@if ! $(PYTHON) -c "import numpy, scipy, matplotlib, pytest" 2>/dev/null; then \
+	  apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq $(APT_PACKAGES); fi
+	@command -v signoff >/dev/null || { echo "error: the signoff command is not installed"; exit 1; }
+	@command -v ngspice >/dev/null || { echo "error: ngspice is not installed"; exit 1; }
+	@command -v iverilog >/dev/null || { echo "error: iverilog is not installed"; exit 1; }
+
+# sequencer for the d_cosim benches
+rtl: build/rtl/sequencer.vvp
+
+build/rtl/sequencer.vvp: rtl/sequencer.sv
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ $<
+
+# generated PAM4 stimulus
+stimulus:
+	$(PYTHON) -m measure.stimulus benches/pam4_prbs7.spice
+
+# main job: PAM4 at the typical corner and its eye plot
+pam4: deps rtl
+	signoff sim $(CONFIG) pam4 --corner tt | tee build/pam4_tt.log
+	$(PYTHON) -m measure.eye_plot build/signoff/eam_driver/spec/pam4/tt/pam4.txt build/pam4_eye_tt.png
+
+signoff: deps rtl
+	signoff run $(CONFIG)
+
+test: deps
+	$(PYTHON) -m pytest -v tests
+
+clean:
+	rm -rf build

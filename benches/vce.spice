@@ -1,0 +1,151 @@
+* Peak VCE of the output stage
+.include fixture.spice
+.include supplies.spice
+.include datamode.spice
+.include pam4_prbs7.spice
+
+vgn vgain 0 {vdd}
+
+* input: held level plus a 1.2 Vppd square, then 1.2 Vppd PAM4
+* In a DC analysis time is 0, where the square sits at -1, so hold = 0 and 2 give -1 and +1.
+vcm cm 0 {vdd-0.1}
+vhold hold 0 dc 0
+vsquare square 0 pulse(-1 1 0.2n 20p 20p 0.98n 2n)
+xpam pam 0 pam4_prbs7
+bdif dif 0 v = v(hold) + (time < 4n ? v(square) : v(pam))
+eip srcp cm dif 0 0.6
+ein srcn cm dif 0 -0.6
+
+.control
+let vce_peak_v = 0
+
+* input held at -0.6 V and +0.6 V
+dc vhold 0 2 2
+let vce = vecmax(v(xdut.midn)-v(xdut.xcore.e5a))
+if vce > vce_peak_v
+  let vce_peak_v = vce
+end
+let vce = vecmax(v(xdut.midn)-v(xdut.xcore.e5b))
+if vce > vce_peak_v
+  let vce_peak_v = vce
+end
+let vce = vecmax(v(xdut.midp)-v(xdut.xcore.e6a))
+if vce > vce_peak_v
+  let vce_peak_v = vce
+end
+let vce = vecmax(v(xdut.midp)-v(xdut.xcore.e6b))
+if vce > vce_peak_v
+  let vce_peak_v = vce
+end
+let vce = vecmax(v(xdut.coln)-v(xdut.midn))
+if vce > vce_peak_v
+  let vce_peak_v = vce
+end
+let vce = vecmax(v(xdut.colp)-v(xdut.midp))
+if vce > vce_peak_v
+  let vce_peak_v = vce
+end
+let vce = vecmax(v(xdut.auxmidn)-v(xdut.xcore.e9))
+if vce > vce_peak_v
+  let vce_peak_v = vce
+end
+let vce = vecmax(v(xdut.auxmidp)-v(xdut.xcore.e10))
+if vce > vce_peak_v
+  let vce_peak_v = vce
+end
+let vce = vecmax(v(xdut.casbn)-v(xdut.auxmidn))
+if vce > vce_peak_v
+  let vce_peak_v = vce
+end
+let vce = vecmax(v(xdut.casbp)-v(xdut.auxmidp))
+if vce > vce_peak_v
+  let vce_peak_v = vce
+end
+let vce = vecmax(v(xdut.tail)-v(xdut.xnet.et1))
+if vce > vce_peak_v
+  let vce_peak_v = vce
+end
+let vce = vecmax(v(xdut.tail)-v(xdut.xnet.et2))
+if vce > vce_peak_v
+  let vce_peak_v = vce
+end
+let vce = vecmax(v(xdut.auxtail)-v(xdut.xnet.eta))
+if vce > vce_peak_v
+  let vce_peak_v = vce
+end
+let vce = vecmax(v(xdut.xnet.tcoll)-v(xdut.xnet.eref))
+if vce > vce_peak_v
+  let vce_peak_v = vce
+end
+let vce = vecmax(v(vcc_fe)-v(xdut.xnet.tbase))
+if vce > vce_peak_v
+  let vce_peak_v = vce
+end
+let held_vce_v = vce_peak_v
+print held_vce_v
+
+* square, then PAM4
+tran 0.5p 7n 0 1p
+let vce = vecmax(v(xdut.midn)-v(xdut.xcore.e5a))
+if vce > vce_peak_v
+  let vce_peak_v = vce
+end
+let vce = vecmax(v(xdut.midn)-v(xdut.xcore.e5b))
+if vce > vce_peak_v
+  let vce_peak_v = vce
+end
+let vce = vecmax(v(xdut.midp)-v(xdut.xcore.e6a))
+if vce > vce_peak_v
+  let vce_peak_v = vce
+end
+let vce = vecmax(v(xdut.midp)-v(xdut.xcore.e6b))
+if vce > vce_peak_v
+  let vce_peak_v = vce
+end
+let vce = vecmax(v(xdut.coln)-v(xdut.midn))
+if vce > vce_peak_v
+  let vce_peak_v = vce
+end
+let vce = vecmax(v(xdut.colp)-v(xdut.midp))
+if vce > vce_peak_v
+  let vce_peak_v = vce
+end
+let vce = vecmax(v(xdut.auxmidn)-v(xdut.xcore.e9))
+if vce > vce_peak_v
+  let vce_peak_v = vce
+end
+let vce = vecmax(v(xdut.auxmidp)-v(xdut.xcore.e10))
+if vce > vce_peak_v
+  let vce_peak_v = vce
+end
+let vce = vecmax(v(xdut.casbn)-v(xdut.auxmidn))
+if vce > vce_peak_v
+  let vce_peak_v = vce
+end
+let vce = vecmax(v(xdut.casbp)-v(xdut.auxmidp))
+if vce > vce_peak_v
+  let vce_peak_v = vce
+end
+let vce = vecmax(v(xdut.tail)-v(xdut.xnet.et1))
+if vce > vce_peak_v
+  let vce_peak_v = vce
+end
+let vce = vecmax(v(xdut.tail)-v(xdut.xnet.et2))
+if vce > vce_peak_v
+  let vce_peak_v = vce
+end
+let vce = vecmax(v(xdut.auxtail)-v(xdut.xnet.eta))
+if vce > vce_peak_v
+  let vce_peak_v = vce
+end
+let vce = vecmax(v(xdut.xnet.tcoll)-v(xdut.xnet.eref))
+if vce > vce_peak_v
+  let vce_peak_v = vce
+end
+let vce = vecmax(v(vcc_fe)-v(xdut.xnet.tbase))
+if vce > vce_peak_v
+  let vce_peak_v = vce
+end
+print vce_peak_v
+.endc
+.end

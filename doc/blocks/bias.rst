@@ -1,0 +1,245 @@
+Bias
+====
+
+The bias block makes every reference current of the channel from one delta-VBE cell. A pair of cascoded hv PMOS mirrors forces equal currents into one npn13G2 emitter and into eight emitters with a 5.4 kΩ rppd resistor, so the core current is VT ln 8 over an rppd resistance (10 µA at tt, PTAT). A second cell puts the VBE of a unit npn, biased by a copy of the core current, across a 73 kΩ rppd resistor through an npn follower, which gives a VBE/R current of the same size. Every temperature-stable output is the sum of the two, one third PTAT and two thirds VBE/R by width, taken from the two gate lines and joined under one cascode. The sum is a bandgap voltage over an rppd resistance, so the product of current and rppd resistance stays constant over temperature and corners.
+
+There is no amplifier loop. The two cells are mirror loops with a zero-current state, and the start-up branch removes that state. A 600 kΩ rhigh pull-up drives two small hv NMOS devices that pull the core mirror gate and the cascode gate low. Once the core runs, an npn copy of the core current (10 µA) overpowers the pull-up (4 µA), the start-up node falls to about 20 mV and the branch is off.
+
+The two tracking currents are differences of a resistor current and a reference current:
+
+* IB_LS: a 16.6 kΩ rppd resistor from VCC_FE into a stack of two diode-connected npn devices carries (VCC_FE − 2 VBE)/R. A cascoded npn copy of it sinks from a PMOS diode, and 32 µA of temperature-stable current (0.53 V over the same 16.6 kΩ) is fed into the same node. The PMOS diode carries (VCC_FE − 2 VBE − 0.53 V)/R, 25 µA at tt, and a 1:4 mirror gives IB_LS.
+* IB_BLEED: a 12 kΩ rppd resistor from VCC_FE into a diode-connected npn (Nx = 10) carries (VCC_FE − VBE)/R. A mix of PTAT and VBE/R current (121 µA at tt) is subtracted, which is 2.20 V − VBE over the same 12 kΩ. The mix was set so that the difference stays on (VCC_FE − 2.20 V)/R from 0 to 85 °C. The difference is 25 µA at tt, and a 1:4 mirror gives IB_BLEED.
+
+Every output is an hv PMOS pair (L = 2 µm) with an hv PMOS cascode whose n-well is tied to its own source. The mirror gates are decoupled to VCC_FE and the cascode gate to GND. The IB_TAIL cascode has its own gate, filtered by 52 kΩ and 1.9 pF, and a 5.4 pF MIM from its source to GND, so that VCC_FE ripple between a few MHz and 1 GHz does not reach the BVD tail through the cascode.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - IB_BUF, IB_VGA, IB_OUT
+     - output
+     - 100 µA at tt, bandgap voltage over rppd. Sourced from VCC_FE into the receiver's diode-connected reference.
+   * - IB_TAIL
+     - output
+     - 200 µA at tt, same law, so that I_T·R_BT stays at 1.38 V.
+   * - IB_LS
+     - output
+     - 100 µA at tt, (VCC_FE − 2 VBE − 0.53 V)/R_rppd.
+   * - IB_BLEED
+     - output
+     - 100 µA at tt, (VCC_FE − 2.20 V)/R_rppd.
+   * - VCC_FE, GND
+     - supply
+     - 2.5 V front-end supply and ground.
+
+Every output holds its current within 0.1% from 0.5 V to 1.6 V at ss_hot, the corner with the lowest cascode gate. The receiving references must stay inside the 0.5 V to 1.6 V window of the bias interface.
+
+Operating point at tt
+---------------------
+
+Each output was loaded by a diode-connected npn13G2 (Nx = 1) to GND.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Output
+     - Current
+     - Node voltage
+   * - IB_BUF
+     - 101.4 µA
+     - 0.791 V
+   * - IB_LS
+     - 100.5 µA
+     - 0.790 V
+   * - IB_VGA
+     - 101.4 µA
+     - 0.791 V
+   * - IB_BLEED
+     - 100.0 µA
+     - 0.790 V
+   * - IB_TAIL
+     - 202.7 µA
+     - 0.812 V
+   * - IB_OUT
+     - 101.4 µA
+     - 0.791 V
+
+The block draws 1.17 mA from VCC_FE at tt, output currents included (0.94 mA at ss_cold, 1.49 mA at ff_hot).
+
+Currents over corners
+---------------------
+
+Currents in µA, with the same diode loads. The corners are those of the channel (ss_cold is ss at 0 °C and 2.375 V, ff_hot is ff at 85 °C and 2.625 V). The tt_lo and tt_hi rows are tt at 27 °C with VCC_FE at 2.375 V and 2.625 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - IB_BUF, IB_VGA, IB_OUT
+     - IB_TAIL
+     - IB_LS
+     - IB_BLEED
+   * - tt
+     - 101.4
+     - 202.7
+     - 100.5
+     - 100.0
+   * - tt, 0 °C
+     - 101.3
+     - 202.6
+     - 89.2
+     - 100.0
+   * - tt, 85 °C
+     - 101.2
+     - 202.4
+     - 125.1
+     - 100.7
+   * - tt_lo
+     - 101.3
+     - 202.6
+     - 72.1
+     - 58.8
+   * - tt_hi
+     - 101.4
+     - 202.8
+     - 129.0
+     - 141.1
+   * - ss_cold
+     - 92.5
+     - 184.9
+     - 51.6
+     - 49.3
+   * - ss_hot
+     - 92.3
+     - 184.7
+     - 83.5
+     - 49.6
+   * - ff_cold
+     - 112.3
+     - 224.6
+     - 133.9
+     - 160.1
+   * - ff_hot
+     - 112.3
+     - 224.5
+     - 174.1
+     - 160.4
+
+IB_TAIL times the rppd sheet resistance stays within 0.4% of its tt value at every corner, so I_T·R_BT holds. IB_BUF, IB_VGA and IB_OUT move by less than 0.2% from 0 °C to 85 °C.
+
+IB_LS follows its law with the VBE of the bias stack (about 0.78 V at tt). With that VBE the law gives 0.51 of the tt value at ss_cold and 1.73 at ff_hot. Note that the level shifter was sized for 150 µA at ff_hot, so its shift at ff_hot will be about 15% larger than its own notes state.
+
+IB_BLEED is best read as the reference voltage that it implies, 2.20 V plus the error in the table below. The error is 1.5 mV or less over supply at tt, 5 mV over temperature, and up to 13 mV at the process corners, where the VBE of the wcs and bcs HBT models is not fully cancelled by the VBE/R share. The VGA output common mode moves by the same amount.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Implied reference error
+   * - tt, 0 °C / 85 °C
+     - +1.5 mV / −5.1 mV
+   * - tt_lo / tt_hi
+     - −1.4 mV / +1.7 mV
+   * - ss_cold / ss_hot
+     - +13.1 mV / +9.4 mV
+   * - ff_cold / ff_hot
+     - −5.2 mV / −12.8 mV
+
+Supply rejection
+----------------
+
+AC analysis with 1 V on VCC_FE and every output held at 0.8 V by a voltage source. The figures are output current per volt of supply.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Output
+     - Low frequency (tt / ss_cold / ff_hot)
+     - Worst from 1 kHz to 1 GHz
+   * - IB_TAIL
+     - 0.71 / 0.26 / 2.8 µA/V
+     - 19.7 µA/V (near 15 MHz)
+   * - IB_BUF, IB_VGA, IB_OUT
+     - 0.35 / 0.13 / 1.4 µA/V
+     - 46 µA/V (at 1 GHz)
+   * - IB_BLEED
+     - 329 / 301 / 354 µA/V (tracking)
+     - tracking falls 3 dB at 12 to 21 MHz
+   * - IB_LS
+     - 227 / 206 / 249 µA/V (tracking)
+     - tracking falls 3 dB at 19 to 27 MHz
+
+The bleed tracking, which holds the VGA common mode against the supply, is a mirror path and does not reach 1 GHz. Above about 20 MHz the VGA common mode follows VCC_FE.
+
+Start-up
+--------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case (tt)
+     - IB_TAIL at the end
+     - Ratio to the operating point
+   * - VCC_FE ramp 0 to 2.5 V in 1 ms, read at 1.19 ms
+     - 202.69 µA
+     - 1.000
+   * - Start from zero current, read at 10 µs and at 199 µs
+     - 202.69 µA
+     - 1.000
+   * - Ramp, start-up branch removed
+     - 0.14 µA
+     - 0.0007
+   * - Zero current, start-up branch removed
+     - 1.3 pA
+     - 6e-9
+
+The forced-start value is the DC operating point (202.69 µA). The start from zero current is a transient whose initial operating point holds every PMOS gate line and mid node at VCC_FE and the core bases at 0 V (ngspice .ic). A transient with uic and every node at 0 V could not be used, because it fails at the first time point in the self-heating HBT model, and because gates at 0 V would start the core by themselves.
+
+Headroom
+--------
+
+Minimum voltages at the operating point with the diode loads. Every npn13G2 stays below 1.6 V of VCE, the highest being the eight-emitter core device at 1.59 V at ff_cold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sink
+     - Kind
+     - ss_cold (2.375 V, 0 °C)
+     - ff_hot (2.625 V, 85 °C)
+   * - Level-shift stack copy
+     - npn13G2 Nx = 1 under an npn cascode
+     - VCE 0.80 V, cascode VCE 0.59 V
+     - VCE 0.72 V, cascode VCE 0.84 V
+   * - Bleed copy
+     - npn13G2 Nx = 10 under an npn cascode
+     - VCE 0.83 V, cascode VCE 0.56 V
+     - VCE 0.76 V, cascode VCE 0.81 V
+   * - Core, eight emitters
+     - npn13G2 Nx = 1 (eight), 5.4 kΩ emitter resistor
+     - collector 1.31 V, VCE 1.26 V
+     - collector 1.62 V, VCE 1.55 V
+   * - VBE/R cell
+     - npn13G2 Nx = 1
+     - VCE 1.53 V
+     - VCE 1.31 V
+   * - Cascode gate bias
+     - npn13G2 Nx = 1
+     - VCE 0.82 V
+     - VCE 0.91 V
+   * - Start-up sense
+     - npn13G2 Nx = 1, saturated on purpose
+     - 15 mV
+     - 23 mV
+
+The output sources have at least 0.3 V on each mirror device and stay in saturation up to 1.6 V on the output at every corner.
+
+What was simulated
+------------------
+
+The block was simulated alone with diode-connected npn loads or voltage sources on its outputs: operating points at tt, ss_cold, ss_hot, ff_cold and ff_hot and at tt with 0 °C, 85 °C, 2.375 V and 2.625 V, output compliance at ss_hot, AC from VCC_FE to every output at tt, ss_cold and ff_hot, and the start-up transients at tt. Mismatch, noise, start-up at the other corners, the receiving blocks' own references and layout parasitics were not simulated. The hv PMOS cascodes need n-wells of their own because their bulk is tied to their source.

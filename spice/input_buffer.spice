@@ -1,0 +1,22 @@
+* Input termination and emitter followers
+.subckt input_buffer INP INN FOP FON IB_BUF VCC_FE GND
+
+* termination
+xrtp INP VCC_FE GND rsil w=4e-6 l=27.5e-6 b=0 ; 50 ohm to the rail
+xrtn INN VCC_FE GND rsil w=4e-6 l=27.5e-6 b=0 ; 50 ohm to the rail
+
+* followers
+xqfp VCC_FE INP FOP GND npn13G2 Nx=2 ; 3.1 mA with the shifter current, near peak fT
+xqfn VCC_FE INN FON GND npn13G2 Nx=2 ; 3.1 mA with the shifter current, near peak fT
+
+* sink reference
+xqr IB_BUF IB_BUF er GND npn13G2 Nx=1 ; 100 uA diode
+xrr er GND GND rppd w=0.5e-6 l=9.35e-6 b=0 ; 4.9 kohm, 0.45 V drop swamps the density step
+
+* follower sinks
+xqsp FOP IB_BUF esp GND npn13G2 Nx=2 ; 2.5 mA, VCE about 1.2 V
+xrsp esp GND GND rppd w=4e-6 l=1.82e-6 b=0 ; 136 ohm
+xqsn FON IB_BUF esn GND npn13G2 Nx=2 ; 2.5 mA, VCE about 1.2 V
+xrsn esn GND GND rppd w=4e-6 l=1.82e-6 b=0 ; 136 ohm
+
+.ends input_buffer

@@ -1,0 +1,82 @@
+* BVD output network
+.subckt output_network COLP COLN MIDP MIDN CASBP CASBN AUXMIDP AUXMIDN AUXCB TAIL AUXTAIL OUTP OUTN EAM_BIAS IB_TAIL IB_OUT VCC_OUT VCC_FE GND
+
+* terminate the collectors
+xrbtp VCC_OUT COLP GND rppd w=40u l=4.35u b=0 ; 30 ohm, 40 um wide for 46 mA held overdrive
+xrbtn VCC_OUT COLN GND rppd w=40u l=4.35u b=0
+
+* damp the bond-wire section
+xrsp COLP OUTP GND rppd w=20u l=0.65u b=0 ; 12 ohm, bond-wire peaking near 2 dB
+xrsn COLN OUTN GND rppd w=20u l=0.65u b=0
+
+* add the pad estimates
+cpadp OUTP GND 40f ; estimated pad load, no pad cell chosen yet
+cpadn OUTN GND 40f ; estimated pad load, no pad cell chosen yet
+
+* load the auxiliary pair
+xrap VA CASBP GND rppd w=20u l=2.35u b=0 ; 34 ohm, cascode base follows about 0.35 of the output
+xran VA CASBN GND rppd w=20u l=2.35u b=0
+xcap VA CASBP cap_cmim w=12u l=12u ; 216 fF, absorbs the stored charge of a saturated cascode at release
+xcan VA CASBN cap_cmim w=12u l=12u
+
+* drop VCC_OUT to VA
+* VA carries the whole 14 mA auxiliary current, so it follows VCC_OUT one to one.
+xrva VCC_OUT VA GND rppd w=40u l=4.11u b=0 ; 28.9 ohm, balances the cut-off main and cascode VCE near 1.54 V
+xcva VA GND cap_cmim w=50u l=50u ; 3.75 pF
+
+* bias the auxiliary cascodes
+xrcb VA AUXCB GND rppd w=1u l=12u b=0 ; 3.2 kohm, 0.4 V below VA with 0.1 mA and the base currents
+xccb AUXCB GND cap_cmim w=30u l=30u ; 1.35 pF, AC ground for the common-base devices
+
+* mirror IB_OUT into the keep-alive sinks
+xmo0 IB_OUT IB_OUT GND GND sg13_hv_nmos w=10u l=1u ng=2 ad=3p as=3p pd=14u ps=14u ; 100 uA reference near 1.05 V
+xmkp MIDP IB_OUT GND GND sg13_hv_nmos w=35u l=1u ng=7 ad=10p as=10p pd=42u ps=42u ; 0.35 mA keep-alive
+xmkn MIDN IB_OUT GND GND sg13_hv_nmos w=35u l=1u ng=7 ad=10p as=10p pd=42u ps=42u
+xmkap AUXMIDP IB_OUT GND GND sg13_hv_nmos w=10u l=1u ng=2 ad=3p as=3p pd=14u ps=14u ; 0.1 mA, holds the auxiliary middle nodes
+xmkan AUXMIDN IB_OUT GND GND sg13_hv_nmos w=10u l=1u ng=2 ad=3p as=3p pd=14u ps=14u
+xmcb AUXCB IB_OUT GND GND sg13_hv_nmos w=10u l=1u ng=2 ad=3p as=3p pd=14u ps=14u ; 0.1 mA
+
+* turn IB_TAIL around
+xmt0 IB_TAIL IB_TAIL GND GND sg13_hv_nmos w=20u l=1u ng=4 ad=6p as=6p pd=28u ps=28u ; 200 uA reference near 1.05 V
+xmt1 tref IB_TAIL GND GND sg13_hv_nmos w=50u l=1u ng=10 ad=15p as=15p pd=70u ps=70u ; 0.5 mA
+xmp0 tref tref VCC_OUT VCC_OUT sg13_hv_pmos w=80u l=1u ng=8 ad=24p as=24p pd=100u ps=100u ; wide for low VSG
+xmp1 tdiode tref VCC_OUT VCC_OUT sg13_hv_pmos w=80u l=1u ng=8 ad=24p as=24p pd=100u ps=100u
+
+* set the tail reference
+xrcol tdiode tcoll GND rppd w=2u l=4.3u b=0 ; 594 ohm, keeps the reference VCE near 1.34 V
+xqref tcoll tbase eref GND npn13G2 Nx=1 ; 0.5 mA/emitter, a third of the tail density
+xrref eref GND GND rppd w=2u l=5u b=0 ; 685 ohm, sets the 92:1 tail ratio with the emitter resistors below
+xqhelp VCC_FE tdiode tbase GND npn13G2 Nx=1 ; beta helper, collector on VCC_FE to stay below 1.6 V VCE
+xrhelp tbase GND GND rppd w=1u l=85u b=0 ; 22 kohm, 50 uA minimum helper current
+xctb tbase GND cap_cmim w=30u l=30u ; 1.35 pF
+
+* filter the tail bias
+* The 30 pF sits behind 100 ohm so that the helper does not ring with it. Collector-to-base
+* coupling into this node sets the real part of the tail admittance at 1 GHz.
+xrtf tbase tbias GND rppd w=2u l=0.5u b=0 ; 100 ohm
+xctf1 tbias GND cap_cmim w=100u l=100u ; 15 pF
+xctf2 tbias GND cap_cmim w=100u l=100u ; 15 pF
+
+* sink the BVD tail
+xqt1 TAIL tbias et1 GND npn13G2 Nx=10 ; two devices only, to keep the tail capacitance near 80 fF
+xqt2 TAIL tbias et2 GND npn13G2 Nx=10
+xrt1 et1 GND GND rppd w=20u l=0.56u b=0 ; 10.8 ohm, 23 mA each
+xrt2 et2 GND GND rppd w=20u l=0.56u b=0
+
+* sink the auxiliary tail
+xqta AUXTAIL tbias eta GND npn13G2 Nx=9 ; same density as the BVD tail
+xrta eta GND GND rppd w=20u l=1.26u b=0 ; 19.9 ohm, 14 mA
+
+* decouple the supplies
+xcdo1 VCC_OUT GND cap_cmim w=50u l=50u ; 3.75 pF each
+xcdo2 VCC_OUT GND cap_cmim w=50u l=50u
+xcde1 EAM_BIAS GND cap_cmim w=50u l=50u ; MIM only on EAM_BIAS, it can reach 6 V
+xcde2 EAM_BIAS GND cap_cmim w=50u l=50u
+
+* add the wiring between core and network
+cwcp COLP GND 10f ; estimated wire load
+cwcn COLN GND 10f ; estimated wire load
+cwbp CASBP GND 5f ; estimated wire load
+cwbn CASBN GND 5f ; estimated wire load
+cwt TAIL GND 5f ; estimated wire load
+.ends output_network

@@ -1,0 +1,101 @@
+import numpy as np
+import pytest
+
+from measure import pam4, stimulus
+from measure.waveform import MeasurementError
+
+UNIT = 1 / pam4.BAUD
+
+
+def waveform(levels, delay=37e-12, edge=20e-12, count=None):
+    """A PAM4 waveform of the bench sequence with the given levels, delayed and with linear edges."""
+    sequence = pam4.symbols()
+    points = stimulus.pwl_points(sequence, edge=edge)
+    t = np.arange(0, stimulus.START + (count or len(sequence)) * UNIT, 0.25e-12)
+    unit_wave = np.interp(t - delay, [p[0] for p in points], [p[1] for p in points])
+    # map the unit levels onto the requested ones
+    symbol_of = np.rint((unit_wave * 3 + 3) / 2)
+    exact = np.interp(unit_wave, [-1, -1 / 3, 1 / 3, 1], levels) if np.all(np.diff(levels) > 0) else None
+    if exact is None:
+        exact = np.array(levels)[symbol_of.astype(int)]
+    return t, exact, sequence
+
+
+def test_rlm_equal_spacing():
+    print("RLM of equally spaced levels")
+    assert pam4.rlm([-0.3, -0.1, 0.1, 0.3]) == pytest.approx(1.0)
+
+
+def test_rlm_known_compression():
+    print("RLM of levels 0, 0.25, 0.75, 1")
+    assert pam4.rlm([0, 0.25, 0.75, 1]) == pytest.approx(0.5)
+
+
+def test_rlm_unequal_both_orders():
+    print("RLM of unequal levels given rising and falling")
+    rising = [0.0, 0.30, 0.64, 1.0]
+    falling = [1.0, 0.64, 0.30, 0.0]
+    # middle 0.5: ES1 = 0.4 and ES2 = 0.28, so the worst term is 2 - 3 * ES1
+    assert pam4.rlm(rising) == pytest.approx(0.80)
+    assert pam4.rlm(falling) == pytest.approx(0.80)
+
+
+def test_rlm_swapped_levels():
+    print("RLM of a transfer with the inner levels swapped")
+    assert pam4.rlm([0, 2 / 3, 1 / 3, 1]) == pytest.approx(-1.0)
+
+
+def test_rlm_needs_distinct_outer_levels():
+    with pytest.raises(MeasurementError):
+        pam4.rlm([0.5, 0.2, 0.7, 0.5])
+
+
+def test_eyes_of_clean_waveform():
+    print("eyes of a clean PAM4 waveform, 300 mV outer levels")
+    t, v, sequence = waveform([-0.15, -0.05, 0.05, 0.15])
+    result = pam4.analyse(t, v, sequence, stimulus.START)
+    assert result["eyes"] == pytest.approx([0.1, 0.1, 0.1], abs=2e-3)
+    assert result["rlm"] == pytest.approx(1.0, abs=1e-3)
+    assert result["delay"] == pytest.approx(37e-12, abs=UNIT / 4)
+
+
+def test_eyes_of_unequal_levels_both_polarities():
+    print("eyes of unequal levels, upright and inverted")
+    levels = [0.0, 0.12, 0.30, 0.40]
+    t, v, sequence = waveform(levels)
+    upright = pam4.analyse(t, v, sequence, stimulus.START)
+    inverted = pam4.analyse(t, -v, sequence, stimulus.START)
+    assert upright["eyes"] == pytest.approx([0.12, 0.18, 0.10], abs=2e-3)
+    assert inverted["eyes"] == pytest.approx([0.12, 0.18, 0.10], abs=2e-3)
+    assert upright["polarity"] == 1 and inverted["polarity"] == -1
+    assert upright["rlm"] == pytest.approx(inverted["rlm"])
+    assert upright["rlm"] == pytest.approx(pam4.rlm(levels), abs=1e-3)
+
+
+def test_swapped_levels_close_an_eye():
+    print("a transfer with swapped inner levels shows a closed middle eye")
+    t, v, sequence = waveform([0.0, 0.2, 0.1, 0.3], edge=1e-12)
+    result = pam4.analyse(t, v, sequence, stimulus.START)
+    assert result["eyes"][1] < 0
+    assert result["rlm"] < 0.5
+
+
+def test_truncated_waveform_fails():
+    print("a waveform cut after 20 symbols")
+    t, v, sequence = waveform([-0.15, -0.05, 0.05, 0.15], count=20)
+    with pytest.raises(MeasurementError, match="too few"):
+        pam4.analyse(t, v, sequence, stimulus.START)
+
+
+def test_missing_waveform_fails():
+    with pytest.raises(MeasurementError):
+        pam4.analyse([], [], pam4.symbols(), stimulus.START)
+
+
+def test_garbled_waveform_fails():
+    t, v, sequence = waveform([-0.15, -0.05, 0.05, 0.15])
+    v[500] = np.nan
+    with pytest.raises(MeasurementError, match="nan"):
+        pam4.analyse(t, v, sequence, stimulus.START)
+    with pytest.raises(MeasurementError, match="rise"):
+        pam4.analyse(t[::-1], v, sequence, stimulus.START)
