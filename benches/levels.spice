@@ -15,6 +15,9 @@ vten ten 0 {vdig}
 vd0 d0 0 0
 vd1 d1 0 0
 
+* a few mismatch samples need the 1 Gohm shunts to find their operating point
+.option rshunt=1e9
+
 .control
 op
 let high = v(vdd_dig)

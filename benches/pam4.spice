@@ -17,12 +17,13 @@ ein srcn cm pam 0 {-vppd/2}
 set wr_vecnames
 set wr_singlescale
 op
-let ve_v = v(xdut.tail)
+let ve_v = (v(xdut.xcore.e5a)+v(xdut.xcore.e6a))/2
+let bvd_tail_v = v(xdut.tail)
 let va_v = v(xdut.xnet.va)
 let vga_cm_v = (v(xdut.vop)+v(xdut.von))/2
 let vga_tail_v = (v(xdut.xvga.ep)+v(xdut.xvga.en))/2
 let outp_v = v(outp)
-print ve_v va_v vga_cm_v vga_tail_v outp_v
+print ve_v bvd_tail_v va_v vga_cm_v vga_tail_v outp_v
 tran 0.25p 5.671n 0 0.5p
 let veam = v(anode)-v(eam)
 wrdata pam4.txt veam

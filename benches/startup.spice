@@ -26,11 +26,15 @@ rsn srcn inn 50
 + v(xdut.xbias.cascode_gate)={zero_start*vdd} v(xdut.xbias.tail_gate)={zero_start*vdd}
 + v(xdut.xbias.shift_diode)={zero_start*vdd} v(xdut.xbias.bleed_diode)={zero_start*vdd}
 
+* 1 Gohm shunts let the zero-current operating point converge, and the runs keep short
+* steps because the self-heating HBTs stall near zero current
+.option rshunt=1e9
+
 .control
 * forced start
 alterparam start_level=1
 reset
-tran 100n 50u 0 1u
+tran 10n 50u 0 10n
 meas tran front_ref avg i(vfe) from=48u to=50u
 meas tran output_ref avg i(vco) from=48u to=50u
 set front_ref = "$&front_ref"
@@ -41,7 +45,7 @@ alterparam start_level=0
 alterparam fe_start=0
 alterparam out_start=1m
 reset
-tran 1u 2.2m 0 5u
+tran 1u 2.2m 0 1u
 meas tran front_a avg i(vfe) from=2.15m to=2.2m
 meas tran output_a avg i(vco) from=2.15m to=2.2m
 let bias_ratio = front_a/$front_ref
@@ -53,7 +57,7 @@ print bias_ratio
 alterparam fe_start=1m
 alterparam out_start=0
 reset
-tran 1u 2.2m 0 5u
+tran 1u 2.2m 0 1u
 meas tran front_b avg i(vfe) from=2.15m to=2.2m
 meas tran output_b avg i(vco) from=2.15m to=2.2m
 let bias_ratio = front_b/$front_ref
@@ -63,12 +67,11 @@ print bias_ratio
 
 * from zero current with the supplies up
 * A uic start stalls at the first step in the self-heating HBT model, so the reference gates
-* are held at the supply through .ic instead. The 1 Gohm shunts let that operating point converge.
+* are held at the supply through .ic instead.
 alterparam start_level=1
 alterparam zero_start=1
 reset
-option rshunt=1e9
-tran 100n 50u 0 1u
+tran 10n 50u 0 10n
 meas tran front_c avg i(vfe) from=48u to=50u
 meas tran output_c avg i(vco) from=48u to=50u
 let bias_ratio = front_c/$front_ref

@@ -19,3 +19,51 @@ A ramp source with a DC value starts the transient from an operating point at
 that DC value, because ngspice uses the DC value for the initial operating
 point. The start-up bench therefore gives its ramp sources no DC value, so the
 run begins from 0 V.
+
+Supply rejection of 25 dB
+-------------------------
+
+The first channel rejected VCC_FE ripple by only 25.7 dB, worst between 1 and 10 MHz. An AC run with an ideal
+IB_TAIL source gave 31.7 dB, so the ripple reached the 46 mA output-stage tail through the bias output. The tail
+cascode gate and the shared cascode gate were decoupled to ground, so above their 1.6 MHz filter the mirror
+drain-source voltages moved with the supply. All of these gates are now decoupled to VCC_FE, and a 10 pF MIM on
+the receiving IB_TAIL node shunts the current that the output drain-to-well capacitance injects above 30 MHz.
+The channel now rejects the ripple by 35.5 dB or more at every corner.
+
+ngspice AC and HBT self-heating
+-------------------------------
+
+The first AC bench put the 1 MHz gain 0.7 dB below the 1 GHz gain, while a transient step showed the
+low-frequency gain 0.8 dB above it. A single npn13G2 with a resistive load gave 10.9 dB in AC at 1 kHz,
+12.4 dB at 1 GHz, 14.1 dB from a DC sweep and 14.1 dB from a slow transient step, so ngspice's AC analysis
+gets the sign of the self-heating term wrong. The AC bench therefore takes its 1 MHz gain from a DC sweep and
+uses the AC data from 1 GHz up, where the thermal nodes no longer follow.
+
+Eye of 119 mV at the typical corner
+-----------------------------------
+
+With 100 pH peaking inductors in the VGA loads the whole channel reached 16.5 GHz and a 119 mV eye. The
+VGA output pole with the real output stage (about 200 fF a side) was the limit, because the front-end
+testbench had used a lighter load. The inductors are now 300 pH, which gave a 215 mV eye.
+
+Peak VCE of 1.61 V
+------------------
+
+With VA 3.13 V at VCC_OUT 3.465 V the main devices reached 1.61 V on the square-wave edges, while the cascodes
+stayed at 1.47 V. VA was lowered by 70 mV (28.9 ohm instead of 23.9 ohm), which brings both to 1.54 V at tt.
+
+Convergence in the start-up and levels benches
+----------------------------------------------
+
+Ramps stalled with "timestep too small" in the bias HBTs at ss_hot, the zero-current start failed at ss_cold,
+and three of 200 mismatch operating points did not converge. The self-heating HBTs stall near zero current. The
+ramps now run with 1 us steps and the forced and zero-current starts with 10 ns steps, and both benches add
+1 Gohm shunts to every node. A uic start stalls at its first step, so the zero-current start holds the
+reference gates at the supply through .ic instead.
+
+Test-mode run stopped at the end of the sequence
+------------------------------------------------
+
+The test-mode transient stopped with "timestep too small" where TEN and both code bits fall together. The
+bridge from the sequencer drove them with 100 ps edges. With 1 ns edges, which the slow test path allows, the
+run completes.

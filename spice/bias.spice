@@ -50,14 +50,13 @@ xout_ctat out_mid ctat_gate VCC_FE VCC_FE sg13_hv_pmos w=66.67u l=2u ng=7 ad=14.
 xout_cascode IB_OUT cascode_gate out_mid out_mid sg13_hv_pmos w=100u l=2u ng=10 ad=20.5p as=20.5p pd=114.1u ps=114.1u ; same density as the pair
 
 * tail output
-* The tail cascode has its own RC-filtered gate and a grounded MIM on its source, so that
-* VCC_FE ripple above a few MHz does not reach the 46 mA tail through the cascode.
+* The tail cascode has its own RC-filtered gate, decoupled to VCC_FE like the mirror gates, so
+* that the whole output stack rides on VCC_FE ripple and the 46 mA tail does not see it.
 xtail_ptat tail_mid ptat_gate VCC_FE VCC_FE sg13_hv_pmos w=66.67u l=2u ng=7 ad=14.1p as=14.1p pd=79.15u ps=79.15u ; 200 uA, PTAT share
 xtail_ctat tail_mid ctat_gate VCC_FE VCC_FE sg13_hv_pmos w=133.3u l=2u ng=13 ad=26.87p as=26.87p pd=148.8u ps=148.8u ; 200 uA, VBE/R share
 xtail_cascode IB_TAIL tail_gate tail_mid tail_mid sg13_hv_pmos w=200u l=2u ng=20 ad=39.5p as=39.5p pd=217.9u ps=217.9u ; same density as the pair
 xrtail_filter cascode_gate tail_gate GND rppd w=0.5u l=100u b=0 ; 52 kohm, no DC current
-xctail_filter tail_gate GND cap_cmim w=36u l=36u ; 1.9 pF, pole near 1.6 MHz
-xctail_mid tail_mid GND cap_cmim w=60u l=60u ; 5.4 pF shunts the mirror drain
+xctail_filter tail_gate VCC_FE cap_cmim w=36u l=36u ; 1.9 pF, gate follows VCC_FE above 1.6 MHz
 
 * level-shift tracking
 xrshift VCC_FE shift_top GND rppd w=1u l=63.84u b=0 ; 16.6 kohm, 58 uA at tt
@@ -90,5 +89,5 @@ xbleed_out_cascode IB_BLEED cascode_gate bleed_out_mid bleed_out_mid sg13_hv_pmo
 * gate decoupling
 xcptat_gate VCC_FE ptat_gate cap_cmim w=30u l=30u ; 1.35 pF, gate follows VCC_FE
 xcctat_gate VCC_FE ctat_gate cap_cmim w=30u l=30u ; 1.35 pF, gate follows VCC_FE
-xccascode_gate cascode_gate GND cap_cmim w=30u l=30u ; 1.35 pF
+xccascode_gate VCC_FE cascode_gate cap_cmim w=30u l=30u ; 1.35 pF, gate follows VCC_FE
 .ends bias

@@ -37,6 +37,9 @@ xmkan AUXMIDN IB_OUT GND GND sg13_hv_nmos w=10u l=1u ng=2 ad=3p as=3p pd=14u ps=
 xmcb AUXCB IB_OUT GND GND sg13_hv_nmos w=10u l=1u ng=2 ad=3p as=3p pd=14u ps=14u ; 0.1 mA
 
 * turn IB_TAIL around
+* The MIM on the IB_TAIL input shunts the ripple that the bias output's drain-to-well
+* capacitance injects above a few tens of MHz.
+xctin IB_TAIL GND cap_cmim w=81.6u l=81.6u ; 10 pF, pole near 30 MHz with the diode
 xmt0 IB_TAIL IB_TAIL GND GND sg13_hv_nmos w=20u l=1u ng=4 ad=6p as=6p pd=28u ps=28u ; 200 uA reference near 1.05 V
 xmt1 tref IB_TAIL GND GND sg13_hv_nmos w=50u l=1u ng=10 ad=15p as=15p pd=70u ps=70u ; 0.5 mA
 xmp0 tref tref VCC_OUT VCC_OUT sg13_hv_pmos w=80u l=1u ng=8 ad=24p as=24p pd=100u ps=100u ; wide for low VSG
