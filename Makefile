@@ -28,7 +28,7 @@ stimulus:
 # main job: PAM4 at the typical corner and its eye plot
 pam4: deps rtl
 	signoff sim $(CONFIG) pam4 --corner tt | tee build/pam4_tt.log
-	$(PYTHON) -m measure.eye_plot build/signoff/eam_driver/spec/pam4/tt/pam4.txt build/pam4_eye_tt.png
+	$(PYTHON) -m measure.eye_plot build/signoff/eam_driver.sim.pam4/spec/pam4/tt/pam4.txt build/pam4_eye_tt.png
 
 signoff: deps rtl
 	signoff run $(CONFIG)

@@ -58,7 +58,8 @@ Convergence in the start-up and levels benches
 Ramps stalled with "timestep too small" in the bias HBTs at ss_hot, the zero-current start failed at ss_cold,
 and three of 200 mismatch operating points did not converge. The self-heating HBTs stall near zero current. The
 ramps now run with 1 us steps and the forced and zero-current starts with 10 ns steps, and both benches add
-1 Gohm shunts to every node. A uic start stalls at its first step, so the zero-current start holds the
+1 Gohm shunts to every node. The levels bench also raises the DC iteration limits (itl1 500, itl2 200), which a
+sample at ff_hot needed. A uic start stalls at its first step, so the zero-current start holds the
 reference gates at the supply through .ic instead.
 
 Test-mode run stopped at the end of the sequence

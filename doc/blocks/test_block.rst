@@ -3,7 +3,7 @@ Test block
 
 The test block lets a DC tester step the channel through four input levels and read the output at a slow pin. It contains a 2-bit current-steering DAC on the INP and INN termination nodes, an rppd tap of exactly 1/4 on OUTP, a PMOS source follower that drives TEST, and translators from VDD_DIG levels to VCC_FE levels. Every device that sees more than 1.32 V is an hv MOS, which in this block is every MOS.
 
-The DAC has two segments, 2 mA (D1) and 1 mA (D0), each an hv NMOS sink under a pair of hv NMOS steering switches. A set bit steers its sink to INN, so INP − INN rises with the code. With the inputs open each node sees only its 50 Ω rsil termination, and the four codes give about −150, −50, +50 and +150 mV. The sinks are mirrored from a 200 µA reference that a 7.8 kΩ rppd resistor draws from the enable line into a diode-connected hv NMOS. Its current follows the supply and VGS, so the levels move by −17% to +25% over the corners, while the resistor corners of rppd and rsil largely cancel.
+The DAC has two segments, 2 mA (D1) and 1 mA (D0), each an hv NMOS sink under a pair of hv NMOS steering switches. A set bit steers its sink to INN, so INP − INN rises with the code. With the inputs open each node sees only its 50 Ω rsil termination, and the four codes give about −150, −50, +50 and +150 mV. Production test must leave INP and INN open, because the DAC is sized for that connection. With 50 Ω sources left on the inputs each node sees 25 Ω, the levels halve, and the steps still read within the limit (row levels_inputs_terminated). The sinks are mirrored from a 200 µA reference that a 7.8 kΩ rppd resistor draws from the enable line into a diode-connected hv NMOS. Its current follows the supply and VGS, so the levels move by −17% to +25% over the corners, while the resistor corners of rppd and rsil largely cancel.
 
 The DAC only sinks. A matched source feeding half the current into each node would have to lift one node above VCC_FE when the inputs are open, which a PMOS from VCC_FE cannot do. The input common mode therefore drops by 25 Ω times the 3 mA total, 75 mV at tt, in every code. The drop is the same in all four codes, so it does not enter the level steps, but it does reduce the VGA tail headroom in test mode.
 
