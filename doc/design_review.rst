@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan of the channel was reviewed before any circuit was drawn. Each finding below has its failing case, its
+The architecture of the channel was reviewed before any circuit was drawn. Each finding below has its failing case, its
 severity, the fix that the design carries and the run that now covers it. The results are from the schematic,
 in the whole-channel signoff run of this commit's parent on 2026-12-19 (``signoff run signoff/eam_driver.toml``)
 at the typical corner unless a corner is named. A row that is still open at some corner is in ``signoff/pending``.
@@ -29,7 +29,7 @@ at the typical corner unless a corner is named. A row that is still open at some
        so the on main device saturates early.
      - Blocks swing
      - VGA common mode held at 1.80 V against ground by a tracking bleed. VA follows VCC_OUT one to one (the
-       half-slope generator of the plan would need a shunt regulator for 14 mA, see ``va_slope``).
+       half-slope generator of the architecture would need a shunt regulator for 14 mA, see ``va_slope``).
      - swing bench with VCC_OUT at 3.135 V and 10 mA. 1.24 Vpp (1.12 Vpp worst, ss_hot).
    * - R3
      - 9 mV left for emitter degeneration, so P1dB is 0.91 Vpp at 85 C with a fixed tail current.

@@ -90,4 +90,13 @@ xbleed_out_cascode IB_BLEED cascode_gate bleed_out_mid bleed_out_mid sg13_hv_pmo
 xcptat_gate VCC_FE ptat_gate cap_cmim w=30u l=30u ; 1.35 pF, gate follows VCC_FE
 xcctat_gate VCC_FE ctat_gate cap_cmim w=30u l=30u ; 1.35 pF, gate follows VCC_FE
 xccascode_gate VCC_FE cascode_gate cap_cmim w=30u l=30u ; 1.35 pF, gate follows VCC_FE
+
+* estimated wire loads
+* Each output runs across the die to its block.
+cwbuf IB_BUF GND 20f ; estimated wire load
+cwls IB_LS GND 20f ; estimated wire load
+cwvga IB_VGA GND 20f ; estimated wire load
+cwbleed IB_BLEED GND 20f ; estimated wire load
+cwtail IB_TAIL GND 20f ; estimated wire load
+cwout IB_OUT GND 20f ; estimated wire load
 .ends bias

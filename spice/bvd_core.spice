@@ -28,4 +28,11 @@ xr10 e10 AUXTAIL GND rppd w=20u l=0.72u b=0
 * shield the auxiliary pair
 xq11 CASBN AUXCB AUXMIDN GND npn13G2 Nx=8 ; matches the auxiliary device
 xq12 CASBP AUXCB AUXMIDP GND npn13G2 Nx=8
+
+* estimated wire loads
+cwmp MIDP GND 3f ; estimated wire load
+cwmn MIDN GND 3f ; estimated wire load
+cwap AUXMIDP GND 2f ; estimated wire load
+cwan AUXMIDN GND 2f ; estimated wire load
+cwat AUXTAIL GND 3f ; estimated wire load
 .ends bvd_core

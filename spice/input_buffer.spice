@@ -19,4 +19,10 @@ xrsp esp GND GND rppd w=4e-6 l=1.82e-6 b=0 ; 136 ohm
 xqsn FON IB_BUF esn GND npn13G2 Nx=2 ; 2.5 mA, VCE about 1.2 V
 xrsn esn GND GND rppd w=4e-6 l=1.82e-6 b=0 ; 136 ohm
 
+* estimated wire loads
+cwip INP GND 15f ; estimated wire load, pad to termination and follower
+cwin INN GND 15f ; estimated wire load, pad to termination and follower
+cwfp FOP GND 5f ; estimated wire load
+cwfn FON GND 5f ; estimated wire load
+
 .ends input_buffer

@@ -38,4 +38,8 @@ xrta eta GND GND rppd w=0.5e-6 l=1.65e-6 b=0 ; 1 kohm
 xqtb eb IB_LS etb GND npn13G2 Nx=1 ; 0.1 mA, copy of the reference
 xrtb etb GND GND rppd w=0.5e-6 l=1.65e-6 b=0 ; 1 kohm
 
+* estimated wire loads
+cwlp LSP GND 5f ; estimated wire load
+cwln LSN GND 5f ; estimated wire load
+
 .ends level_shifter

@@ -59,4 +59,11 @@ xfollower_source TEST follower_gate VCC_FE VCC_FE sg13_hv_pmos w=200u l=2u ng=20
 
 * test follower
 xfollower GND tap TEST TEST sg13_hv_pmos w=500u l=0.5u ng=50 ad=96.5p as=96.5p pd=529.3u ps=529.3u ; gm above 2 mS, body on source
+
+* estimated wire loads
+cwdp INP GND 5f ; estimated wire load, DAC switch to the input node
+cwdn INN GND 5f ; estimated wire load, DAC switch to the input node
+cwtap tap GND 5f ; estimated wire load
+cwtest TEST GND 20f ; estimated wire load, run to the pad
+cwen test_enable GND 5f ; estimated wire load
 .ends test_block

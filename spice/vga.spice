@@ -7,9 +7,9 @@ xq2 VOP LSN en GND npn13G2 Nx=5 ; 8 mA, 1.6 mA per emitter near peak fT
 
 * loads
 xrlp VON lp GND rppd w=20e-6 l=3.58e-6 b=0 ; 50 ohm
-xlp lp VCC_FE GND lumped_inductor l=300p q=10 f0=14g ; series peaking against about 200 fF of output-stage input
+xlp lp VCC_FE GND lumped_inductor l=400p q=10 f0=14g ; series peaking against about 220 fF of output-stage input and wiring
 xrln VOP ln GND rppd w=20e-6 l=3.58e-6 b=0 ; 50 ohm
-xln ln VCC_FE GND lumped_inductor l=300p q=10 f0=14g ; series peaking against about 200 fF of output-stage input
+xln ln VCC_FE GND lumped_inductor l=400p q=10 f0=14g ; series peaking against about 220 fF of output-stage input and wiring
 
 * degeneration and gain control
 xre ep en GND rppd w=1e-6 l=0.75e-6 b=0 ; 265 ohm, sets the minimum gain
@@ -52,5 +52,11 @@ xqbp VON bbd ebp GND npn13G2 Nx=6 ; 5.7 mA, holds the output at 1.80 V
 xrbp ebp GND GND rppd w=4e-6 l=1.05e-6 b=0 ; 86 ohm
 xqbn VOP bbd ebn GND npn13G2 Nx=6 ; 5.7 mA, holds the output at 1.80 V
 xrbn ebn GND GND rppd w=4e-6 l=1.05e-6 b=0 ; 86 ohm
+
+* estimated wire loads
+cwop VOP GND 10f ; estimated wire load, run to the output-stage bases
+cwon VON GND 10f ; estimated wire load, run to the output-stage bases
+cwep ep GND 3f ; estimated wire load
+cwen en GND 3f ; estimated wire load
 
 .ends vga

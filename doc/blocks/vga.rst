@@ -1,7 +1,7 @@
 VGA
 ===
 
-The VGA is an npn13G2 differential pair (Nx = 5 each, 8 mA) with a split tail. Each emitter has its own 8 mA npn sink, and a fixed 265 Ω rppd resistor RE joins the two emitters. A high-voltage NMOS in triode (26 µm by 0.45 µm) sits across RE with its gate on VGAIN and lowers the degeneration to about 88 Ω at VGAIN = VCC_FE. Two high-voltage NMOS varactors, each with source and drain on one emitter and the gate on VPEAK, add 12 to 45 fF at each emitter and set the peaking. The loads are 50 Ω rppd resistors in series with 300 pH peaking inductors (lumped_inductor, Q = 10 at 14 GHz) to VCC_FE. The collector of the pair device on LSP is VON, so VOP − VON rises with LSP − LSN.
+The VGA is an npn13G2 differential pair (Nx = 5 each, 8 mA) with a split tail. Each emitter has its own 8 mA npn sink, and a fixed 265 Ω rppd resistor RE joins the two emitters. A high-voltage NMOS in triode (26 µm by 0.45 µm) sits across RE with its gate on VGAIN and lowers the degeneration to about 88 Ω at VGAIN = VCC_FE. Two high-voltage NMOS varactors, each with source and drain on one emitter and the gate on VPEAK, add 12 to 45 fF at each emitter and set the peaking. The loads are 50 Ω rppd resistors in series with 400 pH peaking inductors (lumped_inductor, Q = 10 at 14 GHz) to VCC_FE. The collector of the pair device on LSP is VON, so VOP − VON rises with LSP − LSN.
 
 A bleed sink on each output adds 5.7 mA at tt. The bleed is mirrored from IB_BLEED, which follows (VCC_FE − 2.20 V)/R_rppd, so the load drop tracks the supply and the output common mode stays at 1.80 V against ground. The bleed devices have 0.55 V of emitter degeneration so that their VCE stays near 1.3 V.
 
@@ -66,7 +66,7 @@ The current is 1.1 mA above the 28 mA in the power budget because of the referen
 Gain and bandwidth
 ------------------
 
-The figures in this section come from the front-end testbench with 100 pH peaking inductors and the lighter load described above. In the channel the inductors are 300 pH, because the real output stage loads each VGA output with about 200 fF, and the channel's own AC bench gives the bandwidth. Note also that these 1 MHz references come from an AC analysis, which gets the HBT self-heating term wrong in ngspice, so they can be off by a few tenths of a dB.
+The figures in this section come from the front-end testbench with 100 pH peaking inductors and the lighter load described above. In the channel the inductors are 400 pH, because the real output stage loads each VGA output with about 200 fF, and the channel's own AC bench gives the bandwidth. Note also that these 1 MHz references come from an AC analysis, which gets the HBT self-heating term wrong in ngspice, so they can be off by a few tenths of a dB.
 
 Gain is the differential small-signal gain at 1 MHz. Bandwidth and peaking are taken from the source EMF to VOP − VON and referred to the 1 MHz gain.
 
