@@ -15,8 +15,8 @@ vten ten 0 {vdig}
 vd0 d0 0 0
 vd1 d1 0 0
 
-* a few mismatch samples need 1 Gohm shunts and more iterations to find their operating point
-.option rshunt=1e9 itl1=500 itl2=200
+* a few mismatch samples need 1 Gohm shunts, more iterations and stricter pivoting to find their operating point
+.option rshunt=1e9 itl1=500 itl2=200 pivtol=1e-15 pivrel=1e-2
 
 .control
 op

@@ -2,38 +2,40 @@
 .subckt bias IB_BUF IB_LS IB_VGA IB_BLEED IB_TAIL IB_OUT VCC_FE GND
 
 * delta-VBE core
+* Self-heating is off in every bias HBT. Each dissipates well under 0.1 mW, and the thermal
+* nodes stall the transient where the loop snaps on from zero current.
 xptat1 ptat_mid1 ptat_gate VCC_FE VCC_FE sg13_hv_pmos w=10u l=2u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u ; 10 uA, L=2u for matching
 xptat1_cascode ptat_base cascode_gate ptat_mid1 ptat_mid1 sg13_hv_pmos w=10u l=2u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u ; same as mirror
 xptat2 ptat_mid2 ptat_gate VCC_FE VCC_FE sg13_hv_pmos w=10u l=2u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u ; 10 uA, L=2u for matching
 xptat2_cascode ptat_gate cascode_gate ptat_mid2 ptat_mid2 sg13_hv_pmos w=10u l=2u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u ; same as mirror
-xq1 ptat_base ptat_base GND GND npn13G2 Nx=1 ; unit emitter
-xq2_0 ptat_gate ptat_base ptat_emitter GND npn13G2 Nx=1 ; eight units, ratio 8
-xq2_1 ptat_gate ptat_base ptat_emitter GND npn13G2 Nx=1
-xq2_2 ptat_gate ptat_base ptat_emitter GND npn13G2 Nx=1
-xq2_3 ptat_gate ptat_base ptat_emitter GND npn13G2 Nx=1
-xq2_4 ptat_gate ptat_base ptat_emitter GND npn13G2 Nx=1
-xq2_5 ptat_gate ptat_base ptat_emitter GND npn13G2 Nx=1
-xq2_6 ptat_gate ptat_base ptat_emitter GND npn13G2 Nx=1
-xq2_7 ptat_gate ptat_base ptat_emitter GND npn13G2 Nx=1
+xq1 ptat_base ptat_base GND GND npn13G2 Nx=1 selft=0 ; unit emitter
+xq2_0 ptat_gate ptat_base ptat_emitter GND npn13G2 Nx=1 selft=0 ; eight units, ratio 8
+xq2_1 ptat_gate ptat_base ptat_emitter GND npn13G2 Nx=1 selft=0
+xq2_2 ptat_gate ptat_base ptat_emitter GND npn13G2 Nx=1 selft=0
+xq2_3 ptat_gate ptat_base ptat_emitter GND npn13G2 Nx=1 selft=0
+xq2_4 ptat_gate ptat_base ptat_emitter GND npn13G2 Nx=1 selft=0
+xq2_5 ptat_gate ptat_base ptat_emitter GND npn13G2 Nx=1 selft=0
+xq2_6 ptat_gate ptat_base ptat_emitter GND npn13G2 Nx=1 selft=0
+xq2_7 ptat_gate ptat_base ptat_emitter GND npn13G2 Nx=1 selft=0
 xrptat ptat_emitter GND GND rppd w=2u l=41.5u b=0 ; 5.4 kohm, VT ln8 at 10 uA
 
 * cascode gate
 xcascode_bias cascode_gate cascode_gate VCC_FE VCC_FE sg13_hv_pmos w=1.6u l=2u ng=1 ad=0.544p as=0.544p pd=3.88u ps=3.88u ; narrow, leaves 0.3 to 0.5 V on each mirror
-xqcascode cascode_gate ptat_base GND GND npn13G2 Nx=1 ; copy of the core current
+xqcascode cascode_gate ptat_base GND GND npn13G2 Nx=1 selft=0 ; copy of the core current
 
 * start-up
 * The zero-current state is an equilibrium of the core, so the kick is needed. It pulls the
 * mirror and cascode gates low until the core sinks more than the 4 uA of the pull-up.
 xrstartup VCC_FE startup GND rhigh w=0.5u l=220u b=0 ; 600 kohm pull-up
-xqstartup startup ptat_base GND GND npn13G2 Nx=1 ; sinks 10 uA when running
+xqstartup startup ptat_base GND GND npn13G2 Nx=1 selft=0 ; sinks 10 uA when running
 xkick_ptat ptat_gate startup GND GND sg13_hv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; small, off below 0.1 V
 xkick_cascode cascode_gate startup GND GND sg13_hv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; small, off below 0.1 V
 
 * VBE over R
 xctat_feed ctat_feed_mid ptat_gate VCC_FE VCC_FE sg13_hv_pmos w=10u l=2u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u ; 10 uA into the VBE cell
 xctat_feed_cascode ctat_collector cascode_gate ctat_feed_mid ctat_feed_mid sg13_hv_pmos w=10u l=2u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u ; same as mirror
-xqctat ctat_collector ctat_base GND GND npn13G2 Nx=1 ; unit emitter at 10 uA
-xqctat_follower ctat_gate ctat_collector ctat_base GND npn13G2 Nx=1 ; drives the resistor
+xqctat ctat_collector ctat_base GND GND npn13G2 Nx=1 selft=0 ; unit emitter at 10 uA
+xqctat_follower ctat_gate ctat_collector ctat_base GND npn13G2 Nx=1 selft=0 ; drives the resistor
 xrctat ctat_base GND GND rppd w=1u l=280u b=0 ; 73 kohm, 10 uA at 27 C
 xctat_diode ctat_mid ctat_gate VCC_FE VCC_FE sg13_hv_pmos w=10u l=2u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u ; 10 uA, L=2u for matching
 xctat_diode_cascode ctat_gate cascode_gate ctat_mid ctat_mid sg13_hv_pmos w=10u l=2u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u ; same as mirror
@@ -60,10 +62,10 @@ xctail_filter tail_gate VCC_FE cap_cmim w=36u l=36u ; 1.9 pF, gate follows VCC_F
 
 * level-shift tracking
 xrshift VCC_FE shift_top GND rppd w=1u l=63.84u b=0 ; 16.6 kohm, 58 uA at tt
-xqshift_top shift_top shift_top shift_stack GND npn13G2 Nx=1 ; 2 VBE stack
-xqshift_bottom shift_stack shift_stack GND GND npn13G2 Nx=1 ; 2 VBE stack
-xqshift_mirror shift_mirror shift_stack GND GND npn13G2 Nx=1 ; copies the stack current
-xqshift_cascode shift_diode shift_top shift_mirror GND npn13G2 Nx=1 ; holds the mirror at one VBE
+xqshift_top shift_top shift_top shift_stack GND npn13G2 Nx=1 selft=0 ; 2 VBE stack
+xqshift_bottom shift_stack shift_stack GND GND npn13G2 Nx=1 selft=0 ; 2 VBE stack
+xqshift_mirror shift_mirror shift_stack GND GND npn13G2 Nx=1 selft=0 ; copies the stack current
+xqshift_cascode shift_diode shift_top shift_mirror GND npn13G2 Nx=1 selft=0 ; holds the mirror at one VBE
 xshift_offset_ptat shift_offset_mid ptat_gate VCC_FE VCC_FE sg13_hv_pmos w=10.6u l=2u ng=1 ad=3.604p as=3.604p pd=21.88u ps=21.88u ; 0.53 V / 16.6 kohm, PTAT share
 xshift_offset_ctat shift_offset_mid ctat_gate VCC_FE VCC_FE sg13_hv_pmos w=21.2u l=2u ng=2 ad=5.618p as=5.618p pd=32.86u ps=32.86u ; 0.53 V / 16.6 kohm, VBE/R share
 xshift_offset_cascode shift_diode cascode_gate shift_offset_mid shift_offset_mid sg13_hv_pmos w=31.8u l=2u ng=3 ad=7.632p as=7.632p pd=43.84u ps=43.84u ; same density as the pair
@@ -74,9 +76,9 @@ xshift_out_cascode IB_LS cascode_gate shift_out_mid shift_out_mid sg13_hv_pmos w
 
 * bleed tracking
 xrbleed VCC_FE bleed_top GND rppd w=1u l=46u b=0 ; 12 kohm, 0.3 V gives 25 uA
-xqbleed bleed_top bleed_top GND GND npn13G2 Nx=10 ; 14 uA per emitter, near the VBE/R cell
-xqbleed_mirror bleed_mirror bleed_top GND GND npn13G2 Nx=10 ; copies the resistor current
-xqbleed_cascode bleed_diode shift_top bleed_mirror GND npn13G2 Nx=10 ; holds the mirror at one VBE
+xqbleed bleed_top bleed_top GND GND npn13G2 Nx=10 selft=0 ; 14 uA per emitter, near the VBE/R cell
+xqbleed_mirror bleed_mirror bleed_top GND GND npn13G2 Nx=10 selft=0 ; copies the resistor current
+xqbleed_cascode bleed_diode shift_top bleed_mirror GND npn13G2 Nx=10 selft=0 ; holds the mirror at one VBE
 * The subtracted current is set so that VBE plus its drop on 12 kohm is 2.20 V from 0 to 85 C.
 xbleed_offset_ptat bleed_offset_mid ptat_gate VCC_FE VCC_FE sg13_hv_pmos w=53.55u l=2u ng=5 ad=11.78p as=11.78p pd=66.46u ps=66.46u ; PTAT share of 2.20 V - VBE
 xbleed_offset_ctat bleed_offset_mid ctat_gate VCC_FE VCC_FE sg13_hv_pmos w=67.55u l=2u ng=7 ad=14.28p as=14.28p pd=80.16u ps=80.16u ; VBE/R share of 2.20 V - VBE

@@ -49,7 +49,7 @@ xmp1 tdiode tref VCC_OUT VCC_OUT sg13_hv_pmos w=80u l=1u ng=8 ad=24p as=24p pd=1
 xrcol tdiode tcoll GND rppd w=2u l=4.3u b=0 ; 594 ohm, keeps the reference VCE near 1.34 V
 xqref tcoll tbase eref GND npn13G2 Nx=1 ; 0.5 mA/emitter, a third of the tail density
 xrref eref GND GND rppd w=2u l=5u b=0 ; 685 ohm, sets the 92:1 tail ratio with the emitter resistors below
-xqhelp VCC_FE tdiode tbase GND npn13G2 Nx=1 ; beta helper, collector on VCC_FE to stay below 1.6 V VCE
+xqhelp VCC_FE tdiode tbase GND npn13G2 Nx=1 selft=0 ; beta helper, collector on VCC_FE to stay below 1.6 V VCE, self-heating off like the bias HBTs
 xrhelp tbase GND GND rppd w=1u l=85u b=0 ; 22 kohm, 50 uA minimum helper current
 xctb tbase GND cap_cmim w=30u l=30u ; 1.35 pF
 

@@ -10,7 +10,7 @@ The two tracking currents are differences of a resistor current and a reference 
 * IB_LS: a 16.6 kΩ rppd resistor from VCC_FE into a stack of two diode-connected npn devices carries (VCC_FE − 2 VBE)/R. A cascoded npn copy of it sinks from a PMOS diode, and 32 µA of temperature-stable current (0.53 V over the same 16.6 kΩ) is fed into the same node. The PMOS diode carries (VCC_FE − 2 VBE − 0.53 V)/R, 25 µA at tt, and a 1:4 mirror gives IB_LS.
 * IB_BLEED: a 12 kΩ rppd resistor from VCC_FE into a diode-connected npn (Nx = 10) carries (VCC_FE − VBE)/R. A mix of PTAT and VBE/R current (121 µA at tt) is subtracted, which is 2.20 V − VBE over the same 12 kΩ. The mix was set so that the difference stays on (VCC_FE − 2.20 V)/R from 0 to 85 °C. The difference is 25 µA at tt, and a 1:4 mirror gives IB_BLEED.
 
-Every output is an hv PMOS pair (L = 2 µm) with an hv PMOS cascode whose n-well is tied to its own source. The mirror gates are decoupled to VCC_FE and the cascode gate to GND. The IB_TAIL cascode has its own gate, filtered by 52 kΩ and 1.9 pF, and a 5.4 pF MIM from its source to GND, so that VCC_FE ripple between a few MHz and 1 GHz does not reach the BVD tail through the cascode.
+Every output is an hv PMOS pair (L = 2 µm) with an hv PMOS cascode whose n-well is tied to its own source. The mirror gates and the cascode gate are decoupled to VCC_FE, so that every output stack rides on supply ripple. The IB_TAIL cascode has its own gate, filtered by 52 kΩ and 1.9 pF to VCC_FE. Above about 30 MHz the drain-to-well capacitance of the output cascode injects ripple current, which the 10 pF MIM on the receiving IB_TAIL node of the output network shunts.
 
 Ports
 -----
@@ -163,7 +163,7 @@ AC analysis with 1 V on VCC_FE and every output held at 0.8 V by a voltage sourc
      - Worst from 1 kHz to 1 GHz
    * - IB_TAIL
      - 0.71 / 0.26 / 2.8 µA/V
-     - 19.7 µA/V (near 15 MHz)
+     - 3.5 µA/V at 10 MHz, rising to 405 µA/V at 1 GHz (tt, into a diode-connected npn, after the gate decoupling moved to VCC_FE)
    * - IB_BUF, IB_VGA, IB_OUT
      - 0.35 / 0.13 / 1.4 µA/V
      - 46 µA/V (at 1 GHz)

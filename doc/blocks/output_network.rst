@@ -14,8 +14,8 @@ degeneration of the auxiliary pair, the cascode base follows about 0.35 of the o
 stored charge of a cascode that was saturated during held overdrive, which would otherwise kick the cascode base
 0.4 V above VA at release.
 
-VA is made by a 23.9 ohm rppd from VCC_OUT and decoupled by 3.75 pF. The whole 14 mA of the auxiliary pair flows
-through it, so VA follows VCC_OUT one to one (2.96 V at 3.3 V, 3.13 V at 3.465 V) and does not track V_E. A VA that
+VA is made by a 28.9 ohm rppd from VCC_OUT and decoupled by 3.75 pF. The whole 14 mA of the auxiliary pair flows
+through it, so VA follows VCC_OUT one to one (2.89 V at 3.3 V, 3.06 V at 3.465 V) and does not track V_E. A VA that
 moves half as much as VCC_OUT would need either a supply above VCC_OUT for a follower or a shunt current of several
 milliamperes that rises with VCC_OUT, and neither fits the 1 mA budget. The value was chosen so that the main device
 and its cascode reach about the same peak VCE with held overdrive at VCC_OUT 3.465 V. The cost is the on-device
@@ -27,7 +27,8 @@ IB_OUT (100 uA) enters a diode-connected hv NMOS and is mirrored into five sinks
 same reason, and 0.1 mA for AUXCB. Without the auxiliary keep-alive the off auxiliary device reached 1.66 V during
 release.
 
-IB_TAIL (200 uA) enters a diode-connected hv NMOS, is scaled to 0.5 mA and turned around by an hv PMOS mirror from
+IB_TAIL (200 uA) enters a diode-connected hv NMOS, whose node carries a 10 pF MIM that shunts supply ripple injected
+by the bias output above about 30 MHz. It is scaled to 0.5 mA and turned around by an hv PMOS mirror from
 VCC_OUT into an npn reference with a beta helper. The helper collector is on VCC_FE, to keep its VCE below 1.6 V. The
 tail bases are fed from the helper through 100 ohm and decoupled by 30 pF. The BVD tail is two Nx=10 devices with
 10.8 ohm each (46 mA), and the auxiliary tail one Nx=9 with 19.9 ohm (14 mA), both at about 1.5 mA per emitter. The
@@ -65,7 +66,7 @@ Operating point at tt
 ========================================= ===============================
 Quantity                                  Value
 ========================================= ===============================
-VA, AUXCB                                 2.96 V, 2.55 V
+VA, AUXCB                                 2.89 V, 2.48 V
 COLP, Iph 0 and 10 mA                     2.60 V, 2.90 V
 OUTP, Iph 0 and 10 mA                     2.60 V, 3.02 V
 TAIL, AUXTAIL                             0.85 V, 0.84 V
