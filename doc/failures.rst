@@ -44,7 +44,14 @@ Eye of 119 mV at the typical corner
 
 With 100 pH peaking inductors in the VGA loads the whole channel reached 16.5 GHz and a 119 mV eye. The
 VGA output pole with the real output stage (about 200 fF a side) was the limit, because the front-end
-testbench had used a lighter load. The inductors are now 300 pH, which gave a 215 mV eye.
+testbench had used a lighter load. The inductors went to 300 pH, which gave a 215 mV eye.
+
+Bandwidth lost to wire loads
+----------------------------
+
+Adding the estimated wire loads to every block (15 fF on each input, 10 fF on each VGA output and a few fF
+elsewhere) took the typical bandwidth from 18.3 to 16.6 GHz. The VGA peaking inductors are now 400 pH, which
+gives 19.2 GHz at tt with no peaking, and a dip of 1.2 dB at ff_cold.
 
 Peak VCE of 1.61 V
 ------------------
@@ -55,12 +62,16 @@ stayed at 1.47 V. VA was lowered by 70 mV (28.9 ohm instead of 23.9 ohm), which 
 Convergence in the start-up and levels benches
 ----------------------------------------------
 
-Ramps stalled with "timestep too small" in the bias HBTs at ss_hot, the zero-current start failed at ss_cold,
-and three of 200 mismatch operating points did not converge. The self-heating HBTs stall near zero current. The
-ramps now run with 1 us steps and the forced and zero-current starts with 10 ns steps, and both benches add
-1 Gohm shunts to every node. The levels bench also raises the DC iteration limits (itl1 500, itl2 200), which a
-sample at ff_hot needed. A uic start stalls at its first step, so the zero-current start holds the
-reference gates at the supply through .ic instead.
+Ramps stalled with "timestep too small" in the bias HBTs, at a different corner after each small change of the
+circuit, always where the reference loop snaps on from zero current. Step limits, integration methods and
+tolerances each moved the failure to another corner. The bias HBTs (and the beta helper of the tail mirror) now run
+without self-heating, which the kit leaves to the designer. Each dissipates well under 0.1 mW, so the thermal node
+only added a state that stalled the step control. With that, every start passes at every corner. The start-up
+bench keeps 1 Gohm shunts on every node so that the zero-current operating point converges. A uic start stalls at
+its first step, so the zero-current start holds the reference gates at the supply through .ic instead.
+
+A few of the 200 mismatch operating points of the levels bench did not converge either. That bench raises the DC
+iteration limits (itl1 500, itl2 200), uses stricter pivoting (pivtol 1e-15, pivrel 1e-2) and the same shunts.
 
 Test-mode run stopped at the end of the sequence
 ------------------------------------------------

@@ -10,7 +10,7 @@ The two tracking currents are differences of a resistor current and a reference 
 * IB_LS: a 16.6 kΩ rppd resistor from VCC_FE into a stack of two diode-connected npn devices carries (VCC_FE − 2 VBE)/R. A cascoded npn copy of it sinks from a PMOS diode, and 32 µA of temperature-stable current (0.53 V over the same 16.6 kΩ) is fed into the same node. The PMOS diode carries (VCC_FE − 2 VBE − 0.53 V)/R, 25 µA at tt, and a 1:4 mirror gives IB_LS.
 * IB_BLEED: a 12 kΩ rppd resistor from VCC_FE into a diode-connected npn (Nx = 10) carries (VCC_FE − VBE)/R. A mix of PTAT and VBE/R current (121 µA at tt) is subtracted, which is 2.20 V − VBE over the same 12 kΩ. The mix was set so that the difference stays on (VCC_FE − 2.20 V)/R from 0 to 85 °C. The difference is 25 µA at tt, and a 1:4 mirror gives IB_BLEED.
 
-Every output is an hv PMOS pair (L = 2 µm) with an hv PMOS cascode whose n-well is tied to its own source. The mirror gates and the cascode gate are decoupled to VCC_FE, so that every output stack rides on supply ripple. The IB_TAIL cascode has its own gate, filtered by 52 kΩ and 1.9 pF to VCC_FE. Above about 30 MHz the drain-to-well capacitance of the output cascode injects ripple current, which the 10 pF MIM on the receiving IB_TAIL node of the output network shunts.
+Every output is an hv PMOS pair (L = 2 µm) with an hv PMOS cascode whose n-well is tied to its own source. Every bias HBT runs with self-heating off (selft=0), because each dissipates well under 0.1 mW and the thermal nodes stalled start-up transients. The block figures in this note were simulated before that change and before the gate decoupling moved to VCC_FE, and the channel benches use the final netlist. The mirror gates and the cascode gate are decoupled to VCC_FE, so that every output stack rides on supply ripple. The IB_TAIL cascode has its own gate, filtered by 52 kΩ and 1.9 pF to VCC_FE. Above about 30 MHz the drain-to-well capacitance of the output cascode injects ripple current, which the 10 pF MIM on the receiving IB_TAIL node of the output network shunts.
 
 Ports
 -----
