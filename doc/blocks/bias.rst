@@ -242,4 +242,4 @@ The output sources have at least 0.3 V on each mirror device and stay in saturat
 What was simulated
 ------------------
 
-The block was simulated alone with diode-connected npn loads or voltage sources on its outputs: operating points at tt, ss_cold, ss_hot, ff_cold and ff_hot and at tt with 0 °C, 85 °C, 2.375 V and 2.625 V, output compliance at ss_hot, AC from VCC_FE to every output at tt, ss_cold and ff_hot, and the start-up transients at tt. Mismatch, noise, start-up at the other corners, the receiving blocks' own references and layout parasitics were not simulated. The hv PMOS cascodes need n-wells of their own because their bulk is tied to their source.
+Every figure in this note comes from the schematic, in block testbenches that were run while the block was designed and are not kept in the repository. The netlist has changed since in places, and the figures of the channel benches in the README take precedence. The block was simulated alone with diode-connected npn loads or voltage sources on its outputs: operating points at tt, ss_cold, ss_hot, ff_cold and ff_hot and at tt with 0 °C, 85 °C, 2.375 V and 2.625 V, output compliance at ss_hot, AC from VCC_FE to every output at tt, ss_cold and ff_hot, and the start-up transients at tt. Mismatch, noise, start-up at the other corners, the receiving blocks' own references and layout parasitics were not simulated. The hv PMOS cascodes need n-wells of their own because their bulk is tied to their source.

@@ -127,7 +127,7 @@ The core contains no current sink. The tail and keep-alive sinks and their headr
 What was simulated
 ------------------
 
-Simulated: operating points, AC, the DC transfer curve, the 1 GHz compression, the held-overdrive transients and
+Every figure in this note comes from the schematic, in block testbenches that were run while the block was designed and are not kept in the repository. The netlist has changed since in places, and the figures of the channel benches in the README take precedence. Simulated: operating points, AC, the DC transfer curve, the 1 GHz compression, the held-overdrive transients and
 a small-signal step, with the output network and the bench load, at tt, and at ss_cold and ff_hot for the VCE,
 compression and AC figures. Not simulated: the VGA driving the core, mismatch, ss_hot and ff_cold, PAM4 patterns,
 and the drawn layout.

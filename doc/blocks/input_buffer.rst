@@ -74,4 +74,4 @@ With an input held overdriven (each pin 0.3 V from its rest level), the sink on 
 What was simulated
 ------------------
 
-The block was simulated only together with the level shifter and the VGA: operating points at tt, ss_cold and ff_hot, AC analysis, a 1 GHz sine stepped in amplitude, and held overdrive operating points. Noise, mismatch, the ss_hot and ff_cold corners, the test-mode DAC currents in the termination nodes and layout parasitics were not simulated.
+Every figure in this note comes from the schematic, in block testbenches that were run while the block was designed and are not kept in the repository. The netlist has changed since in places, and the figures of the channel benches in the README take precedence. The block was simulated only together with the level shifter and the VGA: operating points at tt, ss_cold and ff_hot, AC analysis, a 1 GHz sine stepped in amplitude, and held overdrive operating points. Noise, mismatch, the ss_hot and ff_cold corners, the test-mode DAC currents in the termination nodes and layout parasitics were not simulated.

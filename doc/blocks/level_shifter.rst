@@ -83,4 +83,4 @@ Note that the trim tails run with little VCE at ss_cold. At the top of the VSHIF
 What was simulated
 ------------------
 
-The block was simulated only together with the input buffer and the VGA: operating points at tt, ss_cold and ff_hot, VSHIFT at 0, 0.75, 1.25, 1.75 and 2.5 V at tt, AC analysis and held overdrive. IB_LS came from an ideal source set to the values of its law. The step response was judged from the AC flatness only. Noise, mismatch, the ss_hot and ff_cold corners and layout parasitics were not simulated.
+Every figure in this note comes from the schematic, in block testbenches that were run while the block was designed and are not kept in the repository. The netlist has changed since in places, and the figures of the channel benches in the README take precedence. The block was simulated only together with the input buffer and the VGA: operating points at tt, ss_cold and ff_hot, VSHIFT at 0, 0.75, 1.25, 1.75 and 2.5 V at tt, AC analysis and held overdrive. IB_LS came from an ideal source set to the values of its law. The step response was judged from the AC flatness only. Noise, mismatch, the ss_hot and ff_cold corners and layout parasitics were not simulated.

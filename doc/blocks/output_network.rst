@@ -123,7 +123,7 @@ input sits at 1.09 V (ss_cold) and 1.02 V (ff_hot), and the IB_OUT input at 1.11
 What was simulated
 ------------------
 
-Simulated, with the BVD core and the bench EAM load: operating points at tt, ss_cold and ff_hot, the tail
+Every figure in this note comes from the schematic, in block testbenches that were run while the block was designed and are not kept in the repository. The netlist has changed since in places, and the figures of the channel benches in the README take precedence. Simulated, with the BVD core and the bench EAM load: operating points at tt, ss_cold and ff_hot, the tail
 admittance, the sink headroom and the held-overdrive transients. IB_TAIL was set to 180 uA at ss_cold and 220 uA at
 ff_hot to follow the rppd corner. Not simulated: start-up from zero bias current, the bias block driving the
 inputs, supply ripple on VCC_FE through the whole chain, mismatch, ss_hot and ff_cold, and the current density

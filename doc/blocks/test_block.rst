@@ -154,4 +154,4 @@ Minimum voltages at the operating point in test mode, with OUTP at 3.3 V for the
 What was simulated
 ------------------
 
-The block was simulated alone: operating points for every code with TEN high and low at tt, ss_cold, ss_hot, ff_cold and ff_hot, with VDD_DIG at 1.08 V and VCC_FE at 2.625 V, and with VDD_DIG at 0 V; a DC sweep of OUTP from 2.2 V to 3.3 V for gain and range; a 100-sample rppd mismatch run of the tap at tt; and a settling transient at tt. The input buffer was replaced by its two 50 Ω rsil terminations. MOS mismatch of the follower, the test mode inside the channel, the sequencer, noise and layout parasitics were not simulated.
+Every figure in this note comes from the schematic, in block testbenches that were run while the block was designed and are not kept in the repository. The netlist has changed since in places, and the figures of the channel benches in the README take precedence. The block was simulated alone: operating points for every code with TEN high and low at tt, ss_cold, ss_hot, ff_cold and ff_hot, with VDD_DIG at 1.08 V and VCC_FE at 2.625 V, and with VDD_DIG at 0 V; a DC sweep of OUTP from 2.2 V to 3.3 V for gain and range; a 100-sample rppd mismatch run of the tap at tt; and a settling transient at tt. The input buffer was replaced by its two 50 Ω rsil terminations. MOS mismatch of the follower, the test mode inside the channel, the sequencer, noise and layout parasitics were not simulated.

@@ -178,4 +178,4 @@ The pair devices stay below 1.6 V with 400 mVppd at tt (1.53 V peak) but reach 1
 What was simulated
 ------------------
 
-Operating points, AC analysis and the stepped 1 GHz sine were run at tt, ss_cold and ff_hot, and held overdrive operating points at the same three corners. The bias currents came from ideal sources set to the values of their laws. The real output stage, noise, mismatch, the ss_hot and ff_cold corners, supply rejection, transients with edges, and layout parasitics were not simulated.
+Every figure in this note comes from the schematic, in block testbenches that were run while the block was designed and are not kept in the repository. The netlist has changed since in places, and the figures of the channel benches in the README take precedence. Operating points, AC analysis and the stepped 1 GHz sine were run at tt, ss_cold and ff_hot, and held overdrive operating points at the same three corners. The bias currents came from ideal sources set to the values of their laws. The real output stage, noise, mismatch, the ss_hot and ff_cold corners, supply rejection, transients with edges, and layout parasitics were not simulated.
