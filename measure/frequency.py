@@ -5,7 +5,7 @@ import numpy as np
 from .waveform import MeasurementError
 
 
-def _at(frequency, gain_db, where):
+def gain_at(frequency, gain_db, where):
     if not frequency[0] <= where <= frequency[-1]:
         raise MeasurementError(f"{where:g} Hz lies outside the sweep {frequency[0]:g} to {frequency[-1]:g} Hz")
     return float(np.interp(np.log10(where), np.log10(frequency), gain_db))
@@ -23,7 +23,7 @@ def response(frequency, gain_db, reference_hz=1e6):
         raise MeasurementError("frequency and gain differ in length or hold under 3 points")
     if not np.all(np.diff(frequency) > 0):
         raise MeasurementError("the frequency axis does not rise strictly")
-    reference = _at(frequency, gain_db, reference_hz)
+    reference = gain_at(frequency, gain_db, reference_hz)
     relative = gain_db - reference
     above = frequency >= reference_hz
 
@@ -54,5 +54,5 @@ def worst_rejection(frequency, gain_db, low_hz, high_hz):
     if frequency[0] > low_hz or frequency[-1] < high_hz:
         raise MeasurementError(f"the sweep {frequency[0]:g} to {frequency[-1]:g} Hz does not cover {low_hz:g} to {high_hz:g} Hz")
     inside = (frequency >= low_hz) & (frequency <= high_hz)
-    edges = [_at(frequency, gain_db, low_hz), _at(frequency, gain_db, high_hz)]
+    edges = [gain_at(frequency, gain_db, low_hz), gain_at(frequency, gain_db, high_hz)]
     return -max(float(gain_db[inside].max()), *edges)

@@ -39,7 +39,7 @@ def ac(path, isothermal_hz=1e9):
     gains = np.concatenate([[reference], data["gain_db"][keep]])
     figures = frequency.response(frequencies, gains, 1e6)
     print_figure("gain_1mhz_db", reference)
-    print_figure("gain_1ghz_db", frequency._at(frequencies, gains, 1e9))
+    print_figure("gain_1ghz_db", frequency.gain_at(frequencies, gains, 1e9))
     print_figure("bw_ghz", figures["bw_hz"] / 1e9)
     print_figure("peaking_db", figures["peaking_db"])
     print_figure("dip_db", figures["dip_db"])
