@@ -2,7 +2,7 @@
 
 PYTHON := /usr/bin/python3
 CONFIG := signoff/eam_driver.toml
-APT_PACKAGES := python3-numpy python3-scipy python3-matplotlib python3-pytest iverilog
+APT_PACKAGES := python3-numpy python3-scipy python3-matplotlib python3-pytest
 
 .PHONY: deps rtl stimulus pam4 signoff test clean
 

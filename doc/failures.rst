@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each note gives what failed, its cause and its fix.
+Each note gives what failed, its cause and its fix. The figures are from the schematic, in `signoff sim` runs of the benches on the netlist of that time, at the typical corner unless a corner is named.
 
 Test sequence counted twice as fast
 -----------------------------------

@@ -10,13 +10,13 @@ xptat2 ptat_mid2 ptat_gate VCC_FE VCC_FE sg13_hv_pmos w=10u l=2u ng=1 ad=3.4p as
 xptat2_cascode ptat_gate cascode_gate ptat_mid2 ptat_mid2 sg13_hv_pmos w=10u l=2u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u ; same as mirror
 xq1 ptat_base ptat_base GND GND npn13G2 Nx=1 selft=0 ; unit emitter
 xq2_0 ptat_gate ptat_base ptat_emitter GND npn13G2 Nx=1 selft=0 ; eight units, ratio 8
-xq2_1 ptat_gate ptat_base ptat_emitter GND npn13G2 Nx=1 selft=0
-xq2_2 ptat_gate ptat_base ptat_emitter GND npn13G2 Nx=1 selft=0
-xq2_3 ptat_gate ptat_base ptat_emitter GND npn13G2 Nx=1 selft=0
-xq2_4 ptat_gate ptat_base ptat_emitter GND npn13G2 Nx=1 selft=0
-xq2_5 ptat_gate ptat_base ptat_emitter GND npn13G2 Nx=1 selft=0
-xq2_6 ptat_gate ptat_base ptat_emitter GND npn13G2 Nx=1 selft=0
-xq2_7 ptat_gate ptat_base ptat_emitter GND npn13G2 Nx=1 selft=0
+xq2_1 ptat_gate ptat_base ptat_emitter GND npn13G2 Nx=1 selft=0 ; same as xq2_0
+xq2_2 ptat_gate ptat_base ptat_emitter GND npn13G2 Nx=1 selft=0 ; same as xq2_0
+xq2_3 ptat_gate ptat_base ptat_emitter GND npn13G2 Nx=1 selft=0 ; same as xq2_0
+xq2_4 ptat_gate ptat_base ptat_emitter GND npn13G2 Nx=1 selft=0 ; same as xq2_0
+xq2_5 ptat_gate ptat_base ptat_emitter GND npn13G2 Nx=1 selft=0 ; same as xq2_0
+xq2_6 ptat_gate ptat_base ptat_emitter GND npn13G2 Nx=1 selft=0 ; same as xq2_0
+xq2_7 ptat_gate ptat_base ptat_emitter GND npn13G2 Nx=1 selft=0 ; same as xq2_0
 xrptat ptat_emitter GND GND rppd w=2u l=41.5u b=0 ; 5.4 kohm, VT ln8 at 10 uA
 
 * cascode gate

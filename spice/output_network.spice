@@ -3,11 +3,11 @@
 
 * terminate the collectors
 xrbtp VCC_OUT COLP GND rppd w=40u l=4.35u b=0 ; 30 ohm, 40 um wide for 46 mA held overdrive
-xrbtn VCC_OUT COLN GND rppd w=40u l=4.35u b=0
+xrbtn VCC_OUT COLN GND rppd w=40u l=4.35u b=0 ; same as xrbtp
 
 * damp the bond-wire section
 xrsp COLP OUTP GND rppd w=20u l=0.65u b=0 ; 12 ohm, bond-wire peaking near 2 dB
-xrsn COLN OUTN GND rppd w=20u l=0.65u b=0
+xrsn COLN OUTN GND rppd w=20u l=0.65u b=0 ; same as xrsp
 
 * add the pad estimates
 cpadp OUTP GND 40f ; estimated pad load, no pad cell chosen yet
@@ -15,9 +15,9 @@ cpadn OUTN GND 40f ; estimated pad load, no pad cell chosen yet
 
 * load the auxiliary pair
 xrap VA CASBP GND rppd w=20u l=2.35u b=0 ; 34 ohm, cascode base follows about 0.35 of the output
-xran VA CASBN GND rppd w=20u l=2.35u b=0
+xran VA CASBN GND rppd w=20u l=2.35u b=0 ; same as xrap
 xcap VA CASBP cap_cmim w=12u l=12u ; 216 fF, absorbs the stored charge of a saturated cascode at release
-xcan VA CASBN cap_cmim w=12u l=12u
+xcan VA CASBN cap_cmim w=12u l=12u ; same as xcap
 
 * drop VCC_OUT to VA
 * VA carries the whole 14 mA auxiliary current, so it follows VCC_OUT one to one.
@@ -31,9 +31,9 @@ xccb AUXCB GND cap_cmim w=30u l=30u ; 1.35 pF, AC ground for the common-base dev
 * mirror IB_OUT into the keep-alive sinks
 xmo0 IB_OUT IB_OUT GND GND sg13_hv_nmos w=10u l=1u ng=2 ad=3p as=3p pd=14u ps=14u ; 100 uA reference near 1.05 V
 xmkp MIDP IB_OUT GND GND sg13_hv_nmos w=35u l=1u ng=7 ad=10p as=10p pd=42u ps=42u ; 0.35 mA keep-alive
-xmkn MIDN IB_OUT GND GND sg13_hv_nmos w=35u l=1u ng=7 ad=10p as=10p pd=42u ps=42u
+xmkn MIDN IB_OUT GND GND sg13_hv_nmos w=35u l=1u ng=7 ad=10p as=10p pd=42u ps=42u ; same as xmkp
 xmkap AUXMIDP IB_OUT GND GND sg13_hv_nmos w=10u l=1u ng=2 ad=3p as=3p pd=14u ps=14u ; 0.1 mA, holds the auxiliary middle nodes
-xmkan AUXMIDN IB_OUT GND GND sg13_hv_nmos w=10u l=1u ng=2 ad=3p as=3p pd=14u ps=14u
+xmkan AUXMIDN IB_OUT GND GND sg13_hv_nmos w=10u l=1u ng=2 ad=3p as=3p pd=14u ps=14u ; same as xmkap
 xmcb AUXCB IB_OUT GND GND sg13_hv_nmos w=10u l=1u ng=2 ad=3p as=3p pd=14u ps=14u ; 0.1 mA
 
 * turn IB_TAIL around
@@ -43,7 +43,7 @@ xctin IB_TAIL GND cap_cmim w=81.6u l=81.6u ; 10 pF, pole near 30 MHz with the di
 xmt0 IB_TAIL IB_TAIL GND GND sg13_hv_nmos w=20u l=1u ng=4 ad=6p as=6p pd=28u ps=28u ; 200 uA reference near 1.05 V
 xmt1 tref IB_TAIL GND GND sg13_hv_nmos w=50u l=1u ng=10 ad=15p as=15p pd=70u ps=70u ; 0.5 mA
 xmp0 tref tref VCC_OUT VCC_OUT sg13_hv_pmos w=80u l=1u ng=8 ad=24p as=24p pd=100u ps=100u ; wide for low VSG
-xmp1 tdiode tref VCC_OUT VCC_OUT sg13_hv_pmos w=80u l=1u ng=8 ad=24p as=24p pd=100u ps=100u
+xmp1 tdiode tref VCC_OUT VCC_OUT sg13_hv_pmos w=80u l=1u ng=8 ad=24p as=24p pd=100u ps=100u ; same as xmp0
 
 * set the tail reference
 xrcol tdiode tcoll GND rppd w=2u l=4.3u b=0 ; 594 ohm, keeps the reference VCE near 1.34 V
@@ -62,9 +62,9 @@ xctf2 tbias GND cap_cmim w=100u l=100u ; 15 pF
 
 * sink the BVD tail
 xqt1 TAIL tbias et1 GND npn13G2 Nx=10 ; two devices only, to keep the tail capacitance near 80 fF
-xqt2 TAIL tbias et2 GND npn13G2 Nx=10
+xqt2 TAIL tbias et2 GND npn13G2 Nx=10 ; same as xqt1
 xrt1 et1 GND GND rppd w=20u l=0.56u b=0 ; 10.8 ohm, 23 mA each
-xrt2 et2 GND GND rppd w=20u l=0.56u b=0
+xrt2 et2 GND GND rppd w=20u l=0.56u b=0 ; same as xrt1
 
 * sink the auxiliary tail
 xqta AUXTAIL tbias eta GND npn13G2 Nx=9 ; same density as the BVD tail
@@ -72,9 +72,9 @@ xrta eta GND GND rppd w=20u l=1.26u b=0 ; 19.9 ohm, 14 mA
 
 * decouple the supplies
 xcdo1 VCC_OUT GND cap_cmim w=50u l=50u ; 3.75 pF each
-xcdo2 VCC_OUT GND cap_cmim w=50u l=50u
+xcdo2 VCC_OUT GND cap_cmim w=50u l=50u ; same as xcdo1
 xcde1 EAM_BIAS GND cap_cmim w=50u l=50u ; MIM only on EAM_BIAS, it can reach 6 V
-xcde2 EAM_BIAS GND cap_cmim w=50u l=50u
+xcde2 EAM_BIAS GND cap_cmim w=50u l=50u ; same as xcde1
 
 * add the wiring between core and network
 cwcp COLP GND 10f ; estimated wire load
