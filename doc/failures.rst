@@ -30,6 +30,17 @@ drain-source voltages moved with the supply. All of these gates are now decouple
 the receiving IB_TAIL node shunts the current that the output drain-to-well capacitance injects above 30 MHz.
 The channel now rejects the ripple by 35.5 dB or more at every corner.
 
+Supply rejection read in AC
+---------------------------
+
+The supply-rejection bench read the whole band in AC and gave 35.7 dB at tt. ngspice's AC gets the self-heating
+term wrong below about 1 GHz (see the next note), and the rejection has its corners there: the bias filter near
+1.6 MHz, and the MIM pole and the self-heating step near 30 MHz. The bench now reads DC from a sweep of VCC_FE, 1 to
+500 MHz from one transient with nine 4 mV tones on VCC_FE, read by a DFT, and only 1 GHz in AC. At tt it gives
+46.0 dB at DC, 30.8 dB at 10 MHz and 26.7 dB at 20 MHz, where AC gave 49.2, 40.3 and 38.4 dB, so the channel misses
+the 30 dB of the specification. Tones of half the amplitude, or half the time step, move no point by more than
+0.11 dB.
+
 ngspice AC and HBT self-heating
 -------------------------------
 

@@ -45,14 +45,3 @@ def response(frequency, gain_db, reference_hz=1e6):
     return {"reference_db": reference, "bw_hz": float(bandwidth),
             "peaking_db": max(0.0, float(relative[above].max())), "dip_db": min(0.0, dip)}
 
-
-def worst_rejection(frequency, gain_db, low_hz, high_hz):
-    """Smallest rejection (dB, positive when the output is smaller than the ripple) from low_hz to high_hz."""
-    frequency, gain_db = np.asarray(frequency, float), np.asarray(gain_db, float)
-    if frequency.shape != gain_db.shape or not np.all(np.diff(frequency) > 0):
-        raise MeasurementError("frequency and gain differ in length, or the frequency axis does not rise")
-    if frequency[0] > low_hz or frequency[-1] < high_hz:
-        raise MeasurementError(f"the sweep {frequency[0]:g} to {frequency[-1]:g} Hz does not cover {low_hz:g} to {high_hz:g} Hz")
-    inside = (frequency >= low_hz) & (frequency <= high_hz)
-    edges = [gain_at(frequency, gain_db, low_hz), gain_at(frequency, gain_db, high_hz)]
-    return -max(float(gain_db[inside].max()), *edges)

@@ -7,8 +7,10 @@ from pathlib import Path
 
 import numpy as np
 
-from . import compression, frequency, pam4, stimulus
+from . import compression, frequency, pam4, rejection, stimulus
 from .waveform import MeasurementError, check_scale, print_figure, read_columns
+
+RIPPLE_TONES_HZ = (1e6, 2e6, 5e6, 10e6, 20e6, 50e6, 100e6, 200e6, 500e6)
 
 
 def _folder():
@@ -45,10 +47,48 @@ def ac(path, isothermal_hz=1e9):
     print_figure("dip_db", figures["dip_db"])
 
 
-def psrr(path):
-    data = read_columns(path, ["frequency", "gain_db"])
-    check_scale(data["frequency"], "frequency", path)
-    print_figure("psrr_db", frequency.worst_rejection(data["frequency"], data["gain_db"], 1e3, 1e9))
+def _frequency_name(hertz):
+    if hertz == 0:
+        return "dc"
+    for unit, scale in (("ghz", 1e9), ("mhz", 1e6), ("khz", 1e3)):
+        if hertz >= scale:
+            return f"{hertz / scale:g}{unit}"
+    return f"{hertz:g}hz"
+
+
+def psrr(path, tones=RIPPLE_TONES_HZ, settle=0.5e-6, window=1e-6, top_hz=1e9):
+    """Worst rejection of VCC_FE ripple from DC to top_hz.
+
+    DC comes from psrr_dc.txt, the tones from the ripple transient in path, and top_hz from psrr_ac.txt.
+    """
+    path = Path(path)
+    points = []
+
+    # read DC from the sweep
+    sweep = read_columns(path.with_name("psrr_dc.txt"), ["supply", "veam"])
+    points.append((0.0, rejection.rejection_db(rejection.dc_gain(sweep["supply"], sweep["veam"]))))
+
+    # read the tones
+    data = read_columns(path, ["time", "supply", "veam"])
+    check_scale(data["time"], "time", path)
+    gains = rejection.tone_gains(data["time"], data["supply"], data["veam"], tones, settle, window)
+    points += [(tone, rejection.rejection_db(gain)) for tone, gain in zip(tones, gains)]
+
+    # read 1 GHz from AC
+    sweep = read_columns(path.with_name("psrr_ac.txt"), ["frequency", "gain_db"])
+    check_scale(sweep["frequency"], "frequency", path.with_name("psrr_ac.txt"))
+    keep = sweep["frequency"] >= top_hz * (1 - 1e-9)
+    if sweep["frequency"][0] > top_hz * (1 + 1e-9) or keep.sum() < 2:
+        raise MeasurementError(f"{path.with_name('psrr_ac.txt')}: the AC sweep does not run from {top_hz:g} Hz up")
+    at = max(top_hz, sweep["frequency"][keep][0])
+    points.append((top_hz, -frequency.gain_at(sweep["frequency"][keep], sweep["gain_db"][keep], at)))
+
+    # print the points and the worst
+    for hertz, value in points:
+        print_figure(f"psrr_{_frequency_name(hertz)}_db", value)
+    hertz, value = rejection.worst(points)
+    print(f"worst rejection {value:.2f} dB, at " + (f"{hertz / 1e6:g} MHz" if hertz else "DC"))
+    print_figure("psrr_db", value)
 
 
 def swing(path, tone_hz=1e9):

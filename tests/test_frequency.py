@@ -47,20 +47,6 @@ def test_no_dip_in_plain_roll_off():
     assert figures["dip_db"] == 0
 
 
-def test_rejection_worst_point():
-    print("worst rejection where the ripple gain rises with frequency")
-    f = np.geomspace(1e2, 1e10, 801)
-    gain = -40 + 10 * np.log10(1 + (f / 2e8) ** 2)
-    assert frequency.worst_rejection(f, gain, 1e3, 1e9) == pytest.approx(40 - 10 * np.log10(26), abs=0.05)
-    assert frequency.worst_rejection(f[::-1][::-1], gain, 1e3, 1e8) == pytest.approx(40 - 10 * np.log10(1.25), abs=0.05)
-
-
-def test_rejection_needs_the_band():
-    f = np.geomspace(1e4, 1e8, 100)
-    with pytest.raises(MeasurementError, match="cover"):
-        frequency.worst_rejection(f, -40 + 0 * f, 1e3, 1e9)
-
-
 def test_unsorted_frequency_fails():
     f = np.geomspace(1e5, 1e11, 100)[::-1]
     with pytest.raises(MeasurementError, match="rise"):
