@@ -2,28 +2,89 @@
 .include fixture.spice
 .include supplies.spice
 .include datamode.spice
-.include pam4_prbs7.spice
+.include pam4_drive.spice
 
-.param vgain=1.6 vppd=0.4
-vgn vgain 0 {vgain}
+.param vppd=0.4 pam4_share=1
+vgn vgain 0 {vdd}
 
-* PRBS7 PAM4, vppd outer levels at the pins
-vcm cm 0 {vdd-0.1}
-xpam pam 0 pam4_prbs7
-eip srcp cm pam 0 {vppd/2}
-ein srcn cm pam 0 {-vppd/2}
+* select the drive
+* The drive is the PRBS7 PAM4 or a lone symbol at each outer level, plus the AC input. The parameters stand
+* bare in the expression, because ngspice misreads a braced one in front of a product. The lone symbols start
+* at 6 and 22 UI, so that they fall on the 1/64 UI grid of the correction.
+vsymbols symbols 0 pwl(0 0 204.286p 0 224.286p 1 240p 1 260p 0 775.714p 0 795.714p -1 811.429p -1 831.429p 0)
+bselect selected 0 v = pam4_share*v(pam) + (1-pam4_share)*v(symbols)
+vdrive drive selected dc 0 ac 1
 
 .control
 set wr_vecnames
 set wr_singlescale
-op
-let ve_v = (v(xdut.xcore.e5a)+v(xdut.xcore.e6a))/2
-let bvd_tail_v = v(xdut.tail)
-let va_v = v(xdut.xnet.va)
-let vga_cm_v = (v(xdut.vop)+v(xdut.von))/2
-let vga_tail_v = (v(xdut.xvga.ep)+v(xdut.xvga.en))/2
-let outp_v = v(outp)
-print ve_v bvd_tail_v va_v vga_cm_v vga_tail_v outp_v
+save anode eam srcp srcn
+set target_vpp = 0.75
+
+* estimate the input at 1 GHz
+* AC near 1 GHz is isothermal, as the PAM4 levels are. Each analysis makes a new plot, so the figures carry
+* over as variables.
+ac lin 1 1g 1g
+let small_signal_vppd = $target_vpp/(2*mag((v(anode)-v(eam))/(v(srcp)-v(srcn))))
+print small_signal_vppd
+set small_signal_vppd = "$&small_signal_vppd"
+
+* correct it by lone symbols
+* The pulse response is half the difference of the two lone symbols' responses. A peak-distortion eye picks
+* the sampling phase as the post's widest eye does, and twice the pulse at that phase is the outer-level swing,
+* with its compression. Cursors run from 3 UI before to 8 UI after.
+alterparam pam4_share = 0
+alterparam vppd = $small_signal_vppd
+reset
+tran 0.5580357p 1.25n 0 0.5p
+linearize v(anode) v(eam)
+let response = v(anode)-v(eam)
+
+* find the pulse peak
+* ngspice clips an index out of range with only a warning, so the bench stops itself instead.
+let pulse = (response[128,1152] - response[1152,2176])/2
+let peak = 0
+let index = 1
+while index < length(pulse)
+  if pulse[index] > pulse[peak]
+    let peak = index
+  end
+  let index = index + 1
+end
+if length(response) < 2177 | peak < 224 | peak > 480
+  echo "error: the lone-symbol run does not hold every cursor"
+  quit 1
+end
+
+* find the widest eye
+let widest_eye = -1e3
+let offset = -32
+while offset <= 32
+  let cursor = peak + offset
+  let isi = -abs(pulse[cursor])
+  let k = -3
+  while k <= 8
+    let isi = isi + abs(pulse[cursor + 64*k])
+    let k = k + 1
+  end
+  if 2/3*pulse[cursor] - 2*isi > widest_eye
+    let widest_eye = 2/3*pulse[cursor] - 2*isi
+    let pulse_swing_vpp = 2*pulse[cursor]
+  end
+  let offset = offset + 1
+end
+if pulse_swing_vpp <= 0
+  echo "error: the lone symbols give no swing"
+  quit 1
+end
+let input_vppd = $small_signal_vppd*$target_vpp/pulse_swing_vpp
+print pulse_swing_vpp input_vppd
+set input_vppd = "$&input_vppd"
+
+* run the PAM4
+alterparam pam4_share = 1
+alterparam vppd = $input_vppd
+reset
 tran 0.25p 5.671n 0 0.5p
 let veam = v(anode)-v(eam)
 wrdata pam4.txt veam

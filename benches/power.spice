@@ -2,16 +2,13 @@
 .include fixture.spice
 .include supplies.spice
 .include datamode.spice
-.include pam4_prbs7.spice
+.include pam4_drive.spice
 
 .param iph=0 vgain=1.6 vppd=0.4
 vgn vgain 0 {vgain}
 
 * PRBS7 PAM4 at the inputs
-vcm cm 0 {vdd-0.1}
-xpam pam 0 pam4_prbs7
-eip srcp cm pam 0 {vppd/2}
-ein srcn cm pam 0 {-vppd/2}
+vdrive drive pam 0
 
 .tran 0.5p 2.1n 0 1p
 .meas tran front_a avg i(vfe) from=0.1n to=2.1n

@@ -2,19 +2,16 @@
 .include fixture.spice
 .include supplies.spice
 .include datamode.spice
-.include pam4_prbs7.spice
+.include pam4_drive.spice
 
+.param vppd=1.2
 vgn vgain 0 {vdd}
 
 * input: held level plus a 1.2 Vppd square, then 1.2 Vppd PAM4
 * In a DC analysis time is 0, where the square sits at -1, so hold = 0 and 2 give -1 and +1.
-vcm cm 0 {vdd-0.1}
 vhold hold 0 dc 0
 vsquare square 0 pulse(-1 1 0.2n 20p 20p 0.98n 2n)
-xpam pam 0 pam4_prbs7
-bdif dif 0 v = v(hold) + (time < 4n ? v(square) : v(pam))
-eip srcp cm dif 0 0.6
-ein srcn cm dif 0 -0.6
+bdrive drive 0 v = v(hold) + (time < 4n ? v(square) : v(pam))
 
 .control
 let vce_peak_v = 0

@@ -41,7 +41,8 @@ at the typical corner unless a corner is named. A row that is still open at some
      - Blocks bw, swing, function at ss_cold
      - Level shift that tracks VCC_FE less two VBE. The DAC only sinks a fixed total, so the test-mode drop is
        a constant 75 mV (see ``dac_common_mode``).
-     - pam4 bench prints the VGA tail voltage at every corner. 0.428 V at tt, 0.349 V at ss_cold.
+     - pam4 bench, which printed the VGA tail voltage at every corner until the benches were held to the
+       channel's pins. 0.428 V at tt, 0.349 V at ss_cold. No bench prints it now.
    * - R5
      - 30 ohm, the bond wire and the EAM peak 5.8 dB at 39 GHz, and the bandwidth collapses at ss_hot.
      - Blocks bw at ss_hot
