@@ -82,7 +82,8 @@ let held_vce_v = vce_peak_v
 print held_vce_v
 
 * square, then PAM4
-tran 0.5p 7n 0 1p
+* A 2 ps step reads every peak within 5 mV of a 1 ps step, at tt and ss_cold.
+tran 1p 7n 0 2p
 let vce = vecmax(v(xdut.midn)-v(xdut.xcore.e5a))
 if vce > vce_peak_v
   let vce_peak_v = vce
