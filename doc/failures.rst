@@ -90,3 +90,23 @@ Test-mode run stopped at the end of the sequence
 The test-mode transient stopped with "timestep too small" where TEN and both code bits fall together. The
 bridge from the sequencer drove them with 100 ps edges. With 1 ns edges, which the slow test path allows, the
 run completes.
+
+Compression read between coarse steps
+-------------------------------------
+
+The swing bench stepped the 1 GHz tone by a factor of 1.38 a step and read the 1 dB point by interpolating the
+compression linearly in log amplitude. The compression steepens with amplitude, so the interpolation put P1dB 2.8%
+low at tt (1.254 against 1.289 Vpp) and 3.3% low at ss_hot (1.131 against 1.169 Vpp). At the same amplitude the old
+and the new bench give the same compression within 0.01 dB, and the old steps with the new timing give 1.253 and
+1.131 Vpp. The bench now steps by a factor of about 1.1 around the 1 dB point.
+
+PAM4 swing set from the gain at 1 GHz
+-------------------------------------
+
+An input set from the gain at 1 GHz alone gave 0.64 to 0.77 Vpp instead of 0.75 Vpp across the corners: the PAM4
+levels are read at the sampling instant, so they follow the main cursor rather than the settled gain, and they
+compress. A correction by the peak of a lone symbol left the fast corners 5 to 7% short, because there the widest
+eye, where the post reads the levels, lies 7 ps before the peak of the levels. A peak-distortion eye, fitted to
+the PAM4 waveforms, falls within 1/64 UI of the post's phase at every corner. The bench therefore reads the lone
+symbols at the phase of their widest peak-distortion eye, and the swing now lands between 0.737 Vpp (ss_hot) and
+0.754 Vpp (ff_hot).
