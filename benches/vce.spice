@@ -1,13 +1,14 @@
-* Peak VCE of the output stage
+* Peak VCE and stripe current of the HBTs
 .include fixture.spice
 .include supplies.spice
 .include datamode.spice
 .include pam4_prbs7.spice
+.include hbts.spice
 
 vgn vgain 0 {vdd}
 
-* input: held level plus a 1.2 Vppd square, then 1.2 Vppd PAM4
-* In a DC analysis time is 0, where the square sits at -1, so hold = 0 and 2 give -1 and +1.
+* input: a held level, then a 1.2 Vppd square, then 1.2 Vppd PAM4
+* In a DC analysis time is 0, where the square sits at -1, so hold from 0 to 2 sweeps -1 to +1.
 vcm cm 0 {vdd-0.1}
 vhold hold 0 dc 0
 vsquare square 0 pulse(-1 1 0.2n 20p 20p 0.98n 2n)
@@ -17,135 +18,82 @@ eip srcp cm dif 0 0.6
 ein srcn cm dif 0 -0.6
 
 .control
-let vce_peak_v = 0
+set current = ".qnpn13g2[ic]"
+let count = $#hbt
 
-* input held at -0.6 V and +0.6 V
-dc vhold 0 2 2
-let vce = vecmax(v(xdut.midn)-v(xdut.xcore.e5a))
-if vce > vce_peak_v
-  let vce_peak_v = vce
+* save the collector currents
+save all
+let n = 1
+while n < count
+  set name = $hbt[$&n]
+  save @q.xdut.$name$current
+  let n = n + 7
 end
-let vce = vecmax(v(xdut.midn)-v(xdut.xcore.e5b))
-if vce > vce_peak_v
-  let vce_peak_v = vce
+
+* held levels over the whole input range
+dc vhold 0 2 0.05
+let vce_peak_v = 0
+let vce_channel_v = 0
+let ic_stripe_ma = 0
+let n = 1
+while n < count
+  set name = $hbt[$&n]
+  let k = n + 2
+  let stage = $hbt[$&k]
+  let k = n + 3
+  set c = $hbt[$&k]
+  let k = n + 5
+  set e = $hbt[$&k]
+  let k = n + 6
+  let stripes = $hbt[$&k]
+  let vce = vecmax(v($c) - v($e))
+  if vce > vce_channel_v
+    let vce_channel_v = vce
+    set worst_channel = $name
+  end
+  if stage = 1 & vce > vce_peak_v
+    let vce_peak_v = vce
+    set worst_stage = $name
+  end
+  let ic = 1e3*vecmax(@q.xdut.$name$current)/stripes
+  if ic > ic_stripe_ma
+    let ic_stripe_ma = ic
+    set worst_stripe = $name
+  end
+  let n = n + 7
 end
-let vce = vecmax(v(xdut.midp)-v(xdut.xcore.e6a))
-if vce > vce_peak_v
-  let vce_peak_v = vce
-end
-let vce = vecmax(v(xdut.midp)-v(xdut.xcore.e6b))
-if vce > vce_peak_v
-  let vce_peak_v = vce
-end
-let vce = vecmax(v(xdut.coln)-v(xdut.midn))
-if vce > vce_peak_v
-  let vce_peak_v = vce
-end
-let vce = vecmax(v(xdut.colp)-v(xdut.midp))
-if vce > vce_peak_v
-  let vce_peak_v = vce
-end
-let vce = vecmax(v(xdut.auxmidn)-v(xdut.xcore.e9))
-if vce > vce_peak_v
-  let vce_peak_v = vce
-end
-let vce = vecmax(v(xdut.auxmidp)-v(xdut.xcore.e10))
-if vce > vce_peak_v
-  let vce_peak_v = vce
-end
-let vce = vecmax(v(xdut.casbn)-v(xdut.auxmidn))
-if vce > vce_peak_v
-  let vce_peak_v = vce
-end
-let vce = vecmax(v(xdut.casbp)-v(xdut.auxmidp))
-if vce > vce_peak_v
-  let vce_peak_v = vce
-end
-let vce = vecmax(v(xdut.tail)-v(xdut.xnet.et1))
-if vce > vce_peak_v
-  let vce_peak_v = vce
-end
-let vce = vecmax(v(xdut.tail)-v(xdut.xnet.et2))
-if vce > vce_peak_v
-  let vce_peak_v = vce
-end
-let vce = vecmax(v(xdut.auxtail)-v(xdut.xnet.eta))
-if vce > vce_peak_v
-  let vce_peak_v = vce
-end
-let vce = vecmax(v(xdut.xnet.tcoll)-v(xdut.xnet.eref))
-if vce > vce_peak_v
-  let vce_peak_v = vce
-end
-let vce = vecmax(v(vcc_fe)-v(xdut.xnet.tbase))
-if vce > vce_peak_v
-  let vce_peak_v = vce
-end
+echo held: output stage $worst_stage, channel $worst_channel, stripe current $worst_stripe
 let held_vce_v = vce_peak_v
 print held_vce_v
+print ic_stripe_ma
 
 * square, then PAM4
+set peak = "$&vce_peak_v"
+set channel = "$&vce_channel_v"
 tran 0.5p 7n 0 1p
-let vce = vecmax(v(xdut.midn)-v(xdut.xcore.e5a))
-if vce > vce_peak_v
-  let vce_peak_v = vce
+let vce_peak_v = $peak
+let vce_channel_v = $channel
+let n = 1
+while n < count
+  set name = $hbt[$&n]
+  let k = n + 2
+  let stage = $hbt[$&k]
+  let k = n + 3
+  set c = $hbt[$&k]
+  let k = n + 5
+  set e = $hbt[$&k]
+  let vce = vecmax(v($c) - v($e))
+  if vce > vce_channel_v
+    let vce_channel_v = vce
+    set worst_channel = $name
+  end
+  if stage = 1 & vce > vce_peak_v
+    let vce_peak_v = vce
+    set worst_stage = $name
+  end
+  let n = n + 7
 end
-let vce = vecmax(v(xdut.midn)-v(xdut.xcore.e5b))
-if vce > vce_peak_v
-  let vce_peak_v = vce
-end
-let vce = vecmax(v(xdut.midp)-v(xdut.xcore.e6a))
-if vce > vce_peak_v
-  let vce_peak_v = vce
-end
-let vce = vecmax(v(xdut.midp)-v(xdut.xcore.e6b))
-if vce > vce_peak_v
-  let vce_peak_v = vce
-end
-let vce = vecmax(v(xdut.coln)-v(xdut.midn))
-if vce > vce_peak_v
-  let vce_peak_v = vce
-end
-let vce = vecmax(v(xdut.colp)-v(xdut.midp))
-if vce > vce_peak_v
-  let vce_peak_v = vce
-end
-let vce = vecmax(v(xdut.auxmidn)-v(xdut.xcore.e9))
-if vce > vce_peak_v
-  let vce_peak_v = vce
-end
-let vce = vecmax(v(xdut.auxmidp)-v(xdut.xcore.e10))
-if vce > vce_peak_v
-  let vce_peak_v = vce
-end
-let vce = vecmax(v(xdut.casbn)-v(xdut.auxmidn))
-if vce > vce_peak_v
-  let vce_peak_v = vce
-end
-let vce = vecmax(v(xdut.casbp)-v(xdut.auxmidp))
-if vce > vce_peak_v
-  let vce_peak_v = vce
-end
-let vce = vecmax(v(xdut.tail)-v(xdut.xnet.et1))
-if vce > vce_peak_v
-  let vce_peak_v = vce
-end
-let vce = vecmax(v(xdut.tail)-v(xdut.xnet.et2))
-if vce > vce_peak_v
-  let vce_peak_v = vce
-end
-let vce = vecmax(v(xdut.auxtail)-v(xdut.xnet.eta))
-if vce > vce_peak_v
-  let vce_peak_v = vce
-end
-let vce = vecmax(v(xdut.xnet.tcoll)-v(xdut.xnet.eref))
-if vce > vce_peak_v
-  let vce_peak_v = vce
-end
-let vce = vecmax(v(vcc_fe)-v(xdut.xnet.tbase))
-if vce > vce_peak_v
-  let vce_peak_v = vce
-end
-print vce_peak_v
+echo overall: output stage $worst_stage, channel $worst_channel
+print vce_peak_v vce_channel_v
 .endc
 .end

@@ -1,0 +1,51 @@
+* Headroom at rest
+.include fixture.spice
+.include supplies.spice
+.include datamode.spice
+.include hbts.spice
+
+vgn vgain 0 {vdd}
+vsp srcp 0 {vdd-0.1}
+vsn srcn 0 {vdd-0.1}
+
+.control
+op
+
+* scan the entries, seven words each
+let count = $#hbt
+let n = 1
+let vbc_signal_v = -10
+let vce_tail_v = 10
+set worst_signal = none
+set worst_sink = none
+while n < count
+  let k = n + 1
+  set name = $hbt[$&n]
+  let role = $hbt[$&k]
+  let k = n + 3
+  set c = $hbt[$&k]
+  let k = n + 4
+  set b = $hbt[$&k]
+  let k = n + 5
+  set e = $hbt[$&k]
+  if role = 1
+    let vbc = v($b) - v($c)
+    if vbc > vbc_signal_v
+      let vbc_signal_v = vbc
+      set worst_signal = $name
+    end
+  end
+  if role = 2
+    let vce = v($c) - v($e)
+    if vce < vce_tail_v
+      let vce_tail_v = vce
+      set worst_sink = $name
+    end
+  end
+  let n = n + 7
+end
+echo worst signal-path junction: $worst_signal
+echo lowest sink: $worst_sink
+print vbc_signal_v vce_tail_v
+.endc
+.end
