@@ -1,5 +1,5 @@
 * BVD output core
-.subckt bvd_core VOP VON COLP COLN MIDP MIDN CASBP CASBN AUXMIDP AUXMIDN AUXCB EP EN AUXEP AUXEN GND
+.subckt bvd_core VOP VON COLP COLN MIDP MIDN CASBP CASBN AUXMIDP AUXMIDN AUXCB EP EN EMID AUXEP AUXEN GND
 
 * steer the main current, OUTN side
 xq5a MIDN VOP EN GND npn13G2 Nx=9 ; two Nx=9 a side, 1.3 mA a stripe at rest, 2.9 mA held at bcs
@@ -10,8 +10,10 @@ xq6a MIDP VON EP GND npn13G2 Nx=9 ; same as xq5a
 xq6b MIDP VON EP GND npn13G2 Nx=9 ; same as xq5a
 
 * degenerate the main pair
-* The tails are split, so this resistor carries no current at rest.
-xrd EN EP GND rppd w=60u l=0.95u b=0 ; 5.3 ohm, 2.65 ohm a side plus the devices' own re
+* The tails are split, so these resistors carry no current at rest. The centre tap is decoupled in
+* the network, so that the emitters cannot dip together when the pair switches.
+xrdn EN EMID GND rppd w=60u l=0.35u b=0 ; 2.65 ohm a side plus the devices' own re
+xrdp EMID EP GND rppd w=60u l=0.35u b=0 ; same as xrdn
 
 * stack the main cascodes
 xq7a COLN CASBN MIDN GND npn13G2 Nx=9 ; same area and current as the main devices
