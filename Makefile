@@ -4,7 +4,7 @@ PYTHON := /usr/bin/python3
 CONFIG := signoff/eam_driver.toml
 APT_PACKAGES := python3-numpy python3-scipy python3-matplotlib python3-pytest
 
-.PHONY: deps rtl stimulus pam4 signoff test clean
+.PHONY: deps rtl stimulus devices pam4 signoff test clean
 
 # install what the benches and tests import
 deps:
@@ -24,6 +24,10 @@ build/rtl/sequencer.vvp: rtl/sequencer.sv
 # generated PAM4 stimulus
 stimulus:
 	$(PYTHON) -m measure.stimulus benches/pam4_prbs7.spice
+
+# generated HBT list of the headroom and VCE benches
+devices:
+	$(PYTHON) -m measure.devices benches/hbts.spice
 
 # main job: PAM4 at the typical corner and its eye plot
 pam4: deps rtl
