@@ -4,7 +4,7 @@ PYTHON := /usr/bin/python3
 CONFIG := signoff/eam_driver.toml
 APT_PACKAGES := python3-numpy python3-scipy python3-matplotlib python3-pytest
 
-.PHONY: deps rtl stimulus devices pam4 signoff test clean
+.PHONY: deps rtl stimulus devices pam4 signoff crossed test clean
 
 # install what the benches and tests import
 deps:
@@ -36,6 +36,18 @@ pam4: deps rtl
 
 signoff: deps rtl
 	signoff run $(CONFIG)
+
+# crossed corners, outside CI: one line a bench and corner in build/crossed/summary.txt
+CROSSED := ss_cold_high ss_hot_high ff_hot_low ff_cold_low ss_cold_passives_bcs ss_hot_passives_bcs ff_cold_passives_wcs ff_hot_passives_wcs
+crossed: deps rtl
+	@mkdir -p build/crossed
+	@for corner in $(CROSSED); do \
+	  signoff sim sweeps/crossed.toml headroom --corner $$corner --at "vcco=3.135 iph=0"; \
+	  signoff sim sweeps/crossed.toml ac --corner $$corner; \
+	  signoff sim sweeps/crossed.toml vce --corner $$corner --at "vcco=3.465 iph=0.01"; \
+	  signoff sim sweeps/crossed.toml levels --corner $$corner --at "iph=0.01" --samples 0; \
+	  signoff sim sweeps/crossed.toml startup --corner $$corner; \
+	done 2>&1 | grep -v "^Not a sign-off" | tee build/crossed/summary.txt
 
 test: deps
 	$(PYTHON) -m pytest -v tests
