@@ -1,8 +1,8 @@
 * BVD output network
-.subckt output_network COLP COLN MIDP MIDN CASBP CASBN AUXMIDP AUXMIDN AUXCB TAIL AUXTAIL OUTP OUTN EAM_BIAS IB_TAIL IB_OUT VCC_OUT VCC_FE GND
+.subckt output_network COLP COLN MIDP MIDN CASBP CASBN AUXMIDP AUXMIDN AUXCB EP EN AUXEP AUXEN OUTP OUTN EAM_BIAS IB_TAIL IB_OUT VCC_OUT VCC_FE GND
 
 * terminate the collectors
-xrbtp VCC_OUT COLP GND rppd w=40u l=4.35u b=0 ; 30 ohm, 40 um wide for 46 mA held overdrive
+xrbtp VCC_OUT COLP GND rppd w=40u l=4.35u b=0 ; 30 ohm, 40 um wide for 51 mA held overdrive
 xrbtn VCC_OUT COLN GND rppd w=40u l=4.35u b=0 ; same as xrbtp
 
 * damp the bond-wire section
@@ -14,27 +14,27 @@ cpadp OUTP GND 40f ; estimated pad load, no pad cell chosen yet
 cpadn OUTN GND 40f ; estimated pad load, no pad cell chosen yet
 
 * load the auxiliary pair
-xrap VA CASBP GND rppd w=20u l=2.35u b=0 ; 34 ohm, cascode base follows about 0.35 of the output
-xran VA CASBN GND rppd w=20u l=2.35u b=0 ; same as xrap
+xrap VA CASBP GND rppd w=20u l=2.85u b=0 ; 39 ohm, cascode base rests 0.275 V below VA
+xran VA CASBN GND rppd w=20u l=2.85u b=0 ; same as xrap
 xcap VA CASBP cap_cmim w=12u l=12u ; 216 fF, absorbs the stored charge of a saturated cascode at release
 xcan VA CASBN cap_cmim w=12u l=12u ; same as xcap
 
 * drop VCC_OUT to VA
-* VA carries the whole 14 mA auxiliary current, so it follows VCC_OUT one to one.
-xrva VCC_OUT VA GND rppd w=40u l=4.11u b=0 ; 28.9 ohm, balances the cut-off main and cascode VCE near 1.54 V
+xrva VCC_OUT VA GND rppd w=40u l=4.75u b=0 ; 32.5 ohm, 0.455 V with the 14 mA auxiliary current
 xcva VA GND cap_cmim w=50u l=50u ; 3.75 pF
 
 * bias the auxiliary cascodes
-xrcb VA AUXCB GND rppd w=1u l=12u b=0 ; 3.2 kohm, 0.4 V below VA with 0.1 mA and the base currents
+* A 2 mA drop keeps the beta spread of the auxiliary cascode base current under 10 mV.
+xrcb VCC_OUT AUXCB GND rppd w=4u l=5.8u b=0 ; 382 ohm, 0.765 V below VCC_OUT
 xccb AUXCB GND cap_cmim w=30u l=30u ; 1.35 pF, AC ground for the common-base devices
 
-* mirror IB_OUT into the keep-alive sinks
+* mirror IB_OUT into the keep-alive and AUXCB sinks
 xmo0 IB_OUT IB_OUT GND GND sg13_hv_nmos w=10u l=1u ng=2 ad=3p as=3p pd=14u ps=14u ; 100 uA reference near 1.05 V
 xmkp MIDP IB_OUT GND GND sg13_hv_nmos w=35u l=1u ng=7 ad=10p as=10p pd=42u ps=42u ; 0.35 mA keep-alive
 xmkn MIDN IB_OUT GND GND sg13_hv_nmos w=35u l=1u ng=7 ad=10p as=10p pd=42u ps=42u ; same as xmkp
 xmkap AUXMIDP IB_OUT GND GND sg13_hv_nmos w=10u l=1u ng=2 ad=3p as=3p pd=14u ps=14u ; 0.1 mA, holds the auxiliary middle nodes
 xmkan AUXMIDN IB_OUT GND GND sg13_hv_nmos w=10u l=1u ng=2 ad=3p as=3p pd=14u ps=14u ; same as xmkap
-xmcb AUXCB IB_OUT GND GND sg13_hv_nmos w=10u l=1u ng=2 ad=3p as=3p pd=14u ps=14u ; 0.1 mA
+xmcb AUXCB IB_OUT GND GND sg13_hv_nmos w=200u l=1u ng=40 ad=60p as=60p pd=280u ps=280u ; 2 mA
 
 * turn IB_TAIL around
 * The MIM on the IB_TAIL input shunts the ripple that the bias output's drain-to-well
@@ -47,28 +47,33 @@ xmp1 tdiode tref VCC_OUT VCC_OUT sg13_hv_pmos w=80u l=1u ng=8 ad=24p as=24p pd=1
 
 * set the tail reference
 xrcol tdiode tcoll GND rppd w=2u l=4.3u b=0 ; 594 ohm, keeps the reference VCE near 1.34 V
-xqref tcoll tbase eref GND npn13G2 Nx=1 ; 0.5 mA/emitter, a third of the tail density
-xrref eref GND GND rppd w=2u l=5u b=0 ; 685 ohm, sets the 92:1 tail ratio with the emitter resistors below
-xqhelp VCC_FE tdiode tbase GND npn13G2 Nx=1 selft=0 ; beta helper, collector on VCC_FE to stay below 1.6 V VCE, self-heating off like the bias HBTs
+xqref tcoll tbase eref GND npn13G2 Nx=1 ; 0.5 mA
+xrref eref GND GND rppd w=2u l=1.5u b=0 ; sets the tail ratio with the emitter resistors below
+xqhelp VCC_FE tdiode tbase GND npn13G2 Nx=1 selft=0 ; beta helper, collector on VCC_FE to stay below 1.6 V VCE
 xrhelp tbase GND GND rppd w=1u l=85u b=0 ; 22 kohm, 50 uA minimum helper current
 xctb tbase GND cap_cmim w=30u l=30u ; 1.35 pF
 
 * filter the tail bias
-* The 30 pF sits behind 100 ohm so that the helper does not ring with it. Collector-to-base
-* coupling into this node sets the real part of the tail admittance at 1 GHz.
+* The 30 pF sits behind 100 ohm so that the helper does not ring with it.
 xrtf tbase tbias GND rppd w=2u l=0.5u b=0 ; 100 ohm
 xctf1 tbias GND cap_cmim w=100u l=100u ; 15 pF
 xctf2 tbias GND cap_cmim w=100u l=100u ; 15 pF
 
-* sink the BVD tail
-xqt1 TAIL tbias et1 GND npn13G2 Nx=10 ; two devices only, to keep the tail capacitance near 80 fF
-xqt2 TAIL tbias et2 GND npn13G2 Nx=10 ; same as xqt1
-xrt1 et1 GND GND rppd w=20u l=0.56u b=0 ; 10.8 ohm, 23 mA each
-xrt2 et2 GND GND rppd w=20u l=0.56u b=0 ; same as xrt1
+* sink the BVD tails, one a side
+xqt1a EN tbias et1a GND npn13G2 Nx=10 ; 11.5 mA, 1.15 mA a stripe keeps 0.4 V VCE out of the knee
+xqt1b EN tbias et1b GND npn13G2 Nx=10 ; same as xqt1a
+xrt1a et1a GND GND rppd w=20u l=0.4u b=0 ; 8.7 ohm, 0.10 V
+xrt1b et1b GND GND rppd w=20u l=0.4u b=0 ; same as xrt1a
+xqt2a EP tbias et2a GND npn13G2 Nx=10 ; same as xqt1a
+xqt2b EP tbias et2b GND npn13G2 Nx=10 ; same as xqt1a
+xrt2a et2a GND GND rppd w=20u l=0.4u b=0 ; same as xrt1a
+xrt2b et2b GND GND rppd w=20u l=0.4u b=0 ; same as xrt1a
 
-* sink the auxiliary tail
-xqta AUXTAIL tbias eta GND npn13G2 Nx=9 ; same density as the BVD tail
-xrta eta GND GND rppd w=20u l=1.26u b=0 ; 19.9 ohm, 14 mA
+* sink the auxiliary tails, one a side
+xqta1 AUXEN tbias eta1 GND npn13G2 Nx=6 ; 7 mA, same density as the BVD tails
+xrta1 eta1 GND GND rppd w=20u l=0.83u b=0 ; 14.3 ohm, 0.10 V
+xqta2 AUXEP tbias eta2 GND npn13G2 Nx=6 ; same as xqta1
+xrta2 eta2 GND GND rppd w=20u l=0.83u b=0 ; same as xrta1
 
 * decouple the supplies
 xcdo1 VCC_OUT GND cap_cmim w=50u l=50u ; 3.75 pF each
@@ -81,5 +86,8 @@ cwcp COLP GND 10f ; estimated wire load
 cwcn COLN GND 10f ; estimated wire load
 cwbp CASBP GND 5f ; estimated wire load
 cwbn CASBN GND 5f ; estimated wire load
-cwt TAIL GND 5f ; estimated wire load
+cwep EP GND 5f ; estimated wire load
+cwen EN GND 5f ; estimated wire load
+cwaep AUXEP GND 3f ; estimated wire load
+cwaen AUXEN GND 3f ; estimated wire load
 .ends output_network
