@@ -4,7 +4,7 @@ PYTHON := /usr/bin/python3
 CONFIG := signoff/eam_driver.toml
 APT_PACKAGES := python3-numpy python3-scipy python3-matplotlib python3-pytest
 
-.PHONY: deps rtl stimulus pam4 signoff test clean
+.PHONY: deps rtl stimulus pam4 layout layout-plot signoff test clean
 
 # install what the benches and tests import
 deps:
@@ -20,6 +20,22 @@ rtl: build/rtl/sequencer.vvp
 build/rtl/sequencer.vvp: rtl/sequencer.sv
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $<
+
+# drawn output core: Magic places the kit's devices and wires them (layout/bvd_core.tcl)
+PDK_ROOT ?= /opt/pdk
+layout: build/layout/bvd_core.gds
+
+build/layout/bvd_core.gds: layout/bvd_core.tcl layout/npn13g2.py layout/extblock.py
+	@mkdir -p $(dir $@)
+	@rm -f $@
+	cd $(dir $@) && PDK_ROOT=$(PDK_ROOT) magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
+	  ../../layout/bvd_core.tcl </dev/null >magic.log 2>&1 || true
+	@test -s $@ || { tail -20 $(dir $@)magic.log; echo "error: Magic wrote no $@"; exit 1; }
+	@grep "^extblock:" $(dir $@)magic.log
+
+# picture of the drawn core for the block note
+layout-plot: build/layout/bvd_core.gds
+	PDK_ROOT=$(PDK_ROOT) klayout -zz -rd gds=$< -rd png=doc/plots/bvd_core_layout.png -r layout/plot.py
 
 # generated PAM4 stimulus
 stimulus:

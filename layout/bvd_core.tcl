@@ -25,8 +25,8 @@ gds readonly true
 
 # One GDS a device size, from the kit's PCell.
 foreach nx [lsort -unique [list $nx_main $nx_aux]] {
-    exec env KLAYOUT_PATH=$::env(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz \
-        -rd nx=$nx -rd out=npn13G2_nx$nx.gds -r $here/npn13g2.py
+    puts [exec env KLAYOUT_PATH=$::env(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz \
+        -rd nx=$nx -rd out=npn13G2_nx$nx.gds -r $here/npn13g2.py 2>@1]
     gds read npn13G2_nx$nx.gds
 }
 load bvd_core
@@ -72,8 +72,8 @@ set row_c 6.6           ;# row C above row M: the two TRANS 1.29 um apart (npnG2
 
 # Buses: {N P} tracks, y from and to.
 set base_bus {{-3.9 -3.4} {-6.9 -6.4}}       ;# VOP VON, Metal3, 2.5 um apart
-set casb_bus {{3.5 4.0} {1.1 1.6}}           ;# CASBN CASBP, Metal4
-set mid_bus {{4.4 4.9} {5.6 6.1}}            ;# MIDN MIDP, Metal5
+set casb_bus {{3.8 4.3} {2.2 2.7}}           ;# CASBN CASBP, Metal4
+set mid_bus {{5.0 5.5} {6.3 6.8}}            ;# MIDN MIDP, Metal5
 set col_bus [list [list [expr {$row_c + 4}] [expr {$row_c + 8}]] [list [expr {$row_c + 12}] [expr {$row_c + 16}]]]  ;# COLN COLP, TopMetal2
 set top [expr {$row_c + 16}]
 
@@ -81,11 +81,11 @@ set top [expr {$row_c + 16}]
 lassign $rd rd_w rd_l
 lassign $rda rda_w rda_l
 # Magic's rppd (guard 0) from its corner x y: poly x..x+w, heads at y+0.19 and y+l+0.67.
-set rda_n -7.6                                       ;# north heads: AUXEN, AUXEP
+set rda_n -9.2                                       ;# north heads: AUXEN, AUXEP
 set rda_y [expr {$rda_n - 0.67 - $rda_l}]
 set rda_s [expr {$rda_y + 0.19}]                     ;# south heads: the middle node
 set rda_x [expr {$rda_w / 2.0 + 0.5}]                ;# centres at -rda_x and rda_x
-set rd_n -14.5                                       ;# north head: EN
+set rd_n -16.0                                       ;# north head: EN
 set rd_y [expr {$rd_n - 0.67 - $rd_l}]
 set rd_s [expr {$rd_y + 0.19}]                       ;# south head: EP
 set emit_bus [list [list [expr {$rd_n + 1}] [expr {$rd_n + 5}]] [list [expr {$rd_s - 5}] [expr {$rd_s - 1}]]]  ;# EN EP, TopMetal2
@@ -152,8 +152,8 @@ foreach col $columns origin $origins {
 
         # Middle node: a tower from the strap to its Metal5 bus, on a Metal4 riser across both.
         rect m4 [expr {$xc - 0.5}] [lindex $mid_bus 0 0] [expr {$xc + 0.5}] [lindex $mid_bus 1 1]
-        via via2 m2 m3 [expr {$xc - 0.3}] 4.95 [expr {$xc + 0.3}] 5.55
-        rect via3 [expr {$xc - 0.3}] 4.95 [expr {$xc + 0.3}] 5.55
+        via via2 m2 m3 [expr {$xc - 0.3}] 5.65 [expr {$xc + 0.3}] 6.15
+        rect via3 [expr {$xc - 0.3}] 5.65 [expr {$xc + 0.3}] 6.15
         lassign [lindex $mid_bus $t] b1 b2
         via via4 m4 m5 [expr {$xc - 0.3}] [expr {$b1 + 0.05}] [expr {$xc + 0.3}] [expr {$b2 - 0.05}]
 
@@ -262,5 +262,5 @@ tag GND m1 0 -2.88
 
 select top cell
 gds write bvd_core.gds
-exec klayout -zz -rd gds=bvd_core.gds -rd cell=bvd_core -r $here/extblock.py
+puts [exec klayout -zz -rd gds=bvd_core.gds -rd cell=bvd_core -r $here/extblock.py 2>@1]
 quit -noprompt
