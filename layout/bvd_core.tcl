@@ -71,11 +71,11 @@ set shift [expr {-($x - 5.8) / 2.0}]
 set row_c 6.6           ;# row C above row M: the two TRANS 1.29 um apart (npnG2.d, 1.21 um)
 
 # Buses: {N P} tracks, y from and to.
-set base_bus {{-3.9 -3.4} {-6.9 -6.4}}       ;# VOP VON, Metal3, 2.5 um apart
+set base_bus {{-3.6 -3.1} {-7.1 -6.6}}       ;# VOP VON, Metal3, 3 um apart
 set casb_bus {{3.8 4.3} {2.2 2.7}}           ;# CASBN CASBP, Metal4
 set mid_bus {{5.0 5.5} {6.3 6.8}}            ;# MIDN MIDP, Metal5
-set col_bus [list [list [expr {$row_c + 4}] [expr {$row_c + 8}]] [list [expr {$row_c + 12}] [expr {$row_c + 16}]]]  ;# COLN COLP, TopMetal2
-set top [expr {$row_c + 16}]
+set col_bus [list [list [expr {$row_c + 4}] [expr {$row_c + 8}]] [list [expr {$row_c + 14}] [expr {$row_c + 18}]]]  ;# COLN COLP, TopMetal2, 6 um apart
+set top [expr {$row_c + 18}]
 
 # Resistors: the auxiliary pair under Q9 and Q10, the degeneration resistor under both.
 lassign $rd rd_w rd_l
@@ -109,10 +109,10 @@ foreach col $columns origin $origins {
         identify $name
     }
 
-    # Row M base: the bar widened away from the emitter plate, a Metal2 drop across both base buses.
-    rect m1 [expr {$ox - 0.975}] -2.0 [expr {$ox + $e + 0.975}] -1.02
-    via via1 m1 m2 [expr {$xc - 0.45}] -1.95 [expr {$xc + 0.45}] -1.55
-    rect m2 [expr {$xc - 0.5}] [expr {[lindex $base_bus 1 0] - 0.1}] [expr {$xc + 0.5}] -1.5
+    # Row M base: a Metal2 drop from the middle of the bar across both base buses. The bar alone
+    # spreads the base current (under 1 mA), which keeps the base away from the emitter stack.
+    rect m2 [expr {$xc - 0.5}] [expr {[lindex $base_bus 1 0] - 0.1}] [expr {$xc + 0.5}] -1.04
+    rect via1 [expr {$xc - 0.45}] -1.24 [expr {$xc + 0.45}] -1.04
     lassign [lindex $base_bus $t] b1 b2
     via via2 m2 m3 [expr {$xc - 0.3}] [expr {$b1 + 0.05}] [expr {$xc + 0.3}] [expr {$b2 - 0.05}]
 
