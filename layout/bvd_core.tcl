@@ -219,7 +219,9 @@ foreach name {xrda1 xrda2} sign {-1 1} {
     head $h1 $h2 $rda_n
     rect m5 $h1 [expr {$rda_n - 0.185}] $h2 [expr {$rda_n + 1.5}]
     rect via4 [expr {$h1 + 0.05}] [expr {$rda_n - 0.1}] [expr {$h2 - 0.05}] [expr {$rda_n + 0.1}]
-    topvia1 [expr {$xc - 7.68}] [expr {$rda_n + 0.3}] [expr {$xc + 7.68}] [expr {$rda_n + 1.5}]
+    # TopVia1 under the drop's pad, at most 15.4 um of it (18 cuts)
+    set half [expr {min(7.68, $rda_w / 2.0 - 0.4, $rda_x - 1.14)}]
+    topvia1 [expr {$xc - $half}] [expr {$rda_n + 0.3}] [expr {$xc + $half}] [expr {$rda_n + 1.5}]
     # South head: the middle node, joined to the other one by a Metal3 plate 4 um high.
     rect m3 $h1 [expr {$rda_s - 0.185}] $h2 [expr {$rda_s + 0.185}]
     rect via2 [expr {$h1 + 0.05}] [expr {$rda_s - 0.1}] [expr {$h2 - 0.05}] [expr {$rda_s + 0.1}]
@@ -230,7 +232,9 @@ set x0 [expr {-$rd_w / 2.0}]
 resistor xrd $rd_w $rd_l $x0 $rd_y
 set h1 [expr {$x0 + 0.07}]
 set h2 [expr {$x0 + $rd_w - 0.07}]
-# Each head (26 mA) goes up to TopMetal1 over its whole length and into its bus through TopVia2.
+# Each head (26 mA) goes up to Metal5 over its whole length, then through TopVia1 and TopVia2 into
+# its bus along a pad that keeps 1.64 um (TM1.b) from the drops of the inner main devices.
+set half [expr {min(19.68, $rd_w / 2.0 - 0.4, [dict get $centre Q6b] - 4.0)}]
 foreach y [list $rd_n $rd_s] dir {1 -1} bus $emit_bus {
     head $h1 $h2 $y
     set far [expr {$y + 5 * $dir}]
@@ -238,8 +242,8 @@ foreach y [list $rd_n $rd_s] dir {1 -1} bus $emit_bus {
     rect via4 [expr {$h1 + 0.05}] [expr {$y - 0.1}] [expr {$h2 - 0.05}] [expr {$y + 0.1}]
     set near [expr {$y + 1.02 * $dir}]
     set end [expr {$y + 4.68 * $dir}]
-    topvia1 -19.68 [expr {min($near, $end)}] 19.68 [expr {max($near, $end)}]
-    rect via6 -19.68 [lindex $bus 0] 19.68 [lindex $bus 1]
+    topvia1 -$half [expr {min($near, $end)}] $half [expr {max($near, $end)}]
+    rect via6 -$half [lindex $bus 0] $half [lindex $bus 1]
 }
 
 # Ports, on metal in this cell.

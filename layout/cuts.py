@@ -39,17 +39,20 @@ for inst in sorted(top.each_inst(), key=lambda inst: (inst.dcplx_trans.disp.y, i
         print(f"Nx={nx:<2} x={ox + e / 2:7.2f} {'drop onto its TopMetal2 bus':30} " + " " * 45 +
               f"{count('TopVia2', ox + e / 2 - 2.1, y1, ox + e / 2 + 2.1, y2):8d}  {10.0 * count('TopVia2', ox + e / 2 - 2.1, y1, ox + e / 2 + 2.1, y2):6.1f}")
 
-# Each resistor head: Via1 to Via4 along it, and for a head that goes on to a TopMetal2 bus, the
-# TopVia1 and TopVia2 cuts of its pad (|x| < 20.1 um, 5.1 um beyond the head, as layout/bvd_core.tcl draws them).
+# Each resistor head: Via1 to Via4 along it; the TopVia1 cuts on the Metal5 that its stack reaches,
+# and the TopVia2 cuts in the TopMetal1 pads above them.
 poly = pya.Region(top.begin_shapes_rec(layout.layer(5, 0)))
+metal5 = pya.Region(top.begin_shapes_rec(layout.layer(67, 0))).merged()
+metal6 = pya.Region(top.begin_shapes_rec(layout.layer(126, 0))).merged()
 for body in pya.Region(top.begin_shapes_rec(layout.layer(128, 0))).merged().each():
     centre = body.bbox().center().to_dtype(layout.dbu)
     for head in (poly.interacting(pya.Region(body)) - pya.Region(body)).merged().each():
         box = head.bbox().to_dtype(layout.dbu)
-        side, outward = ("north", 1) if box.center().y > centre.y else ("south", -1)
+        side = "north" if box.center().y > centre.y else "south"
         found = {via: count(via, box.left, box.bottom - 0.3, box.right, box.top + 0.3) for via in ("Via1", "Via2", "Via3", "Via4")}
-        ys = sorted((box.center().y, box.center().y + 5.1 * outward))
-        pads = {via: count(via, max(box.left, -20.1), ys[0], min(box.right, 20.1), ys[1]) for via in ("TopVia1", "TopVia2")}
-        found |= pads if pads["TopVia2"] else {via: 0 for via in pads}
-        used = [found[via] * LIMIT_MA[via] for via in LIMIT_MA if found.get(via)]
-        print(f"rppd w={box.width():<5.4g} x={centre.x:6.2f} {side + ' head':21} " + " ".join(f"{found.get(via, 0):8d}" for via in LIMIT_MA) + f"  {min(used):6.1f}")
+        strip = metal5.interacting(cuts["Via4"].interacting(pya.Region(head)))
+        landing = cuts["TopVia1"].inside(strip)
+        found["TopVia1"] = landing.count()
+        found["TopVia2"] = cuts["TopVia2"].inside(metal6.interacting(landing)).count() if found["TopVia1"] else 0
+        used = [found[via] * LIMIT_MA[via] for via in LIMIT_MA if found[via]]
+        print(f"rppd w={box.width():<5.4g} x={centre.x:6.2f} {side + ' head':21} " + " ".join(f"{found[via]:8d}" for via in LIMIT_MA) + f"  {min(used):6.1f}")
