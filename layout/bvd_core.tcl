@@ -6,8 +6,8 @@
 #
 # Floorplan, south to north: EP bus, degeneration resistor, EN bus, auxiliary emitter resistors,
 # base buses, row M (main pair ABBA, auxiliary pair in the middle), the middle channel (cascode-base
-# and middle-node buses), row C (each cascode over its own device), collector buses. The columns are
-# mirrored about x = 0: N side Q5a Q6a Q9 | Q10 Q6b Q5b P side, with Q5 (N) outside and Q6 (P) inside.
+# and middle-node buses), row C (each cascode over its own device), collector buses. The columns
+# Q5a Q6a Q9 | Q10 Q6b Q5b are mirrored about x = 0: Q5 (OUTN side) outside, Q6 (OUTP side) inside.
 # Every drop to a pair of buses crosses both and is joined to its own by a via, so that the N and P
 # nets have the same length of wire. Metal widths carry the held overdrive at the kit's maximum
 # current densities (SG13G2 process specification, section 2.15): Metal2 to Metal5 2 mA/um,
