@@ -63,6 +63,8 @@ Run the tests of the measurement code:
 
 `make signoff` runs the whole sign-off, and `.ci/run` is what CI runs. `signoff sim signoff/eam_driver.toml BENCH --corner tt` runs one bench at one corner while you design.
 
+The output core is also drawn: `make layout` writes `build/layout/bvd_core.gds` with Magic from the kit's device generators, and `signoff run signoff/bvd_core.toml` checks it (DRC, LVS, extraction and the core's peak-VCE row on the extracted layout). `doc/blocks/bvd_core_layout.rst` describes the layout.
+
 ## Layout of the repository
 
 | Folder | Contents |
@@ -71,6 +73,7 @@ Run the tests of the measurement code:
 | `benches/` | ngspice testbenches, one a row group, and their shared fixture |
 | `measure/` | measurement code (eye, level mismatch, compression, bandwidth) and the bench post scripts |
 | `rtl/` | the test sequencer |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `layout/` | the Magic script that draws the output core, and its KLayout helpers |
+| `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `doc/` | block notes, the design-review table and the design failures |
-| `tests/` | tests of the measurement code, with their inputs in `tests/cases/` |
+| `tests/` | tests of the measurement code, with their inputs in `tests/cases/`, and planted faults in `tests/faults/` |
