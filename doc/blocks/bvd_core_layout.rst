@@ -112,7 +112,7 @@ AUXMIDN         2.4      10.7         13.2    AUXMIDP         2.4      10.7     
 AUXCB           1.6      4.1          5.7
 =============== ======== ============ ======= =============== ======== ============ =======
 
-The two sides agree within 3% on every net but the emitters. EN and EP differ by 7 fF, because the EN bus runs
+The two sides agree within 4% on every net but the emitters. EN and EP differ by 7 fF, because the EN bus runs
 over the middle node of the auxiliary resistors (7.0 fF from EN to it) while the EP bus runs over bare substrate. At
 the emitters, behind 2.1 ohm of degeneration and the devices' own re, that difference has no effect below 1 THz.
 The largest coupling, 28.7 fF from EN to EP, lies across the 4.2 ohm resistor and does nothing either.
