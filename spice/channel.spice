@@ -10,8 +10,8 @@ xshift FOP FON LSP LSN VSHIFT IB_LS VCC_FE GND level_shifter
 xvga LSP LSN VOP VON VGAIN VPEAK IB_VGA IB_BLEED VCC_FE GND vga
 
 * output stage
-xcore VOP VON COLP COLN MIDP MIDN CASBP CASBN AUXMIDP AUXMIDN AUXCB EP EN AUXEP AUXEN GND bvd_core
-xnet COLP COLN MIDP MIDN CASBP CASBN AUXMIDP AUXMIDN AUXCB EP EN AUXEP AUXEN OUTP OUTN EAM_BIAS IB_TAIL IB_OUT VCC_OUT VCC_FE GND output_network
+xcore VOP VON COLP COLN MIDP MIDN CASBP CASBN AUXMIDP AUXMIDN AUXCB EP EN EMID AUXEP AUXEN GND bvd_core
+xnet COLP COLN MIDP MIDN CASBP CASBN AUXMIDP AUXMIDN AUXCB EP EN EMID AUXEP AUXEN OUTP OUTN EAM_BIAS IB_TAIL IB_OUT VCC_OUT VCC_FE GND output_network
 
 * production test path
 xtest INP INN OUTP TEST TEN D0 D1 TRST_N TSTART VCC_FE VDD_DIG GND test_block

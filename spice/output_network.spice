@@ -1,5 +1,5 @@
 * BVD output network
-.subckt output_network COLP COLN MIDP MIDN CASBP CASBN AUXMIDP AUXMIDN AUXCB EP EN AUXEP AUXEN OUTP OUTN EAM_BIAS IB_TAIL IB_OUT VCC_OUT VCC_FE GND
+.subckt output_network COLP COLN MIDP MIDN CASBP CASBN AUXMIDP AUXMIDN AUXCB EP EN EMID AUXEP AUXEN OUTP OUTN EAM_BIAS IB_TAIL IB_OUT VCC_OUT VCC_FE GND
 
 * terminate the collectors
 xrbtp VCC_OUT COLP GND rppd w=40u l=4.35u b=0 ; 30 ohm, 40 um wide for 51 mA held overdrive
@@ -14,18 +14,18 @@ cpadp OUTP GND 40f ; estimated pad load, no pad cell chosen yet
 cpadn OUTN GND 40f ; estimated pad load, no pad cell chosen yet
 
 * load the auxiliary pair
-xrap VA CASBP GND rppd w=20u l=2.85u b=0 ; 39 ohm, cascode base rests 0.275 V below VA
-xran VA CASBN GND rppd w=20u l=2.85u b=0 ; same as xrap
-xcap VA CASBP cap_cmim w=12u l=12u ; 216 fF, absorbs the stored charge of a saturated cascode at release
+xrap VA CASBP GND rppd w=20u l=3.35u b=0 ; 47 ohm, cascode base rests 0.33 V below VA
+xran VA CASBN GND rppd w=20u l=3.35u b=0 ; same as xrap
+xcap VA CASBP cap_cmim w=12u l=12u ; 216 fF, set on the release transient of a held overdrive
 xcan VA CASBN cap_cmim w=12u l=12u ; same as xcap
 
 * drop VCC_OUT to VA
-xrva VCC_OUT VA GND rppd w=40u l=4.75u b=0 ; 32.5 ohm, 0.455 V with the 14 mA auxiliary current
+xrva VCC_OUT VA GND rppd w=40u l=4.04u b=0 ; 28 ohm, 0.40 V with the 14 mA auxiliary current
 xcva VA GND cap_cmim w=50u l=50u ; 3.75 pF
 
 * bias the auxiliary cascodes
 * A 2 mA drop keeps the beta spread of the auxiliary cascode base current under 10 mV.
-xrcb VCC_OUT AUXCB GND rppd w=4u l=5.8u b=0 ; 382 ohm, 0.765 V below VCC_OUT
+xrcb VCC_OUT AUXCB GND rppd w=4u l=5.3u b=0 ; 362 ohm, with the base currents 0.78 V below VCC_OUT
 xccb AUXCB GND cap_cmim w=30u l=30u ; 1.35 pF, AC ground for the common-base devices
 
 * mirror IB_OUT into the keep-alive and AUXCB sinks
@@ -41,14 +41,15 @@ xmcb AUXCB IB_OUT GND GND sg13_hv_nmos w=200u l=1u ng=40 ad=60p as=60p pd=280u p
 * capacitance injects above a few tens of MHz.
 xctin IB_TAIL GND cap_cmim w=81.6u l=81.6u ; 10 pF, pole near 30 MHz with the diode
 xmt0 IB_TAIL IB_TAIL GND GND sg13_hv_nmos w=20u l=1u ng=4 ad=6p as=6p pd=28u ps=28u ; 200 uA reference near 1.05 V
-xmt1 tref IB_TAIL GND GND sg13_hv_nmos w=50u l=1u ng=10 ad=15p as=15p pd=70u ps=70u ; 0.5 mA
-xmp0 tref tref VCC_OUT VCC_OUT sg13_hv_pmos w=80u l=1u ng=8 ad=24p as=24p pd=100u ps=100u ; wide for low VSG
-xmp1 tdiode tref VCC_OUT VCC_OUT sg13_hv_pmos w=80u l=1u ng=8 ad=24p as=24p pd=100u ps=100u ; same as xmp0
+xmt1 tref IB_TAIL GND GND sg13_hv_nmos w=48.5u l=1u ng=10 ad=14.6p as=14.6p pd=68u ps=68u ; 0.485 mA, sets I_T x R_BT at 1.34 V
+xmp0 tref tref VCC_OUT VCC_OUT sg13_hv_pmos w=80u l=1u ng=10 ad=24p as=24p pd=100u ps=100u ; wide for low VSG
+xmp1 tdiode tref VCC_OUT VCC_OUT sg13_hv_pmos w=176u l=1u ng=22 ad=53p as=53p pd=220u ps=220u ; 2.2 times xmp0, 1.15 mA
 
 * set the tail reference
-xrcol tdiode tcoll GND rppd w=2u l=4.3u b=0 ; 594 ohm, keeps the reference VCE near 1.34 V
-xqref tcoll tbase eref GND npn13G2 Nx=1 ; 0.5 mA
-xrref eref GND GND rppd w=2u l=1.5u b=0 ; sets the tail ratio with the emitter resistors below
+xrcol tdiode tcoll GND rppd w=2u l=7.4u b=0 ; 1 kohm, reference VCE near 0.55 V heats it as much as a tail device
+xqref tcoll tbref eref GND npn13G2 Nx=1 ; 1.15 mA, the tail density
+xrbref tbase tbref GND rppd w=1u l=19.7u b=0 ; 5.2 kohm, 52 times the filter resistor, so that the base currents drop the same
+xrref eref GND GND rppd w=2u l=0.4u b=0 ; 87 ohm, 0.10 V like the tail emitters
 xqhelp VCC_FE tdiode tbase GND npn13G2 Nx=1 selft=0 ; beta helper, collector on VCC_FE to stay below 1.6 V VCE
 xrhelp tbase GND GND rppd w=1u l=85u b=0 ; 22 kohm, 50 uA minimum helper current
 xctb tbase GND cap_cmim w=30u l=30u ; 1.35 pF
@@ -75,6 +76,9 @@ xrta1 eta1 GND GND rppd w=20u l=0.83u b=0 ; 14.3 ohm, 0.10 V
 xqta2 AUXEP tbias eta2 GND npn13G2 Nx=6 ; same as xqta1
 xrta2 eta2 GND GND rppd w=20u l=0.83u b=0 ; same as xrta1
 
+* hold the main emitters' common mode
+xcem EMID GND cap_cmim w=36.5u l=36.5u ; 2 pF
+
 * decouple the supplies
 xcdo1 VCC_OUT GND cap_cmim w=50u l=50u ; 3.75 pF each
 xcdo2 VCC_OUT GND cap_cmim w=50u l=50u ; same as xcdo1
@@ -88,6 +92,7 @@ cwbp CASBP GND 5f ; estimated wire load
 cwbn CASBN GND 5f ; estimated wire load
 cwep EP GND 5f ; estimated wire load
 cwen EN GND 5f ; estimated wire load
+cwem EMID GND 3f ; estimated wire load
 cwaep AUXEP GND 3f ; estimated wire load
 cwaen AUXEN GND 3f ; estimated wire load
 .ends output_network
