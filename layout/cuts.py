@@ -5,7 +5,6 @@ import pya
 
 LIMIT_MA = {"Via1": 0.4, "Via2": 0.4, "Via3": 0.4, "Via4": 0.4, "TopVia1": 1.4, "TopVia2": 10.0}
 LAYER = {"Via1": (19, 0), "Via2": (29, 0), "Via3": (49, 0), "Via4": (66, 0), "TopVia1": (125, 0), "TopVia2": (133, 0)}
-ROW_C = 6.6  # as in layout/bvd_core.tcl
 
 layout = pya.Layout()
 layout.read(gds)
@@ -14,30 +13,44 @@ cuts = {name: pya.Region(top.begin_shapes_rec(layout.layer(*layer))) for name, l
 
 
 def count(name, x1, y1, x2, y2):
-    box = pya.Region(pya.DBox(x1, y1, x2, y2).to_itype(layout.dbu))
+    box = pya.Region(pya.DBox(x1, min(y1, y2), x2, max(y1, y2)).to_itype(layout.dbu))
     return cuts[name].inside(box).count()
 
 
-print(f"{'device':14} {'path':30} " + " ".join(f"{name:>8}" for name in LIMIT_MA) + "  least mA")
-for inst in sorted(top.each_inst(), key=lambda inst: (inst.dcplx_trans.disp.y, inst.dcplx_trans.disp.x)):
-    name = inst.cell.name
-    if not name.startswith("npn13G2_nx"):
-        continue
-    nx = int(name.removeprefix("npn13G2_nx"))
+def report(label, found):
+    used = [found[via] * LIMIT_MA[via] for via in LIMIT_MA if found[via]]
+    print(f"{label:44} " + " ".join(f"{found[via]:8d}" for via in LIMIT_MA) + f"  {min(used):6.1f}")
+
+
+print(f"{'device and path':44} " + " ".join(f"{name:>8}" for name in LIMIT_MA) + "  least mA")
+# Paths in the device's own frame (a device turned over has y negated): the emitter plate up to
+# TopMetal1, and the collector bar with its widened Metal1 and, for a cascode, its stack to TopMetal1.
+main_nx = max(int(cell.name.removeprefix("npn13G2_nx")) for cell in layout.each_cell() if cell.name.startswith("npn13G2_nx"))
+instances = [inst for inst in top.each_inst() if inst.cell.name.startswith("npn13G2_nx")]
+for inst in sorted(instances, key=lambda inst: (-inst.dcplx_trans.disp.y, inst.dcplx_trans.disp.x)):
+    nx = int(inst.cell.name.removeprefix("npn13G2_nx"))
     ox, oy = inst.dcplx_trans.disp.x, inst.dcplx_trans.disp.y
+    sign = -1 if inst.dcplx_trans.is_mirror() else 1
     e = 1.85 * (nx - 1)
     x1, x2 = ox - 0.95, ox + e + 0.95
-    paths = [("emitter, plate to TopMetal1", (-0.8, 0.8)), ("collector, to the middle node", (1.0, 2.45))] if oy < 1 else \
-            [("collector, to TopMetal1", (ROW_C + 1.0, ROW_C + 2.45))]
-    for path, (y1, y2) in paths:
-        found = {via: count(via, x1, y1, x2, y2) for via in LIMIT_MA}
-        used = [found[via] * LIMIT_MA[via] for via in LIMIT_MA if found[via]]
-        print(f"Nx={nx:<2} x={ox + e / 2:7.2f} {path:30} " + " ".join(f"{found[via]:8d}" for via in LIMIT_MA) + f"  {min(used):6.1f}")
-    if nx == max(int(cell.name.removeprefix("npn13G2_nx")) for cell in layout.each_cell() if cell.name.startswith("npn13G2_nx")):
-        # a main device's drop onto its bus (emitter from row M, collector from row C)
-        y1, y2 = (-40, 0) if oy < 1 else (ROW_C, 40)
-        print(f"Nx={nx:<2} x={ox + e / 2:7.2f} {'drop onto its TopMetal2 bus':30} " + " " * 45 +
-              f"{count('TopVia2', ox + e / 2 - 2.1, y1, ox + e / 2 + 2.1, y2):8d}  {10.0 * count('TopVia2', ox + e / 2 - 2.1, y1, ox + e / 2 + 2.1, y2):6.1f}")
+    # Which of the rows: the main devices and cascodes face up; row N (the size of the main devices)
+    # and the auxiliary block face down. Row N carries no current and is left out.
+    if sign < 0 and nx == main_nx:
+        continue
+    neighbours = [other for other in instances if other.cell.name == inst.cell.name and other.dcplx_trans.disp.x == ox]
+    below = any(sign * (other.dcplx_trans.disp.y - oy) > 0 for other in neighbours if other.dcplx_trans.is_mirror() == (sign < 0))
+    name = f"Nx={nx:<2} x={ox + e / 2:7.2f} y={oy:6.2f}"
+    if below:
+        # a device with its cascode on the collector side
+        report(f"{name} emitter, plate to TopMetal1", {via: count(via, x1, oy - 0.8, x2, oy + 0.8) for via in LIMIT_MA})
+        report(f"{name} collector, to the middle node", {via: count(via, x1, oy + sign * 1.0, x2, oy + sign * 2.45) for via in LIMIT_MA})
+    else:
+        report(f"{name} collector, to TopMetal1", {via: count(via, x1, oy + sign * 1.0, x2, oy + sign * 3.45) for via in LIMIT_MA})
+    if nx == main_nx:
+        # the drop onto its TopMetal2 bus: below the emitter of a main device, above the collector of a cascode
+        y1, y2 = (oy - 12, oy) if below else (oy, oy + 20)
+        found = count("TopVia2", ox + e / 2 - 3.1, y1, ox + e / 2 + 3.1, y2)
+        print(f"{name + ' drop onto its TopMetal2 bus':44} " + " " * 45 + f"{found:8d}  {10.0 * found:6.1f}")
 
 # Each resistor head: Via1 to Via4 along it; the TopVia1 cuts on the Metal5 that its stack reaches,
 # and the TopVia2 cuts in the TopMetal1 pads above them.
@@ -54,5 +67,4 @@ for body in pya.Region(top.begin_shapes_rec(layout.layer(128, 0))).merged().each
         landing = cuts["TopVia1"].inside(strip)
         found["TopVia1"] = landing.count()
         found["TopVia2"] = cuts["TopVia2"].inside(metal6.interacting(landing)).count() if found["TopVia1"] else 0
-        used = [found[via] * LIMIT_MA[via] for via in LIMIT_MA if found[via]]
-        print(f"rppd w={box.width():<5.4g} x={centre.x:6.2f} {side + ' head':21} " + " ".join(f"{found[via]:8d}" for via in LIMIT_MA) + f"  {min(used):6.1f}")
+        report(f"rppd w={box.width():<5.4g} x={centre.x:6.2f} y={centre.y:6.2f} {side} head", found)
