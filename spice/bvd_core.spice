@@ -11,9 +11,10 @@ xq6b MIDP VON EP GND npn13G2 Nx=9 ; same as xq5a
 
 * degenerate the main pair
 * The tails are split, so these resistors carry no current at rest. The centre tap is decoupled in
-* the network, so that the emitters cannot dip together when the pair switches.
-xrdn EN EMID GND rppd w=60u l=0.35u b=0 ; 2.65 ohm a side plus the devices' own re
-xrdp EMID EP GND rppd w=60u l=0.35u b=0 ; same as xrdn
+* the network, so that the emitters cannot dip together when the pair switches. The kit draws rppd
+* no shorter than 0.5 um (Rppd.e), so the width sets the value.
+xrdn EN EMID GND rppd w=74.5u l=0.5u b=0 ; 2.65 ohm a side plus the devices' own re
+xrdp EMID EP GND rppd w=74.5u l=0.5u b=0 ; same as xrdn
 
 * stack the main cascodes
 xq7a COLN CASBN MIDN GND npn13G2 Nx=9 ; same area and current as the main devices
