@@ -92,16 +92,16 @@ set row_ac [expr {$row_a - 6.6}]    ;# Q11 and Q12, turned over
 
 # Buses: {N P} tracks, y from and to.
 set base_bus {{-2.3 -2.0} {-5.1 -4.8}}       ;# VOP VON, Metal3, in the base channel
-set mid_bus {{2.85 3.15} {4.05 4.35}}        ;# MIDN MIDP, Metal5, in the middle channel
-set mid_tap {3.35 3.85}                      ;# the middle node's tower from its plate, between them
+set mid_bus {{2.7 3.0} {4.6 4.9}}            ;# MIDN MIDP, Metal5, in the middle channel, a ground shield between
+set mid_tap {3.45 3.95}                      ;# the middle node's tower from its plate, under the shield
 set casb_bus [list [list [expr {$row_c - 1.75}] [expr {$row_c - 1.45}]] [list [expr {$row_c - 2.75}] [expr {$row_c - 2.45}]]]  ;# CASBN CASBP, Metal3
 proc low {pair} { return [expr {min([lindex $pair 0 0], [lindex $pair 1 0])}] }
 proc high {pair} { return [expr {max([lindex $pair 0 1], [lindex $pair 1 1])}] }
 # EN EP, TopMetal2, over row M's bases and row N; the drops end 2.7 um above the TopMetal1 of Q9 and Q10.
 set emit_bus [list {-4.0 -0.1} [list [expr {$row_a + 3.8}] [expr {$row_a + 7.7}]]]
-# COLN COLP, TopMetal2, 6 um apart. Each is fed from its port in the middle, so that either half
-# carries one cascode's current (26.5 mA) and 2 um is enough.
-set col_bus [list [list [expr {$row_c + 3.7}] [expr {$row_c + 5.7}]] [list [expr {$row_c + 11.7}] [expr {$row_c + 13.7}]]]
+# COLN COLP, TopMetal2, 10 um apart and clear of the collector pads. Each is fed from its port in the
+# middle, so that either half carries one cascode's current (26.5 mA) and 2 um is enough.
+set col_bus [list [list [expr {$row_c + 6.7}] [expr {$row_c + 8.7}]] [list [expr {$row_c + 18.7}] [expr {$row_c + 20.7}]]]
 set top [lindex $col_bus 1 1]
 set bottom [lindex $emit_bus 1 0]
 
@@ -259,11 +259,28 @@ foreach track $mid_bus { rect m5 [expr {$xa - 0.5}] [lindex $track 0] [expr {$xb
 foreach track $casb_bus { rect m3 [expr {$xa - $e / 2.0 - 1.9}] [lindex $track 0] [expr {$xb + $e / 2.0 + 1.9}] [lindex $track 1] }
 foreach track $col_bus { rect m7 [expr {$xa - 2}] [lindex $track 0] [expr {$xb + 2}] [lindex $track 1] }
 
-# Substrate ties: contacts along the outer rings of row N and of the auxiliary block. Row C has none,
-# which keeps its collector stacks clear of ground metal.
+# Substrate ties: contacts along the outer rings of row N and of the auxiliary block, and on the
+# outer sides of rows N, M and C, joined by a Metal1 strip down each side. Row C has none along its
+# top, which keeps its collector stacks clear of ground metal.
 set tie_x1 [expr {$xa - $e / 2.0 - 3.05}]
 set tie_x2 [expr {$xb + $e / 2.0 + 3.05}]
 rect ptapc $tie_x1 [expr {$row_n - 3.48}] $tie_x2 [expr {$row_n - 3.18}]
+foreach x [list [expr {$tie_x1 + 0.15}] [expr {$tie_x2 - 0.15}]] {
+    rect m1 [expr {$x - 0.2}] [expr {$row_n - 3.48}] [expr {$x + 0.2}] [expr {$row_c + 3.48}]
+    foreach y0 [list $row_n 0 $row_c] lo {-3.48 -3.03 -3.03} hi {3.03 3.48 3.48} {
+        rect ptapc [expr {$x - 0.15}] [expr {$y0 + $lo}] [expr {$x + 0.15}] [expr {$y0 + $hi}]
+    }
+}
+
+# Ground shield between the middle-node buses (Metal5), tied to the side strips. It takes most of
+# the coupling from MIDN to MIDP, which raises the cascodes' peak VCE more than capacitance to ground.
+set shield [expr {([lindex $mid_bus 0 1] + [lindex $mid_bus 1 0]) / 2.0}]
+rect m5 [expr {$tie_x1 - 0.05}] [expr {$shield - 0.15}] [expr {$tie_x2 + 0.05}] [expr {$shield + 0.15}]
+foreach x [list [expr {$tie_x1 + 0.15}] [expr {$tie_x2 - 0.15}]] {
+    foreach {cut lower upper} {via1 m1 m2 via2 m2 m3 via3 m3 m4 via4 m4 m5} {
+        via $cut $lower $upper [expr {$x - 0.15}] [expr {$shield - 0.15}] [expr {$x + 0.15}] [expr {$shield + 0.15}]
+    }
+}
 rect ptapc [expr {[lindex $aux_x 0] - 3.05}] [expr {$row_ac - 3.48}] [expr {[lindex $aux_x 1] + $ea + 3.05}] [expr {$row_ac - 3.18}]
 
 # Resistors: Magic's generator, with separate contacts (bar 0).
