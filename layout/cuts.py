@@ -48,7 +48,7 @@ for inst in sorted(instances, key=lambda inst: (-inst.dcplx_trans.disp.y, inst.d
         report(f"{name} collector, to TopMetal1", {via: count(via, x1, oy + sign * 1.0, x2, oy + sign * 3.45) for via in LIMIT_MA})
     if nx == main_nx:
         # the drop onto its TopMetal2 bus: below the emitter of a main device, above the collector of a cascode
-        y1, y2 = (oy - 12, oy) if below else (oy, oy + 20)
+        y1, y2 = (oy - 12, oy) if below else (oy, oy + 30)
         found = count("TopVia2", ox + e / 2 - 3.1, y1, ox + e / 2 + 3.1, y2)
         print(f"{name + ' drop onto its TopMetal2 bus':44} " + " " * 45 + f"{found:8d}  {10.0 * found:6.1f}")
 
