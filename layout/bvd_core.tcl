@@ -91,10 +91,17 @@ set row_a [expr {$row_n - 6.6}]     ;# Q9 and Q10, turned over
 set row_ac [expr {$row_a - 6.6}]    ;# Q11 and Q12, turned over
 
 # Buses: {N P} tracks, y from and to.
-set base_bus {{-2.3 -2.0} {-5.1 -4.8}}       ;# VOP VON, Metal3, in the base channel
+set base_bus {{-2.3 -2.0} {-5.1 -4.8}}       ;# upper and lower, Metal3, in the base channel
+# VOP takes the upper track west of the axis and the lower one east of it, VON the others, so that
+# both see the row M emitters on one half and row N on the other.
+proc base_track {side x} {
+    return [lindex $::base_bus [expr {($side eq "N") == ($x < 0) ? 0 : 1}]]
+}
 set mid_bus {{2.7 3.0} {4.6 4.9}}            ;# MIDN MIDP, Metal5, in the middle channel, a ground shield between
 set mid_tap {3.45 3.95}                      ;# the middle node's tower from its plate, under the shield
-set casb_bus [list [list [expr {$row_c - 1.75}] [expr {$row_c - 1.45}]] [list [expr {$row_c - 2.75}] [expr {$row_c - 2.45}]]]  ;# CASBN CASBP, Metal3
+# CASBN CASBP, Metal3, 0.4 um apart: the 9 fF between them holds the two cascode bases together
+# when a held overdrive is released, which takes about 3 mV off the cascodes' peak VCE.
+set casb_bus [list [list [expr {$row_c - 1.75}] [expr {$row_c - 1.45}]] [list [expr {$row_c - 2.45}] [expr {$row_c - 2.15}]]]
 proc low {pair} { return [expr {min([lindex $pair 0 0], [lindex $pair 1 0])}] }
 proc high {pair} { return [expr {max([lindex $pair 0 1], [lindex $pair 1 1])}] }
 # EN EP, TopMetal2, over row M's bases and row N; the drops end 2.7 um above the TopMetal1 of Q9 and Q10.
@@ -118,7 +125,7 @@ foreach col $columns xc $centres {
     # alone spreads the base current (under 1 mA), which keeps the base away from the emitter stack.
     rect m2 [expr {$xc - 0.25}] [expr {$row_n + 1.02}] [expr {$xc + 0.25}] -1.02
     rect via1 [expr {$xc - 0.2}] -1.24 [expr {$xc + 0.2}] -1.04
-    lassign [lindex $base_bus $t] b1 b2
+    lassign [base_track $side $xc] b1 b2
     via via2 m2 m3 [expr {$xc - 0.2}] [expr {$b1 + 0.05}] [expr {$xc + 0.2}] [expr {$b2 - 0.05}]
 
     # Row N emitter tied to its base: the plate widened over the whole base bar.
@@ -213,7 +220,7 @@ foreach main {Q9 Q10} cascode {Q11 Q12} ox $aux_x sign {-1 1} {
     via via3 m3 m4 [expr {$xr - 0.2}] [expr {$row_a + 0.94}] [expr {$xr + 0.2}] [expr {$row_a + 1.34}]
     rect m4 [expr {$xr - 0.25}] [expr {$row_a + 0.89}] [expr {$xr + 0.25}] [high $base_bus]
     set t [expr {$sign < 0 ? 0 : 1}]
-    lassign [lindex $base_bus $t] b1 b2
+    lassign [base_track [expr {$sign < 0 ? "N" : "P"}] $xr] b1 b2
     via via3 m3 m4 [expr {$xr - 0.2}] [expr {$b1 + 0.05}] [expr {$xr + 0.2}] [expr {$b2 - 0.05}]
 
     # Emitter (16 mA): stack over the plate to a TopMetal1 pad, which runs out to its resistor.
@@ -254,7 +261,19 @@ rect m1 [expr {[lindex $aux_x 0] + $ea + 0.975}] [expr {$row_ac + 1.02}] [expr {
 # Buses, each spanning the outer columns.
 set xa [lindex $centres 0]
 set xb [lindex $centres 3]
-foreach track $base_bus { rect m3 [expr {$xa - 0.5}] [lindex $track 0] [expr {$xb + 0.5}] [lindex $track 1] }
+lassign $base_bus upper lower
+set middle [expr {([lindex $upper 0] + [lindex $lower 1]) / 2.0}]
+rect m3 [expr {$xa - 0.5}] [lindex $upper 0] -0.65 [lindex $upper 1]       ;# VOP, west
+rect m3 0.65 [lindex $lower 0] [expr {$xb + 0.5}] [lindex $lower 1]        ;# VOP, east
+rect m3 [expr {$xa - 0.5}] [lindex $lower 0] 0.15 [lindex $lower 1]        ;# VON, west
+rect m3 -0.15 [lindex $upper 0] [expr {$xb + 0.5}] [lindex $upper 1]       ;# VON, east
+# Change tracks at the axis: VON on Metal3, VOP under it on Metal2, crossing it once.
+rect m3 -0.15 [lindex $lower 0] 0.15 [lindex $upper 1]
+via via2 m2 m3 -1.0 [expr {[lindex $upper 0] + 0.05}] -0.7 [expr {[lindex $upper 1] - 0.05}]
+via via2 m2 m3 0.7 [expr {[lindex $lower 0] + 0.05}] 1.0 [expr {[lindex $lower 1] - 0.05}]
+rect m2 -1.05 [expr {$middle - 0.2}] -0.65 [expr {[lindex $upper 1] + 0.05}]
+rect m2 -1.05 [expr {$middle - 0.2}] 1.05 [expr {$middle + 0.2}]
+rect m2 0.65 [expr {[lindex $lower 0] - 0.05}] 1.05 [expr {$middle + 0.2}]
 foreach track $mid_bus { rect m5 [expr {$xa - 0.5}] [lindex $track 0] [expr {$xb + 0.5}] [lindex $track 1] }
 foreach track $casb_bus { rect m3 [expr {$xa - $e / 2.0 - 1.9}] [lindex $track 0] [expr {$xb + $e / 2.0 + 1.9}] [lindex $track 1] }
 foreach track $col_bus { rect m7 [expr {$xa - 2}] [lindex $track 0] [expr {$xb + 2}] [lindex $track 1] }
@@ -277,8 +296,8 @@ foreach x [list [expr {$tie_x1 + 0.15}] [expr {$tie_x2 - 0.15}]] {
 set shield [expr {([lindex $mid_bus 0 1] + [lindex $mid_bus 1 0]) / 2.0}]
 rect m5 [expr {$tie_x1 - 0.05}] [expr {$shield - 0.15}] [expr {$tie_x2 + 0.05}] [expr {$shield + 0.15}]
 foreach x [list [expr {$tie_x1 + 0.15}] [expr {$tie_x2 - 0.15}]] {
-    foreach {cut lower upper} {via1 m1 m2 via2 m2 m3 via3 m3 m4 via4 m4 m5} {
-        via $cut $lower $upper [expr {$x - 0.15}] [expr {$shield - 0.15}] [expr {$x + 0.15}] [expr {$shield + 0.15}]
+    foreach {cut below above} {via1 m1 m2 via2 m2 m3 via3 m3 m4 via4 m4 m5} {
+        via $cut $below $above [expr {$x - 0.15}] [expr {$shield - 0.15}] [expr {$x + 0.15}] [expr {$shield + 0.15}]
     }
 }
 rect ptapc [expr {[lindex $aux_x 0] - 3.05}] [expr {$row_ac - 3.48}] [expr {[lindex $aux_x 1] + $ea + 3.05}] [expr {$row_ac - 3.18}]
@@ -364,8 +383,8 @@ rect via6 [expr {-$reach + 1.5}] [expr {$rd_s - 2.59}] [expr {$h2 - 0.5}] [expr 
 # Ports, on metal in this cell.
 set qa [dict get $centre Q9]
 set qb [dict get $centre Q10]
-tag VOP m3 0 [expr {([lindex $base_bus 0 0] + [lindex $base_bus 0 1]) / 2}]
-tag VON m3 0 [expr {([lindex $base_bus 1 0] + [lindex $base_bus 1 1]) / 2}]
+tag VOP m3 -5 [expr {([lindex $upper 0] + [lindex $upper 1]) / 2}]
+tag VON m3 5 [expr {([lindex $upper 0] + [lindex $upper 1]) / 2}]
 tag COLN m7 0 [expr {[lindex $col_bus 0 0] + 1}]
 tag COLP m7 0 [expr {[lindex $col_bus 1 0] + 1}]
 tag MIDN m5 0 [expr {([lindex $mid_bus 0 0] + [lindex $mid_bus 0 1]) / 2}]
