@@ -1,13 +1,14 @@
 * Peak VCE of the output core, its inputs overdriven through the VGA's output impedance
 * The core alone (extracted when signoff runs it), with the output network, the bias block and the
 * EAM load as schematic. Each base is driven from a source through the VGA's load (50 ohm rppd and
-* the 400 pH peaking inductor): CM +- 0.40 V held, swapped with 12 ps edges at 1 ns, held again.
+* the 400 pH peaking inductor): the VGA's common mode +- 0.30 V, held, swapped with 12 ps edges at
+* 1 ns, held again; and the held level swept across the whole range.
 .include ../spice/lumped_inductor.spice
 .include ../spice/bvd_core.spice
 .include ../spice/output_network.spice
 .include ../spice/bias.spice
 
-.param iph=0.01 veam=5 vcco=3.3 cm=1.40 dv=0.40
+.param iph=0.01 veam=5 vcco=3.3 dv=0.30
 
 * supplies
 vfe vcc_fe 0 {vdd}
@@ -22,13 +23,16 @@ rvga ib_vga 0 5k
 rbleed ib_bleed 0 5k
 
 * core under test and its network
-xcore vop von colp coln midp midn casbp casbn auxmidp auxmidn auxcb ep en auxep auxen 0 bvd_core
-xnet colp coln midp midn casbp casbn auxmidp auxmidn auxcb ep en auxep auxen outp outn eam ib_tail ib_out vcc_out vcc_fe 0 output_network
+xcore vop von colp coln midp midn casbp casbn auxmidp auxmidn auxcb ep en emid auxep auxen 0 bvd_core
+xnet colp coln midp midn casbp casbn auxmidp auxmidn auxcb ep en emid auxep auxen outp outn eam ib_tail ib_out vcc_out vcc_fe 0 output_network
 
-* drive: sw at +1 holds VOP high, at -1 VON high; a DC sweep gives both held states
+* VGA output common mode: 1.42 V, 0.33 mV/K, and 0.7 of VCC_OUT above 3.135 V
+bcm cm 0 v = 1.42 + 0.33e-3 * temper + 0.7 * (v(vcc_out) - 3.135)
+
+* drive: sw at +1 holds VOP high, at -1 VON high; a DC sweep of sw crosses every held level
 vsw sw 0 dc 1 pwl(0 1 1n 1 1.012n -1)
-bdp srcp 0 v = {cm} + {dv}*v(sw)
-bdn srcn 0 v = {cm} - {dv}*v(sw)
+bdp srcp 0 v = v(cm) + {dv} * v(sw)
+bdn srcn 0 v = v(cm) - {dv} * v(sw)
 
 * VGA output impedance, as in spice/vga.spice
 xrlp vop lp 0 rppd w=20e-6 l=3.58e-6 b=0
@@ -42,31 +46,36 @@ ceam anode eam 80f
 ieam eam anode {iph}
 
 .control
-* collector and emitter of each HBT of the core, in one list
-set dev = ( q5 q6 q7 q8 q9 q10 q11 q12 )
-set coll = ( midn midp coln colp auxmidn auxmidp casbn casbp )
-set emit = ( en ep midn midp auxen auxep auxmidn auxmidp )
+* collector and emitter of each HBT of the core, in one list; Q13 and Q14 have emitter and base on VOP and VON
+set dev = ( q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 )
+set coll = ( midn midp coln colp auxmidn auxmidp casbn casbp midp midn )
+set emit = ( en ep midn midp auxen auxep auxmidn auxmidp vop von )
 let vce_peak_v = 0
 
-* operating points of both held states: VON high (sw -1), then VOP high (sw +1)
-dc vsw -1 1 2
+* held levels from VON high (sw -1) to VOP high (sw +1)
+dc vsw -1 1 0.05
+let last = length(v(sw)) - 1
+let cm_v = v(cm)[0]
+print cm_v
 let n = 1
-while n <= 8
+while n <= 10
   let vce = v($coll[$&n]) - v($emit[$&n])
   let von_high = vce[0]
-  let vop_high = vce[1]
+  let vop_high = vce[last]
+  let swept = vecmax(vce)
   echo "held_vce_$dev[$&n]_von_high_v = $&von_high"
   echo "held_vce_$dev[$&n]_vop_high_v = $&vop_high"
-  if vecmax(vce) > vce_peak_v
-    let vce_peak_v = vecmax(vce)
+  echo "swept_vce_$dev[$&n]_v = $&swept"
+  if swept > vce_peak_v
+    let vce_peak_v = swept
   end
   let n = n + 1
 end
 let held_vce_v = vce_peak_v
 print held_vce_v
-foreach node vop von en ep midn midp coln colp casbn casbp auxen auxep auxmidn auxmidp auxcb outp
+foreach node vop von en ep emid midn midp coln colp casbn casbp auxen auxep auxmidn auxmidp auxcb outp
   let von_high = v($node)[0]
-  let vop_high = v($node)[1]
+  let vop_high = v($node)[last]
   echo "von_high_v_$node = $&von_high"
   echo "vop_high_v_$node = $&vop_high"
 end
@@ -74,7 +83,7 @@ end
 * held, swapped, held again
 tran 0.5p 3n 0 1p
 let n = 1
-while n <= 8
+while n <= 10
   let vce = vecmax(v($coll[$&n]) - v($emit[$&n]))
   echo "peak_vce_$dev[$&n]_v = $&vce"
   if vce > vce_peak_v
