@@ -3,165 +3,191 @@ BVD core layout
 
 The output core of spice/bvd_core.spice is drawn by one Magic script, ``layout/bvd_core.tcl``. Every npn13G2 is
 the kit's KLayout PCell (``layout/npn13g2.py``, one device size a run), read into Magic with ``gds readonly true``,
-and the three rppd resistors come from Magic's own generator with ``bar 0`` and no guard ring. The script places
-the devices, draws every wire and labels the 16 ports on metal in the top cell. Magic leaves EXTBlock (111/0) out of
+and the four rppd resistors come from Magic's own generator with ``bar 0`` and no guard ring. The script places
+the devices, draws every wire and labels the 17 ports on metal in the top cell. Magic leaves EXTBlock (111/0) out of
 the resistors, so ``layout/extblock.py`` adds it over each resistor's poly, 0.18 um around (Rppd.d).
 
-``make layout`` writes ``build/layout/bvd_core.gds``, and ``make layout-plot`` draws the picture below from it.
-The device sizes stand at the top of the script (``nx_main``, ``nx_aux``, ``rd``, ``rda``), one line each, and the
-floorplan follows them: a main Nx of 9, a 40 um by 0.6 um degeneration resistor and 14 um by 0.9 um auxiliary
-resistors were drawn that way and came out free of DRC errors (LVS then reports only the changed sizes).
+``make layout`` writes ``build/layout/bvd_core.gds``, and ``make layout-plot`` draws the picture below from it. The
+picture is the drawn layout, not a simulation. The device sizes stand at the top of the script (``nx_main``,
+``nx_aux``, ``rd``, ``rda``), one line each, and the floorplan follows them.
+
+The kit draws no rppd shorter than 0.5 um: Magic's generator refuses a shorter one, and the DRC deck flags it
+(Rppd.e). The two degeneration resistors are therefore 74.5 um by 0.5 um in the schematic and the layout, which
+gives 2.684 ohm at tt where 60 um by 0.35 um gave 2.683 ohm; the channel's bandwidth at tt is 22.77 GHz with either.
 
 .. image:: ../plots/bvd_core_layout.png
 
 Placement
 ---------
 
-The core is two rows of six devices, with the buses and the resistors below and above them::
+The core is four columns of three rows, with the auxiliary block and the resistors below them::
 
-      COLP bus (TopMetal2)
-      COLN bus (TopMetal2)
-  row C   Q7a   Q8a   Q11 | Q12   Q8b   Q7b      cascodes, collectors up
-          middle channel: CASBN, CASBP (Metal4), MIDN, MIDP (Metal5)
-  row M   Q5a   Q6a   Q9  | Q10   Q6b   Q5b      main and auxiliary pairs, bases down
-      VOP bus, VON bus (Metal3)
-      xrda1 | xrda2, joined at their south heads
-      EN bus (TopMetal2)
-      xrd
-      EP bus (TopMetal2)
+      COLP bus, COLN bus (TopMetal2, 10 um apart)
+  row C   Q7a    Q8a   |  Q8b    Q7b      cascodes, collectors up
+          middle channel: MIDN, ground shield, MIDP (Metal5); CASBP, CASBN (Metal3)
+  row M   Q5a    Q6a   |  Q6b    Q5b      main pair, bases down
+          base channel: VOP and VON (Metal3), changing tracks at the axis
+  row N   Q13a   Q14a  |  Q14b   Q13b     neutralization devices, turned over, bases up
+   xrda1         Q9    |  Q10        xrda2    auxiliary pair, turned over, and its emitter resistors
+                 Q11   |  Q12                 auxiliary cascodes, collectors down
+          xrdn (EN north, EMID south) over xrdp (EMID north, EP south)
 
 * The main pair is common-centroid in one row, ABBA: Q5a and Q5b (OUTN side) outside, Q6a and Q6b (OUTP side)
   inside, so that a gradient across the row moves both sides alike.
-* Each cascode sits right above its own main device, so that each middle node is one Metal2 plate, 18.5 um wide,
+* Each cascode sits right above its own main device, so that each middle node is one Metal2 plate, 16.65 um wide,
   from the main collector to the cascode emitter, with no bus in the current path.
-* The auxiliary pair and its cascodes sit in the middle, mirrored about the same axis as the main pair. Their two
-  emitter resistors lie under them, mirrored too, and meet at the axis.
-* All twelve devices have the same orientation. Neighbours share their substrate tie (npnG2.f), and the two rows
-  are 6.6 um apart, which keeps their TRANS areas 1.29 um apart (npnG2.d asks 1.21 um). The outer ties of both rows
-  are contacted and form the GND port.
+* Each neutralization device sits right under the main device whose base it shares, turned over so that both base
+  bars face the base channel: one Metal2 strap joins the two bars, crosses both base tracks and is joined to its own.
+  The neutralization device's emitter plate is widened over its base bar and tied to it along the whole bar. Its
+  collector goes up a Metal4 riser in the gap beside it to the other side's middle bus. Q13a and Q14a share the gap
+  between Q5a and Q6a, mirrored about its centre, and Q14b and Q13b the other gap, so that both sides see the same
+  riser.
+* The auxiliary pair and its cascodes sit under row N, mirrored about the same axis as the main pair, turned over so
+  that the bases of Q9 and Q10 reach the base channel on short risers up the axis gap of row N. Their emitter
+  resistors lie beside them under the outer columns, mirrored too.
+* The two degeneration resistors lie one over the other under the auxiliary block. EN reaches xrdn on a TopMetal2
+  strap down the west edge and EP reaches xrdp down the east edge; the EMID heads meet in the middle.
+* Neighbours in a row share their substrate tie (npnG2.f). Rows N, M and C stand 7.1 um and 7.6 um apart, which
+  leaves room for the channels between them; the auxiliary rows stand 6.6 um apart and share their ties with the row
+  above. The ties carry contacts along the outer rings of row N and of the auxiliary block and on the outer sides of
+  rows N, M and C, joined by Metal1 strips; they form the GND port.
 
 Each pair of nets that differ only by side (VOP and VON, EN and EP, COLN and COLP, CASBN and CASBP, MIDN and MIDP)
 runs on two parallel buses of the same layer, width and length. Every drop from a device crosses both buses and is
-joined to its own one by a via, so that each side has the same length of wire and the same crossings. The emitters
-and collectors of the main devices go up to TopMetal1 over the whole device and reach their buses on 4 um TopMetal1
-drops with four TopVia2 cuts. The bases reach their buses on Metal2 drops from the middle of each base bar. The
-cascode bases are joined at both ends of their bars through towers in the gaps between the devices, and the
-auxiliary cascode collectors reach the same Metal4 buses on Metal3 risers.
+joined to its own one by a via, so that each side has the same length of wire and the same crossings. The upper base
+track lies beside the emitter stacks of row M, so VOP takes it west of the axis and VON east of it; they change
+tracks at the axis, where VOP passes under VON once on Metal2.
 
-Three choices keep the signal nodes light. The base drop leaves the middle of the bar with no strap along it: a
-first draft with a Metal2 strap beside the emitter plate had 11.8 fF from VOP to EN, where the layout now has
-4.5 fF. The Metal2 of each collector stack starts 0.68 um from the emitter plate, where the PCell's own collector
-bar is 0.25 um from it. The base buses are 3 um apart and the collector buses 6 um apart.
+Four choices keep the signal nodes light. The base drops leave the middle of the bars with no strap along them. The
+collector buses run 10 um apart and 3 um clear of the collector pads, with 2 um drops that widen only under their
+own bus. A grounded Metal5 shield runs between the two middle buses. The cascode-base buses run 0.4 um apart: the
+9 fF between them holds the two cascode bases together when a held overdrive is released, which takes about 3 mV off
+the cascodes' peak VCE and costs no bandwidth.
 
 Current density
 ---------------
 
 The widths and cuts carry the held overdrive at the maximum current densities of the SG13G2 Process Specification,
 section 2.15 (Maximum Current Densities, 11 years at 105 C): Metal1 1 mA/um, Metal2 to Metal5 2 mA/um, TopMetal1
-15 mA/um, TopMetal2 16 mA/um, Via1 to Via4 0.4 mA, TopVia1 1.4 mA and TopVia2 10 mA a cut.
+15 mA/um, TopMetal2 16 mA/um, Via1 to Via4 0.4 mA, TopVia1 1.4 mA and TopVia2 10 mA a cut. Held overdriven, one side
+carries 53 mA, 26.5 mA in each of its main devices and cascodes, 26 mA through the degeneration and 16 mA through one
+auxiliary side.
 
 ==================================== ========= ==================================================== ===========
 Path                                 Current   Drawn                                                Capacity
 ==================================== ========= ==================================================== ===========
-Main emitter, plate to TopMetal1     25.5 mA   114 cuts on each of Via2 to Via4, 44 TopVia1         45.6 mA
-Main collector to middle node        25.5 mA   90 Via1 cuts, Metal2 plate 18.5 um wide              36.0 mA
-Main middle node to cascode emitter  25.5 mA   the same Metal2 plate                                37 mA
-Cascode collector to TopMetal1       25.5 mA   90 cuts on each of Via1 to Via4, 22 TopVia1          30.8 mA
-Main drop to its bus                 25.5 mA   TopMetal1 4 um wide, 4 TopVia2                       40 mA
-EN, EP, COLN, COLP buses             51 mA     TopMetal2 4 um wide                                  64 mA
-Degeneration resistor, each head     26 mA     146 cuts on each of Via1 to Via4, 188 TopVia1,       58.4 mA
-                                               40 TopVia2, Metal5 5 um high
-Auxiliary emitter, to TopMetal1      15 mA     93 cuts on each of Via2 to Via4, 34 TopVia1          37.2 mA
-Auxiliary collector to middle node   15 mA     72 Via1 cuts, Metal2 plate 14.8 um wide              28.8 mA
-Auxiliary cascode collector          15 mA     72 cuts on each of Via1 to Via4, 14 TopVia1          19.6 mA
-Auxiliary emitter resistor heads     7.5 mA    48 Via1 to Via4 (18 TopVia1 at the emitter side),    8.2 mA
-                                               Metal3 plate 4.1 um high between the middle heads
+Main emitter, plate to TopMetal1     26.5 mA   105 cuts on each of Via2 to Via4, 40 TopVia1         42.0 mA
+Main collector to middle node        26.5 mA   80 Via1 cuts, Metal2 plate 16.65 um wide             32.0 mA
+Cascode collector to TopMetal1       26.5 mA   80 cuts on each of Via1 to Via4, 38 TopVia1          32.0 mA
+Main emitter drop to its bus         26.5 mA   TopMetal1 4 um wide, 4 TopVia2                       40 mA
+Cascode collector drop to its bus    26.5 mA   TopMetal1 2 um wide, 3 TopVia2                       30 mA
+COLN, COLP buses, each half          26.5 mA   TopMetal2 2 um wide, fed from the port in the middle 32 mA
+EN, EP buses                         53 mA     TopMetal2 3.9 um wide                                62 mA
+Degeneration resistor, each head     26 mA     181 cuts on each of Via1 to Via4, 85 TopVia1,        72.4 mA
+                                               36 TopVia2; TopMetal2 bar 2 um, strap 3 um wide
+Auxiliary emitter, to TopMetal1      16 mA     93 cuts on each of Via2 to Via4, 34 TopVia1,         37.2 mA
+                                               TopMetal1 2.2 um wide out to the resistor
+Auxiliary collector to middle node   16 mA     72 Via1 cuts, Metal2 plate 14.8 um wide              28.8 mA
+Auxiliary cascode collector          16 mA     72 cuts on each of Via1 to Via4, 34 TopVia1          28.8 mA
+Auxiliary emitter resistor heads     7.4 mA    48 cuts on each of Via1 to Via4, 22 or more TopVia1, 19.2 mA
+                                               TopMetal1 strap 1.95 um wide between the resistors
 ==================================== ========= ==================================================== ===========
 
 The cut counts come from ``klayout -zz -rd gds=build/layout/bvd_core.gds -r layout/cuts.py``, which counts them in
-the GDS. The PCell's own emitter fingers have eight Via1 cuts each, 0.32 mA a cut at 2.55 mA a finger, which the
-kit draws and this layout does not change. The bases, the middle-node and cascode-base buses carry base and
-keep-alive currents only, under 1 mA.
+the GDS. The auxiliary resistors carry what one side draws above its tail, 7.4 mA at most (ff_cold, from the held
+states of the core_vce bench). The PCell's own emitter fingers have eight Via1 cuts each, 0.37 mA a cut at 2.94 mA a
+finger, which the kit draws and this layout does not change. The bases, the middle-node and cascode-base buses and
+the neutralization devices carry base and keep-alive currents only, under 1 mA.
 
 Results
 -------
 
-All figures below come from the extracted layout. ``signoff run signoff/bvd_core.toml -j 2`` (2026-12-20) gave:
+All figures below come from the extracted layout unless they say otherwise. ``signoff run signoff/bvd_core.toml -j
+2`` (2026-12-20) gave:
 
 * DRC: no violation in the kit's KLayout deck (density and antenna rules are not run for a cell).
-* LVS: 15 devices and 16 ports match the schematic.
-* Area: 5997 um2 (128.2 um by 46.8 um).
-* Wiring capacitance: 366.9 fF in all, capacitance only (the kit's Magic deck, ``parasitics = "c"``).
+* LVS: 20 devices and 17 ports match the schematic.
+* Area: 5282 um2 (84.4 um by 62.6 um), where the previous drawing took 5997 um2.
+* Wiring capacitance: 439.0 fF in all, capacitance only (the kit's Magic deck, ``parasitics = "c"``).
 * Fault: the planted fault ``tests/faults/base_bus_wrong_side.patch`` is caught by LVS.
-* core_vce: missed at every corner; see below.
+* core_vce: met at every corner, with 2.4 mV to spare at ss_cold; see below.
 
-Wiring capacitance a net, from ``signoff extract signoff/bvd_core.toml bvd_core`` and
-``python3 layout/netcap.py build/extracted/bvd_core.spice``. It includes the PCells' own metal, about 1.4 fF from base
-to emitter and 1.5 fF from emitter to collector a device (Nx = 10), which Magic extracts like any wire:
+Wiring capacitance a net, from ``signoff extract signoff/bvd_core.toml bvd_core`` and ``python3 layout/netcap.py
+build/extracted/bvd_core.spice``, for the previous drawing of the previous schematic (main devices Nx = 10, no
+neutralization devices) and for this one. Magic extracts the PCells' own metal like any wire; the column "PCells"
+estimates that share from an extraction of one lone PCell of each size (for Nx = 9: 1.3 fF from emitter to base,
+1.3 fF from emitter to collector, 1.7 fF from emitter, 1.1 fF from collector and 0.9 fF from base to the substrate).
+The neutralization devices have their emitter on the base, so they add 7.6 fF of their own metal to each base net:
 
-=============== ======== ============ ======= =============== ======== ============ =======
-Net             To GND   To nets      Total   Net             To GND   To nets      Total
-=============== ======== ============ ======= =============== ======== ============ =======
-VOP             8.2      10.9         19.2    VON             8.9      10.7         19.6
-COLN            18.6     20.4         38.9    COLP            19.1     19.7         38.8
-CASBN           9.1      28.1         37.2    CASBP           9.2      28.5         37.7
-MIDN            6.2      37.8         44.0    MIDP            6.3      39.2         45.6
-EN              25.7     59.9         85.5    EP              30.3     48.3         78.6
-AUXEN           6.7      14.8         21.5    AUXEP           6.7      14.8         21.5
-AUXMIDN         2.4      10.7         13.2    AUXMIDP         2.4      10.7         13.2
-AUXCB           1.6      4.1          5.7
-=============== ======== ============ ======= =============== ======== ============ =======
+=============== ========================= ========================= ================
+Net             Before: total (PCells)    After: total (PCells)     After: to GND
+=============== ========================= ========================= ================
+VOP, VON        19.2, 19.6 (7.3)          24.2, 23.8 (14.9)         9.5, 9.1
+COLN, COLP      38.9, 38.8 (5.6)          28.6, 29.0 (5.1)          17.5, 17.8
+MIDN, MIDP      44.0, 45.6 (15.2)         52.1, 50.8 (18.8)         15.7, 15.2
+CASBN, CASBP    37.2, 37.7 (7.5)          38.3, 38.6 (6.9)          7.1, 7.0
+EN, EP          85.5, 78.6 (9.6)          89.9, 90.1 (8.6)          29.7, 33.4
+EMID            (no such net)             53.7                      14.6
+AUXEN, AUXEP    21.5, 21.5                25.2, 25.3                7.8, 7.8
+AUXMIDN, P      13.2, 13.2                11.9, 11.9                2.5, 2.5
+AUXCB           5.7                       5.7                       1.6
+=============== ========================= ========================= ================
 
-The two sides agree within 4% on every net but the emitters. EN and EP differ by 7 fF, because the EN bus runs
-over the middle node of the auxiliary resistors (7.0 fF from EN to it) while the EP bus runs over bare substrate. At
-the emitters, behind 2.1 ohm of degeneration and the devices' own re, that difference has no effect below 1 THz.
-The largest coupling, 28.7 fF from EN to EP, lies across the 4.2 ohm resistor and does nothing either.
+Beyond the PCells' own metal, the wiring on the base nets fell from 12 fF to 9 fF and on the collector nets from
+33 fF to 24 fF; the middle nets rose from 29 to 33 fF (the shield and the neutralization collectors), and the
+cascode bases stayed near 31 fF. The two sides agree within 3% on every net. The largest couplings between the sides
+are 2.6 fF from VOP to VON, 1.8 fF from COLN to COLP and 1.9 fF from MIDN to MIDP, and 9.1 fF from CASBN to CASBP.
 
 Bandwidth of the channel with this core: the ac bench, run by ``signoff sim`` at three corners on a copy of
 signoff/eam_driver.toml whose ``[[cell]] bvd_core`` takes ``build/layout/bvd_core.gds`` (the copy is not part of the
 project), gives:
 
 =========================== ======= ======= =======
--3 dB bandwidth (GHz)       tt      ss_hot  ff_hot
+-3 dB bandwidth (GHz)       tt      ss_hot  ff_cold
 =========================== ======= ======= =======
-bvd_core schematic          15.0    10.7    21.3
-bvd_core extracted          12.4    9.2     17.4
+bvd_core schematic          22.8    14.7    41.0
+bvd_core extracted          18.7    12.6    26.4
 =========================== ======= ======= =======
 
-The drawn core costs 17% of the bandwidth at tt, and the channel misses 18 GHz at tt even with the schematic core.
-In the same deck at tt, by hand in ngspice: the extracted core with every capacitor taken out gives 15.0 GHz again,
-without those on VOP and VON 13.7 GHz, without those on COLN and COLP 13.4 GHz, and without an estimate of the
-PCells' own metal (each device's share subtracted, from an extraction of one lone PCell) 13.0 GHz. Most of the loss
-is the length of the base and collector buses, about 106 um for the six-column row. The schematic blocks still
-carry their estimated wire loads (10 fF on each of VOP, VON, COLP and COLN among them), which this extraction in
-part replaces.
+The drawn core costs 18% of the bandwidth at tt. In the same deck at tt, by hand in ngspice: with only an estimate
+of the PCells' own metal in place of the extracted capacitors the channel gives 21.1 GHz; taking the extracted
+capacitors of VOP and VON out gives 21.1 GHz, of COLN and COLP 19.6 GHz, of the middle nodes 19.2 GHz, of the emitter
+nodes 19.2 GHz and of the cascode bases 18.9 GHz. Per femtofarad, the coupling from a base to its own middle node
+(the Miller capacitance) costs most (0.34 GHz), then VOP to VON (0.23 GHz) and a base to ground (0.11 GHz); the
+coupling from a base to the other side's middle node, which the neutralization devices add on purpose, raises the
+bandwidth. These figures are indicative: the channel's front end
+is being redesigned, and the schematic blocks still carry their estimated wire loads (10 fF on each of VOP and VON
+among them), which this extraction in part replaces.
 
 Peak VCE
 --------
 
 The bench ``benches/core_vce.spice`` drives VOP and VON through the VGA's load (50 ohm rppd and the 400 pH
-inductor) to 1.40 V +- 0.40 V, held, then swapped at 1 ns with 12 ps edges and held to 3 ns, with the output
-network, the bias block and the EAM load as schematic and VCC_OUT at 3.465 V. It prints the operating points of both
-held states, the peak VCE of each of Q5 to Q12, and vce_peak_v, the largest. From the same
-``signoff run signoff/bvd_core.toml -j 2`` (extracted) and from ``signoff sim signoff/bvd_core.toml core_vce
---schematic -j 2``, both with the photocurrent at 0 and 10 mA:
+inductor) from the VGA's common mode, 1.42 V + 0.33 mV/K x T + 0.7 x (VCC_OUT - 3.135 V), a B-source with
+``temper`` (1.660 V at tt, 1.651 V at 0 C and 1.679 V at 85 C with VCC_OUT at 3.465 V), +- 0.30 V a side. It sweeps
+the held level across the whole range in 41 steps, then holds VOP high, swaps with 12 ps edges at 1 ns and holds to
+3 ns, with the output network, the bias block and the EAM load as schematic. It prints each device's VCE at both held
+ends and its largest over the sweep, its peak in the transient, and vce_peak_v, the largest of all. The list of
+devices includes the neutralization devices, whose VCE is the reverse voltage on their junction. The figures below
+are the worse of the photocurrent at 0 and 10 mA, from the same ``signoff run`` (extracted) and from ``signoff sim
+signoff/bvd_core.toml core_vce --schematic -j 2``:
 
-========= ============ ============= ============ =============
-Corner    Held states  Peak, extr.   Peak device  Peak, schem.
-========= ============ ============= ============ =============
-tt        1.535 V      1.956 V       Q6           1.984 V
-ss_cold   1.542 V      1.972 V       Q6           1.999 V
-ss_hot    1.589 V      1.996 V       Q6           2.023 V
-ff_cold   1.498 V      1.924 V       Q6           1.951 V
-ff_hot    1.543 V      1.944 V       Q6           1.970 V
-========= ============ ============= ============ =============
+========= ============= ============= ============= ============= =============
+Corner    Swept held    Peak, extr.   Peak device   Peak, schem.  Peak device
+========= ============= ============= ============= ============= =============
+tt        1.541 V       1.550 V       Q8            1.541 V       Q5, Q8
+ss_cold   1.558 V       1.598 V       Q8            1.590 V       Q8
+ss_hot    1.542 V       1.542 V       Q5, Q6        1.542 V       Q5
+ff_cold   1.529 V       1.553 V       Q8            1.542 V       Q8
+ff_hot    1.514 V       1.514 V       Q5, Q6        1.514 V       Q5
+========= ============= ============= ============= ============= =============
 
-The photocurrent moves vce_peak_v by less than 1 mV. The row's limit is 1.6 V, so core_vce is missed at every corner
-and stands in signoff/pending. The held states stay under the limit. The peak is on the main device Q6 at the
-crossing of the swap: both bases pass about 1.24 V together, both emitter nodes fall to about 0.4 V, and the
-cascode still holds MIDP near 2.36 V (tt, schematic, from the waveforms of the same deck). The next highest devices
-are Q5 (1.71 V to 1.78 V) and, with 10 mA of photocurrent, the cascode Q8 (up to 1.59 V at ss_cold). The extracted
-core peaks about 27 mV lower than the schematic, so the layout does not cause the miss.
+The row's limit is 1.6 V, so core_vce is met at every corner, narrowly at ss_cold. The held states peak at the edge
+of full steering, not at the ends of the range: Q5 and Q6 reach about 0.1 V more there than fully steered. The
+transient peak is on the OUTP cascode Q8 with 10 mA of photocurrent, as the held overdrive is released; the
+extracted core adds 8 mV to it at ss_cold. The collector nets cause it: in the extracted netlist at ss_cold, taking
+out every capacitor of COLN and COLP lowers the peak by 15 mV, below the schematic's, and the 1.8 fF from COLN to
+COLP alone by 4 mV.
 
 Not done
 --------
