@@ -49,7 +49,7 @@ xmp1 tdiode tref VCC_OUT VCC_OUT sg13_hv_pmos w=176u l=1u ng=22 ad=53p as=53p pd
 xrcol tdiode tcoll GND rppd w=2u l=7.4u b=0 ; 1 kohm, reference VCE near 0.55 V heats it as much as a tail device
 xqref tcoll tbref eref GND npn13G2 Nx=1 ; 1.15 mA, the tail density
 xrbref tbase tbref GND rppd w=1u l=19.7u b=0 ; 5.2 kohm, 52 times the filter resistor, so that the base currents drop the same
-xrref eref GND GND rppd w=2u l=0.4u b=0 ; 87 ohm, 0.10 V like the tail emitters
+xrref eref GND GND rppd w=2.3u l=0.5u b=0 ; 87 ohm, 0.10 V like the tail emitters
 xqhelp VCC_FE tdiode tbase GND npn13G2 Nx=1 selft=0 ; beta helper, collector on VCC_FE to stay below 1.6 V VCE
 xrhelp tbase GND GND rppd w=1u l=85u b=0 ; 22 kohm, 50 uA minimum helper current
 xctb tbase GND cap_cmim w=30u l=30u ; 1.35 pF
@@ -63,7 +63,7 @@ xctf2 tbias GND cap_cmim w=100u l=100u ; 15 pF
 * sink the BVD tails, one a side
 xqt1a EN tbias et1a GND npn13G2 Nx=10 ; 11.5 mA, 1.15 mA a stripe keeps 0.4 V VCE out of the knee
 xqt1b EN tbias et1b GND npn13G2 Nx=10 ; same as xqt1a
-xrt1a et1a GND GND rppd w=20u l=0.4u b=0 ; 8.7 ohm, 0.10 V
+xrt1a et1a GND GND rppd w=23u l=0.5u b=0 ; 8.7 ohm, 0.10 V
 xrt1b et1b GND GND rppd w=20u l=0.4u b=0 ; same as xrt1a
 xqt2a EP tbias et2a GND npn13G2 Nx=10 ; same as xqt1a
 xqt2b EP tbias et2b GND npn13G2 Nx=10 ; same as xqt1a
