@@ -64,11 +64,11 @@ xctf2 tbias GND cap_cmim w=100u l=100u ; 15 pF
 xqt1a EN tbias et1a GND npn13G2 Nx=10 ; 11.5 mA, 1.15 mA a stripe keeps 0.4 V VCE out of the knee
 xqt1b EN tbias et1b GND npn13G2 Nx=10 ; same as xqt1a
 xrt1a et1a GND GND rppd w=23u l=0.5u b=0 ; 8.7 ohm, 0.10 V
-xrt1b et1b GND GND rppd w=20u l=0.4u b=0 ; same as xrt1a
+xrt1b et1b GND GND rppd w=23u l=0.5u b=0 ; same as xrt1a
 xqt2a EP tbias et2a GND npn13G2 Nx=10 ; same as xqt1a
 xqt2b EP tbias et2b GND npn13G2 Nx=10 ; same as xqt1a
-xrt2a et2a GND GND rppd w=20u l=0.4u b=0 ; same as xrt1a
-xrt2b et2b GND GND rppd w=20u l=0.4u b=0 ; same as xrt1a
+xrt2a et2a GND GND rppd w=23u l=0.5u b=0 ; same as xrt1a
+xrt2b et2b GND GND rppd w=23u l=0.5u b=0 ; same as xrt1a
 
 * sink the auxiliary tails, one a side
 xqta1 AUXEN tbias eta1 GND npn13G2 Nx=6 ; 7 mA, same density as the BVD tails
