@@ -47,5 +47,19 @@ end
 echo worst signal-path junction: $worst_signal
 echo lowest sink: $worst_sink
 print vbc_signal_v vce_tail_v
+
+* print the output stack, OUTP side
+let stack_col_v = v(xdut.colp)
+let stack_va_v = v(xdut.xnet.va)
+let stack_casb_v = v(xdut.casbp)
+let stack_mid_v = v(xdut.midp)
+let stack_base_v = (v(xdut.vop) + v(xdut.von))/2
+let stack_emitter_v = v(xdut.ep)
+let stack_tail_emitter_v = v(xdut.xnet.et2a)
+let stack_auxcb_v = v(xdut.auxcb)
+let stack_auxmid_v = v(xdut.auxmidp)
+let stack_aux_emitter_v = v(xdut.auxep)
+print stack_col_v stack_va_v stack_casb_v stack_mid_v stack_base_v stack_emitter_v stack_tail_emitter_v
+print stack_auxcb_v stack_auxmid_v stack_aux_emitter_v
 .endc
 .end
