@@ -19,13 +19,21 @@ set current = ".qnpn13g2[ic]"
 let count = $#hbt
 
 * save the collector currents
+* The drawn core's parallel devices lose their names in extraction, so its current comes from the
+* network: a fully steered side carries both tails and its keep-alive.
 save all
 let n = 1
 while n < count
   set name = $hbt[$&n]
-  save @q.xdut.$name$current
+  let k = n + 2
+  let stage = $hbt[$&k]
+  if stage < 2
+    save @q.xdut.$name$current
+  end
   let n = n + 7
 end
+save @n.xdut.xnet.xmkp.nsg13_hv_nmos[ids] @n.xdut.xnet.xmkn.nsg13_hv_nmos[ids]
+save @n.xdut.xnet.xmkap.nsg13_hv_nmos[ids] @n.xdut.xnet.xmkan.nsg13_hv_nmos[ids]
 
 * held levels over the whole input range
 dc vhold 0 2 0.05
@@ -48,16 +56,35 @@ while n < count
     let vce_channel_v = vce
     set worst_channel = $name
   end
-  if stage = 1 & vce > vce_peak_v
+  if stage > 0 & vce > vce_peak_v
     let vce_peak_v = vce
     set worst_stage = $name
   end
-  let ic = 1e3*vecmax(@q.xdut.$name$current)/stripes
-  if ic > ic_stripe_ma
-    let ic_stripe_ma = ic
-    set worst_stripe = $name
+  if stage < 2
+    let ic = 1e3*vecmax(@q.xdut.$name$current)/stripes
+    if ic > ic_stripe_ma
+      let ic_stripe_ma = ic
+      set worst_stripe = $name
+    end
   end
   let n = n + 7
+end
+
+* bound the drawn core from its tails: two Nx=9 a side, one Nx=8 auxiliary device a side
+let main_side = @q.xdut.xnet.xqt1a.qnpn13g2[ic] + @q.xdut.xnet.xqt1b.qnpn13g2[ic]
+let main_side = main_side + @q.xdut.xnet.xqt2a.qnpn13g2[ic] + @q.xdut.xnet.xqt2b.qnpn13g2[ic]
+let main_side = main_side + @n.xdut.xnet.xmkp.nsg13_hv_nmos[ids] + @n.xdut.xnet.xmkn.nsg13_hv_nmos[ids]
+let ic = 1e3*vecmax(main_side)/18
+if ic > ic_stripe_ma
+  let ic_stripe_ma = ic
+  set worst_stripe = "output core, main and cascode"
+end
+let aux_side = @q.xdut.xnet.xqta1.qnpn13g2[ic] + @q.xdut.xnet.xqta2.qnpn13g2[ic]
+let aux_side = aux_side + @n.xdut.xnet.xmkap.nsg13_hv_nmos[ids] + @n.xdut.xnet.xmkan.nsg13_hv_nmos[ids]
+let ic = 1e3*vecmax(aux_side)/8
+if ic > ic_stripe_ma
+  let ic_stripe_ma = ic
+  set worst_stripe = "output core, auxiliary"
 end
 echo held: output stage $worst_stage, channel $worst_channel, stripe current $worst_stripe
 let held_vce_v = vce_peak_v
@@ -84,7 +111,7 @@ while n < count
     let vce_channel_v = vce
     set worst_channel = $name
   end
-  if stage = 1 & vce > vce_peak_v
+  if stage > 0 & vce > vce_peak_v
     let vce_peak_v = vce
     set worst_stage = $name
   end

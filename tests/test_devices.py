@@ -10,8 +10,8 @@ def test_nodes_roles_and_stripes():
     rows = {row[0]: row[1:] for row in devices.hbts(CASES / "devices")}
     assert rows["xbuf.xqfp"] == (1, 0, "vcc_fe", "inp", "xdut.fop", "4")
     assert rows["xbuf.xqsp"] == (2, 0, "xdut.fop", "xdut.xbuf.bias", "xdut.xbuf.esp", "2")
-    assert rows["xcore.xq5a"] == (1, 1, "outn", "xdut.fop", "xdut.xcore.tail", "9")
-    assert rows["xcore.xq13a"] == (0, 1, "outp", "xdut.fop", "xdut.fop", "1")
+    assert rows["xcore.xq5a"] == (1, 2, "outn", "xdut.fop", "xdut.xcore.tail", "9")
+    assert rows["xcore.xq13a"] == (0, 2, "outp", "xdut.fop", "xdut.fop", "1")
     assert len(rows) == 4
 
 
