@@ -54,16 +54,15 @@ signoff: deps rtl
 	signoff run $(CONFIG)
 
 # crossed corners, outside CI: one line a bench and corner in build/crossed/summary.txt
-CROSSED := ss_cold_high ss_hot_high ff_hot_low ff_cold_low ss_cold_passives_bcs ss_hot_passives_bcs ff_cold_passives_wcs ff_hot_passives_wcs
-crossed: deps rtl
+CROSSED := ss_cold_high,ss_hot_high,ff_hot_low,ff_cold_low,ss_cold_passives_bcs,ss_hot_passives_bcs,ff_cold_passives_wcs,ff_hot_passives_wcs
+crossed: deps rtl layout
 	@mkdir -p build/crossed
-	@for corner in $(CROSSED); do \
-	  signoff sim sweeps/crossed.toml headroom --corner $$corner --at "vcco=3.135 iph=0"; \
-	  signoff sim sweeps/crossed.toml ac --corner $$corner; \
-	  signoff sim sweeps/crossed.toml vce --corner $$corner --at "vcco=3.465 iph=0.01"; \
-	  signoff sim sweeps/crossed.toml levels --corner $$corner --at "iph=0.01" --samples 0; \
-	  signoff sim sweeps/crossed.toml startup --corner $$corner; \
-	done 2>&1 | grep -v "^Not a sign-off" | tee build/crossed/summary.txt
+	@{ signoff sim sweeps/crossed.toml headroom --corner $(CROSSED) --at vcco=3.135 --out build/crossed/headroom; \
+	  signoff sim sweeps/crossed.toml ac --corner $(CROSSED) --out build/crossed/ac; \
+	  signoff sim sweeps/crossed.toml vce --corner $(CROSSED) --at vcco=3.465 --at iph=0.01 --out build/crossed/vce; \
+	  signoff sim sweeps/crossed.toml levels --corner $(CROSSED) --at iph=0.01 --samples 0 --out build/crossed/levels; \
+	  signoff sim sweeps/crossed.toml startup --corner $(CROSSED) --out build/crossed/startup; \
+	} 2>&1 | grep -v "^Not a sign-off" | tee build/crossed/summary.txt
 
 test: deps
 	$(PYTHON) -m pytest -v tests

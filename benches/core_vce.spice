@@ -16,7 +16,7 @@ vco vcc_out 0 {vcco}
 veb eam 0 {veam}
 
 * bias, with the outputs that feed other blocks each into 5 kohm (0.5 V at 100 uA)
-xbias ib_buf ib_ls ib_vga ib_bleed ib_tail ib_out vcc_fe 0 bias
+xbias ib_buf ib_ls ib_vga ib_bleed ib_tail ib_out vcc_fe vcc_out 0 bias
 rbuf ib_buf 0 5k
 rls ib_ls 0 5k
 rvga ib_vga 0 5k

@@ -61,5 +61,13 @@ let stack_auxmid_v = v(xdut.auxmidp)
 let stack_aux_emitter_v = v(xdut.auxep)
 print stack_col_v stack_va_v stack_casb_v stack_mid_v stack_base_v stack_emitter_v stack_tail_emitter_v
 print stack_auxcb_v stack_auxmid_v stack_aux_emitter_v
+
+* print the front end, P side
+let stack_input_v = v(inp)
+let stack_follower_v = v(xdut.fop)
+let stack_vga_base_v = v(xdut.lsp)
+let stack_vga_emitter_v = v(xdut.xvga.ep)
+let stack_vga_top_v = v(xdut.xvga.top)
+print stack_input_v stack_follower_v stack_vga_base_v stack_vga_emitter_v stack_vga_top_v
 .endc
 .end

@@ -67,13 +67,14 @@ print bias_ratio
 
 * from zero current with the supplies up
 * A uic start stalls at the first step in the self-heating HBT model, so the reference gates
-* are held at the supply through .ic instead.
+* are held at the supply through .ic instead. The run is read after 3 us, because the 1 Gohm
+* shunts alone start a reference with no kick within some tens of microseconds.
 alterparam start_level=1
 alterparam zero_start=1
 reset
-tran 10n 50u 0 10n
-meas tran front_c avg i(vfe) from=48u to=50u
-meas tran output_c avg i(vco) from=48u to=50u
+tran 10n 3u 0 10n
+meas tran front_c avg i(vfe) from=2.8u to=3u
+meas tran output_c avg i(vco) from=2.8u to=3u
 let bias_ratio = front_c/$front_ref
 print bias_ratio
 let bias_ratio = output_c/$output_ref

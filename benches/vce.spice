@@ -10,9 +10,13 @@ vgn vgain 0 {vdd}
 
 * input: a held level, then a 1.2 Vppd square, then 1.2 Vppd PAM4
 * In a DC analysis time is 0, where the square sits at -1, so hold from 0 to 2 sweeps -1 to +1.
+* The gates switch from square to PAM4 at 4 ns. A B-source that tests time misreads it in a DC
+* sweep, so the switch is made by sources whose DC values pick the square.
 vhold hold 0 dc 0
 vsquare square 0 pulse(-1 1 0.2n 20p 20p 0.98n 2n)
-bdrive drive 0 v = v(hold) + (time < 4n ? v(square) : v(pam))
+vsquare_gate square_gate 0 pulse(1 0 4n 20p 20p 1 2)
+vpam_gate pam_gate 0 pulse(0 1 4n 20p 20p 1 2)
+bdrive drive 0 v = v(hold) + v(square)*v(square_gate) + v(pam)*v(pam_gate)
 
 .control
 set current = ".qnpn13g2[ic]"

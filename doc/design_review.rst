@@ -1,96 +1,344 @@
 Design review findings
 ======================
 
-The architecture of the channel was reviewed before any circuit was drawn. Each finding below has its failing case, its
-severity, the fix that the design carries and the run that now covers it. The results are from the schematic,
-in the CI run of commit 74f57e5 on 2026-12-20 (``signoff run signoff/eam_driver.toml``)
-at the typical corner unless a corner is named. A row that is still open at some corner is in ``signoff/pending``.
+Each table below lists the failing cases that a review found, with their severity, the fix that the design
+carries (or the reason for none) and the run that covers it. The architecture and the output-stack DC plan were
+each reviewed before they were built, by reviewers who had only the specification and the plan. The first
+channel was reviewed from its netlists and its CI run. Unless a table says otherwise, a result is from the
+channel benches with the extracted output core and every other block as schematic, in the CI run named in the
+README, at the typical corner. A row that is still open at some corner stands in ``signoff/pending``.
+
+Output-stack DC plan
+--------------------
+
+The plan that followed the first channel moves the VGA output common mode (the main bases) with temperature and
+with VCC_OUT, instead of holding it at 1.80 V, and leaves VA a fixed drop below VCC_OUT:
+
+    V_CM = 1.42 V + 0.33 mV/K x T + 0.7 x (VCC_OUT - 3.135 V)
+
+The first version of the plan held V_CM at a lower fixed level. Its review found P1 to P10, the second version's
+review found Q1 to Q10, and the version above fixes both.
 
 .. list-table::
    :header-rows: 1
-   :widths: 4 28 10 30 28
+   :widths: 4 30 10 30 26
 
    * - #
      - Failing case
      - Severity
      - Fix
-     - Covered by, result at tt
+     - Covered by, result
+   * - P1
+     - Input held and then swapped with VCC_OUT at 3.465 V: the main device on the releasing side peaks at
+       1.69 to 1.79 V while its middle node is still at the held level.
+     - Blocks vce
+     - V_CM rises with VCC_OUT, so the emitters rise with the stack. Neutralization devices and the split
+       tails shorten the release.
+     - vce bench, transient. 1.585 V worst (ss_cold).
+   * - P2
+     - The release transient of a saturated cascode kicks its base above VA.
+     - Blocks vce
+     - C_A of 216 fF across R_A, set on the release.
+     - vce bench, transient.
+   * - P3
+     - An auxiliary device cut off in held overdrive has no defined middle node.
+     - Blocks vce
+     - 0.1 mA keep-alive on each auxiliary middle node.
+     - vce bench, held sweep.
+   * - P4
+     - The bleed that holds V_CM was sized on the wrong sum of currents and saturates at ff.
+     - Blocks headroom
+     - The bleed now sits on a common-mode resistor above the VGA loads (see Q6).
+     - headroom bench, all corners.
+   * - P5
+     - Main devices in saturation with the input held at ss_cold.
+     - Degrades recovery
+     - Lower V_CM at the cold end.
+     - vce bench, held sweep.
+   * - P6
+     - Rest margins of the signal-path junctions under 10 mV at two corners.
+     - Blocks headroom_signal
+     - V_CM law and a level shift that follows VCC_FE one to one.
+     - headroom bench. -0.018 V worst (ss_cold).
+   * - P7
+     - The cascode base follows too small a fraction of the swing for the split that the plan assumes.
+     - Degrades vce
+     - R_A 47 ohm with the 2 x 12.9 ohm auxiliary degeneration.
+     - vce bench.
+   * - P8
+     - One VGA device carries 2.98 mA a stripe with the input held at ff_cold.
+     - Blocks stripe_current
+     - VGA tails of 6 mA a side (Nx=5 devices).
+     - vce bench, ic_stripe_ma. 2.97 mA worst (ff_hot, the output core).
+   * - P9
+     - In test mode the DAC lowers the inputs by 75 mV, which leaves the VGA tail 0.325 V.
+     - Degrades the test path
+     - Tails now keep 0.37 V or more in data mode. Test mode is judged by its own rows.
+     - levels and testmode rows.
+   * - P10
+     - VCC_OUT up before VCC_FE: the output stage sees 2.7 V VCE while its bases are at 0 V.
+     - Blocks reliability in silicon
+     - None yet. The start-up bench checks the final state only.
+     - ``power_up_order`` in ``signoff/pending``.
+   * - Q1
+     - At the hot corners the cut-off main device reaches 1.61 to 1.63 V, because the held VBE falls.
+     - Blocks vce
+     - A temperature term of +0.33 mV/K in V_CM.
+     - vce bench at ss_hot and ff_hot. 1.578 V and 1.568 V.
+   * - Q2
+     - Emitters dip together when the pair switches, which lifts the releasing main device.
+     - Blocks vce
+     - Degeneration split in two with a 2 pF centre tap to VCC_FE.
+     - vce bench. Without the capacitor the transient peak is 1.626 V (ss_hot).
+   * - Q3
+     - VGA pair at 1.61 V with the input held.
+     - Blocks vce_channel
+     - Open. The off device of the VGA sees the node above the loads less its pulled-down emitter.
+     - vce_channel row, open.
+   * - Q4
+     - The output core carries 2.965 mA a stripe in held overdrive at ff_hot, too close to 3 mA.
+     - Degrades stripe_current
+     - Tail 3% lower (I_T x R_BT of 1.34 V).
+     - vce bench. 2.97 mA.
+   * - Q5
+     - Bandwidth 16.7 GHz at ss_hot on the schematic, and peaking from the neutralization at ff.
+     - Blocks bw
+     - Neutralization devices matched to the main devices, and a 60 fF MIM across the VGA emitters.
+     - ac bench. 19.4 GHz worst (ss_cold), 1.2 dB peaking worst (ff_hot).
+   * - Q6
+     - The bleed generator scaled from a 1/20 replica puts 30 mV of error on V_CM from mirror offsets.
+     - Degrades headroom
+     - One law, (VCC_FE - VBE)/R + VBE/R share - 0.7 (VCC_OUT - VBE)/R, scaled by the measured mirror
+       ratio.
+     - headroom bench, stack_base_v against the law. Within -46 mV and +23 mV.
+   * - Q7
+     - VCC_FE ripple moves V_CM above the generator's bandwidth, about -25 dB at the output.
+     - Blocks psrr
+     - Partly open. See the psrr row.
+     - psrr bench, open.
+   * - Q8
+     - Power-up order: no safe operating area for VCC_OUT first.
+     - Blocks reliability in silicon
+     - As P10.
+     - ``power_up_order`` in ``signoff/pending``.
+   * - Q9
+     - AUXCB drifts with the beta of the auxiliary cascodes.
+     - Minor
+     - A 2 mA sink through 362 ohm.
+     - headroom bench.
+   * - Q10
+     - The tail reference runs at a different VCE from the tails, so the ratio drifts with heating.
+     - Minor
+     - 1 kohm collector resistor, so that the reference sits near 0.55 V like the tails.
+     - headroom bench, stack_tail_emitter_v.
+
+First channel
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, result
+   * - M1
+     - Headroom at ss_hot and ss_cold with VCC_OUT at 3.135 V: main pair forward by 0.15 to 0.23 V, auxiliary
+       pair by 0.42 V, BVD tail 0.56 V, VGA tail 0.31 V, and 13.1 GHz at ss_hot.
+     - Blocks bw, swing, function
+     - The DC plan above.
+     - headroom bench and rows headroom_signal and headroom_sinks. -0.018 V and 0.36 V worst.
+   * - M2
+     - The ratio of level mismatch is 0.94 on the transistors, and the fixed drive gives 621 to 774 mVpp.
+     - Blocks rlm_model
+     - The pam4 bench sets its own input for 750 mVpp. Linearity is open.
+     - pam4_swing row (met) and pam4_rlm row (open, see ``signoff/pending``).
+   * - M3
+     - 3.4 mA a stripe in the main device and 3.3 mA in the VGA, input held.
+     - Blocks reliability
+     - Core of 18 stripes a side, VGA tails of 6 mA.
+     - stripe_current row. 2.97 mA worst.
+   * - M4
+     - VGA pair at 1.97 V held overdriven at ss_cold.
+     - Blocks reliability
+     - Partly. Cascoded level-shift sinks, follower sinks with 0.6 V of emitter drop, a MOS cascode on the
+       bleed, a collector resistor on the beta helper. The VGA pair itself is open.
+     - vce_channel row, open at 1.61 to 1.72 V (VGA pair).
+   * - M5
+     - Supply rejection below 1 GHz taken from AC, which gets self-heating wrong.
+     - Hides a psrr failure
+     - DC sweep, one ripple transient with nine tones read by a DFT, AC from 1 GHz.
+     - psrr bench (open).
+   * - M6
+     - CI took 1585 s before anything was drawn.
+     - Blocks CI on a 2-core machine
+     - Shorter vce and swing benches, one held DC sweep instead of operating points.
+     - ``.ci/run`` prints its run time.
+   * - M7
+     - The vce bench wrote the same stanza 30 times, three benches repeated the PAM4 sources.
+     - Minor
+     - A generated HBT list (``measure/devices.py``, checked in CI), one include for the PAM4 drive.
+     - CI compares the committed list with its generator.
+
+Architecture
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, result
    * - R1
      - Input held overdriven with VCC_OUT at 3.465 V. The cut-off main device and its cascode carry the same
-       leakage, so the main device takes VA less the VGA's low output, up to 1.8 V. The middle node charges
-       over microseconds, so a short transient misses it.
+       leakage, so the main device takes VA less the VGA's low output, up to 1.8 V.
      - Blocks vce
-     - Keep-alive sinks of 0.35 mA on each main collector and 0.1 mA on each auxiliary middle node. VA is set
-       so that the cut-off main device and cascode share the stack (about 1.54 V each at tt).
-     - vce bench, operating points with the input held at -0.6 V and +0.6 V and a transient. 1.55 V peak.
-       Open at ss_cold (1.607 V).
+     - Keep-alive sinks of 0.35 mA on each main middle node and 0.1 mA on each auxiliary middle node.
+     - vce bench, held sweep. 1.578 V worst held (ss_hot).
    * - R2
-     - 1 dB compression with VCC_OUT at 3.135 V. VA falls with VCC_OUT while the main base rises with VCC_FE,
-       so the on main device saturates early.
+     - 1 dB compression with VCC_OUT at 3.135 V: the on main device saturates early.
      - Blocks swing
-     - VGA common mode held at 1.80 V against ground by a tracking bleed. VA follows VCC_OUT one to one (the
-       half-slope generator of the architecture would need a shunt regulator for 14 mA, see ``va_slope``).
-     - swing bench with VCC_OUT at 3.135 V and 10 mA. 1.25 Vpp (1.13 Vpp worst, ss_hot).
+     - The DC plan above. VA stays a fixed drop below VCC_OUT, and V_CM moves instead.
+     - swing row. 1.24 Vpp worst (ss_hot).
    * - R3
-     - 9 mV left for emitter degeneration, so P1dB is 0.91 Vpp at 85 C with a fixed tail current.
+     - Too little emitter degeneration, so P1dB is 0.91 Vpp at 85 C.
      - Blocks swing
-     - About 90 mV of degeneration (48 mV in rppd, 41 mV in the devices). The BVD tail is a V/R_rppd current.
-     - swing bench as above, and the ratio of level mismatch of the PAM4 bench, 0.947.
+     - 2 x 2.65 ohm rppd plus the devices' own emitter resistance.
+     - swing row.
    * - R4
-     - ss_cold leaves 0.19 V on the VGA tail, 0.09 V in test mode.
-     - Blocks bw, swing, function at ss_cold
-     - Level shift that tracks VCC_FE less two VBE. The DAC only sinks a fixed total, so the test-mode drop is
-       a constant 75 mV (see ``dac_common_mode``).
-     - pam4 bench, which printed the VGA tail voltage at every corner until the benches were held to the
-       channel's pins. 0.428 V at tt, 0.349 V at ss_cold. No bench prints it now.
+     - ss_cold leaves 0.19 V on the VGA tail.
+     - Blocks bw, swing
+     - A level shift that follows VCC_FE one to one and grows with temperature.
+     - headroom_sinks row.
    * - R5
-     - 30 ohm, the bond wire and the EAM peak 5.8 dB at 39 GHz, and the bandwidth collapses at ss_hot.
-     - Blocks bw at ss_hot
-     - 12 ohm rppd series damping at each pad, 400 pH peaking inductors in the VGA loads.
-     - ac bench, peaking_db and dip_db. 0 dB and 0 dB at tt, dip -1.2 dB at ff_cold. bw is open at the slow
-       corners (13.1 GHz at ss_hot).
+     - The 30 ohm, the bond wire and the EAM peak 5.8 dB at 39 GHz.
+     - Blocks bw
+     - 12 ohm series damping at each pad, 400 pH peaking inductors in the VGA loads.
+     - ac bench, peaking_db. 1.2 dB worst (ff_hot).
    * - R6
-     - The self-heating step near 29 MHz makes the gain below it 0.8 to 1.4 dB higher, so a bandwidth read
-       against a mid-band gain is optimistic.
-     - Blocks bw and model_bw
-     - Bandwidth is read against the 1 MHz gain. The 1 MHz gain comes from a DC sweep, because ngspice's AC
-       analysis gets the HBT self-heating term wrong (see the design failures).
-     - ac bench, gain_1mhz_db 5.20 dB and gain_1ghz_db 4.43 dB (a 0.77 dB step), bw 19.2 GHz.
+     - The self-heating step near 29 MHz makes a bandwidth read against a mid-band gain optimistic.
+     - Blocks bw
+     - Bandwidth is read against the 1 MHz gain from a DC sweep.
+     - ac bench.
    * - R7
-     - Supply rejection at 1 GHz is 33.7 dB with the planned tail admittance, not 36 dB.
-     - Degrades psrr margin
-     - Held VGA common mode. Every gate of the bias output stacks is decoupled to VCC_FE, so that the stack
-       rides on the ripple, and a 10 pF MIM on the IB_TAIL input shunts what the output drains inject above
-       30 MHz. The tail bias in the output network is filtered.
-     - psrr bench. 35.7 dB at tt, 35.1 dB worst (ff_hot).
+     - Rejection at 1 GHz 33.7 dB with the planned tail admittance.
+     - Degrades psrr
+     - Decoupled bias gates, a 10 pF MIM on IB_TAIL.
+     - psrr bench (open).
    * - R8
-     - TEST strobed one clock after the code change is 13.5% short, while an operating point reports 2%.
+     - TEST strobed one clock after the code change is 13.5% short.
      - Hides a levels failure
-     - Each level is held for 8 TCK with the strobe in the last. Follower gm is 2.6 to 4.4 mS.
-     - testmode bench, sequencer in d_cosim, TEST at each strobe against a 1 MHz run. 0.004% at tt, 0.011%
-       worst (ff_hot). 4 strobes.
+     - Each level held for 8 TCK, strobe in the last.
+     - testmode row.
    * - R9
-     - VCC_FE up before VDD_DIG, or TRST_N and TSTART left open, may turn the DAC on in data mode.
+     - VCC_FE up before VDD_DIG, or TRST_N and TSTART open, may turn the DAC on in data mode.
      - Blocks function in silicon
-     - 500 kohm pull-downs on TRST_N and TSTART. Reset means data mode. The translators need both TEN and
-       VDD_DIG to enable the DAC and the follower.
-     - Rows function_no_logic_supply (231 mV at tt) and levels_translators (0.73% at tt). seq_reset is not
-       built yet.
+     - Pull-downs, reset means data mode, the translators need TEN and VDD_DIG.
+     - function_no_logic_supply and levels_translators rows.
    * - R10
-     - A fast supply ramp starts the bias loop without any start-up branch, so the startup row could not fail.
+     - A fast supply ramp starts the bias without any start-up branch, so the startup row could not fail.
      - Startup row cannot fail
-     - 1 ms ramps in both orders, and a start from zero current with the reference gates held at the supply.
-     - startup bench, ratio 1.000 in every start at every corner. The planted start-up fault is not built yet.
+     - 1 ms ramps in both orders, and a start from zero current read after 3 us.
+     - startup row, and the planted fault ``tests/faults/no_startup.patch``, which it catches.
    * - R11
      - The CI time budget had no line for the drawn core.
      - Minor
-     - 3 minutes added to the budget.
+     - Added.
      - ``.ci/run`` prints its run time.
    * - S1
-     - A DC tester that leaves the high-speed inputs open doubles the node resistance, so a DAC sized with the
-       50 ohm sources attached doubles its levels and the outer steps compress.
+     - A DC tester that leaves the inputs open doubles the node resistance seen by the DAC.
      - Hides a levels failure in production
-     - Production test leaves INP and INN open, and the DAC is sized for the open 50 ohm nodes (outer levels
-       +-150 mV). The levels and testmode benches run with the inputs open.
-     - levels (0.95% worst at tt over 20 samples and both photocurrents) and the row levels_inputs_terminated,
-       which runs the same steps with 50 ohm sources attached (0.74% at tt).
+     - The DAC is sized for open inputs, and a project row runs with 50 ohm sources attached.
+     - levels and levels_inputs_terminated rows.
+
+Crossed corners
+---------------
+
+Each block's shortest bench was run once at the crossings that the specification's ranges allow, with
+``make crossed`` (``sweeps/crossed.toml``, outside CI), on the netlist of the CI run named in the README. The
+locked corners are unchanged.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 13 13 13 13 13 13
+
+   * - Crossing
+     - headroom vbc, sink VCE (V)
+     - ac bw (GHz)
+     - ac gain at 1 GHz (dB)
+     - vce output stage, channel (V)
+     - levels (%)
+     - startup
+   * - ss, 0 C, high supplies
+     - -0.028, 0.371
+     - 18.3
+     - 4.11
+     - 1.582, 1.651
+     - 0.74
+     - no convergence
+   * - ss, 85 C, high supplies
+     - -0.029, 0.363
+     - 19.9
+     - 2.75
+     - 1.558, 1.619
+     - 0.81
+     - no convergence
+   * - ff, 85 C, low supplies
+     - -0.032, 0.456
+     - 44.5
+     - 2.13
+     - 1.586, 1.646
+     - 0.78
+     - 1.000
+   * - ff, 0 C, low supplies
+     - -0.016, 0.398
+     - 43.7
+     - 3.28
+     - 1.554, 1.681
+     - 0.72
+     - 1.000
+   * - ss, 0 C, bcs passives
+     - -0.009, 0.364
+     - 41.5
+     - 0.14
+     - **1.608**, 1.635
+     - 0.76
+     - 1.000
+   * - ss, 85 C, bcs passives
+     - -0.023, 0.355
+     - 42.5
+     - **-0.97**
+     - **1.638**, 1.638
+     - 0.83
+     - no convergence
+   * - ff, 0 C, wcs passives
+     - -0.024, 0.378
+     - 23.9
+     - 7.16
+     - 1.570, 1.682
+     - 0.71
+     - no convergence
+   * - ff, 85 C, wcs passives
+     - -0.021, 0.419
+     - 27.0
+     - 5.76
+     - 1.546, 1.654
+     - 0.77
+     - no convergence
+
+The headroom runs use VCC_OUT 3.135 V and the vce runs VCC_OUT 3.465 V with 10 mA, as the rows do. The levels runs
+leave mismatch out. Three cases fail, and each stands in ``signoff/pending``:
+
+* The output stage reaches 1.608 V and 1.638 V with slow HBTs and bcs passives (``crossed_vce``). The lower
+  back-termination and VA drop lift the held collector node while the slow VBE lowers the emitters.
+* The gain at 1 GHz falls to -0.97 dB with slow HBTs and bcs passives at 85 C, below the -0.56 dB that 750 mVpp
+  from 400 mVppd needs (``crossed_gain``). The lower load resistors take the gain with them.
+* The start-up bench stops with "timestep too small" at five of the eight crossings, in the ramps or the forced
+  start (``crossed_startup``). At the locked corners it converges.
+
+The vce_channel figures exceed 1.6 V at every crossing, as at the locked corners (VGA pair, open).

@@ -110,3 +110,95 @@ eye, where the post reads the levels, lies 7 ps before the peak of the levels. A
 the PAM4 waveforms, falls within 1/64 UI of the post's phase at every corner. The bench therefore reads the lone
 symbols at the phase of their widest peak-distortion eye, and the swing now lands between 0.737 Vpp (ss_hot) and
 0.754 Vpp (ff_hot).
+
+Held sweep beyond the overdrive
+-------------------------------
+
+The vce bench chose between its square wave and its PAM4 pattern with a B-source that tested ``time``. In the DC
+sweep of the held levels ngspice evaluated that test as if time had passed, so from a held level of 0.5 on the
+drive followed the PAM4 branch and the sweep ended at 1.67 times the 1.2 Vppd overdrive. The input pins then sat
+0.5 V off their common mode instead of 0.3 V, and the front-end HBTs read up to 0.2 V too much VCE. The two
+waveforms are now switched by two pulse sources whose DC values select the square wave.
+
+Bleed sink at 1.8 V
+-------------------
+
+With the VGA common mode rising 0.7 V per volt of VCC_OUT, the node above the VGA loads reaches 1.96 V at VCC_OUT
+3.465 V, where the bleed is smallest, and the bleed sink read 1.82 V VCE at ss_cold. A diode-connected npn13G2
+(Nx=20) in series with the sink stopped every vce transient with "timestep too small" at the first square edge, and
+so did the same diode with a 100 ohm base resistor. An npn13G2 cascode with its base on the follower outputs'
+common mode converged at tt and ss_cold but not at the fast corners, with or without self-heating. The cascode is
+now a wide high-voltage NMOS with its gate on a divider at 0.76 of VCC_FE. It draws no gate current, it converges at
+every corner, and it leaves the sink 0.37 V or more at rest.
+
+Common mode of the VGA off the law
+----------------------------------
+
+The first cut of the bleed law scaled the VCC_FE and VCC_OUT terms by the nominal mirror ratios. The channel gave
+0.54 V per volt of VCC_OUT instead of 0.7, and 0.17 V per volt of VCC_FE instead of 0, because the chain of mirrors
+from the law's resistor to the bleed gives about 390 instead of 500 (base currents, and the density step between the
+bleed diode and the sink). The law's resistors were scaled to the measured ratio, and the bleed diode now runs near
+the sink's current density. Across the five corners at VCC_OUT 3.135 V and 3.465 V the common mode lies between
+46 mV below and 23 mV above the law.
+
+Level shift with half the supply slope
+--------------------------------------
+
+With the VGA common mode near 1.42 V the VGA bases have a window of about 0.1 V at the corners: low enough that the
+pair's base-collector junction stays reverse biased, high enough that its tails keep 0.35 V. The level shift moved
+0.53 V per volt of VCC_FE, so the bases moved 0.43 V per volt, and the tails had 0.34 V at ss_cold while the pair's
+junction was forward at ff_cold. The shift's tracking gain was doubled, so that the bases ignore VCC_FE, and the
+offset was made mostly VBE/R with a PTAT share, so that the shift grows with temperature as the VGA's VBE falls. An
+all-PTAT offset held the shift flat over temperature but left the pair forward by 0.10 V at ff_hot.
+
+Sinks at 1.8 V with the input held
+----------------------------------
+
+A held input lifts one follower output and one VGA base by about 0.3 V. The level-shift sinks read 1.86 V VCE at
+ss_cold and the follower sinks 1.87 V at ff_hot. The shift sinks now have cascodes with their bases at 0.557 of
+VCC_FE, and the follower sinks drop 0.6 V instead of 0.34 V in their emitters. The beta helper of the tail reference
+had its collector on VCC_FE and reached 1.68 V at ff_hot; a 2 kohm collector resistor holds it under 1.3 V.
+
+Bandwidth of the drawn core at the slow corners
+-----------------------------------------------
+
+With the extracted core the channel reached 20.4 GHz at tt but 15.1 GHz at ss_cold and 14.5 GHz at ss_hot. Probes
+in AC showed the core alone (VGA outputs to the collector node) 3 dB down near 15 GHz at every corner, while the VGA
+lost its inductive peaking at the slow corners, where the varactors sit near threshold. A 60 fF MIM across the VGA
+emitters adds a zero that does not depend on the corner, and the channel now reaches 19.6 GHz at ss_cold and
+21.9 GHz at ss_hot, with 1.4 dB of peaking at ff_hot. 100 fF gave 26 to 45 GHz but 2.2 dB of peaking and a 2.3 dB
+dip.
+
+Top PAM4 step compressed
+------------------------
+
+At 750 mVpp the PAM4 run gives a ratio of level mismatch of 0.85 at tt, with the top step about 11% short of the
+others. A quarter of that swing gives 0.965, a 300 ps staircase of the four levels gives 0.953, and the DC
+transfer curve 0.964, so the loss comes from a nonlinearity that acts within a symbol, not from the static
+transfer or from linear intersymbol interference. In the staircase the main device of the side that carries the
+larger current has its base 0.12 V above its collector, because the middle node follows the cascode base down
+while the base rises. Three designs were measured (the table in the pending list gives the figures): the
+front end with a 1.80 V common mode and the extracted core (0.873 at ss_hot), the present front end (0.848 at tt,
+0.896 at ss_cold, 0.867 at ss_hot), and the present front end without the emitter peaking MIM (0.891 at tt, with
+the slow-corner bandwidth below 18 GHz). The row stays open.
+
+Supply ripple through the degeneration centre tap
+-------------------------------------------------
+
+With the 2 pF on the centre tap of the main degeneration returned to ground, the rejection of VCC_FE ripple fell
+to 17.9 dB at 1 GHz at tt and 15.8 dB at ss_hot. Above a few megahertz the bleed law no longer follows the
+ripple, so the VGA output common mode, and with it the main emitters, move with VCC_FE at -2 to -4 dB. The
+capacitor turned that into common-mode current in both collectors. In AC the collector nodes followed VCC_FE at
+-19.6 dB at 1 GHz with the capacitor and -39 dB without it. Without the capacitor, though, the output stage
+reaches 1.626 V on the release of a held overdrive (ss_hot). Returned to VCC_FE the capacitor gives 19.6 dB at 1 GHz
+at tt and keeps 1.585 V, and returned to the node above the VGA loads it gives 26.5 dB at 1 GHz but 1.665 V. The
+capacitor now returns to VCC_FE, and the rejection stays open, worst at 1 GHz, with 20 MHz next (27 dB at tt,
+24 dB at ff_hot), where the bleed law has lost its loop gain.
+
+Bleed of 100 mA with VCC_OUT absent
+-----------------------------------
+
+The start-up bench stopped with "timestep too small" at ff_cold while VCC_OUT ramped after VCC_FE. With VCC_OUT
+low the bleed law asks for up to 100 mA, which pulls the node above the VGA loads down to the emitters and would
+put 10 mA on each stripe of the sink. A clamp now limits the bleed to about 40 mA, and the bench converges at every
+locked corner. Five of the eight crossed corners still stop (see the design review).

@@ -12,9 +12,9 @@ SIGNAL = {
 }
 SINKS = {
     "xbuf": {"xqsp", "xqsn"},
-    "xshift": {"xqmp", "xqmn", "xqta", "xqtb"},
-    "xvga": {"xqtp", "xqtn", "xqbp", "xqbn", "xqbleed"},
-    "xnet": {"xqt1a", "xqt1b", "xqt2a", "xqt2b", "xqta1", "xqta2"},
+    "xshift": {"xqmp", "xqmn", "xqcp", "xqcn", "xqta", "xqtb"},
+    "xvga": {"xqtp", "xqtn", "xqbleed"},
+    "xnet": {"xqt1a", "xqt1b", "xqt2a", "xqt2b", "xqta1", "xqta2", "xqhelp"},
 }
 OUTPUT_STAGE = {"bvd_core": 2, "output_network": 1}
 TOP_NODES = "inp inn outp outn eam vgain vpeak vshift test ten d0 d1 trst_n tstart vcc_fe vcc_out vdd_dig 0".split()

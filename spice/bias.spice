@@ -1,5 +1,5 @@
 * Bias reference and mirrors
-.subckt bias IB_BUF IB_LS IB_VGA IB_BLEED IB_TAIL IB_OUT VCC_FE GND
+.subckt bias IB_BUF IB_LS IB_VGA IB_BLEED IB_TAIL IB_OUT VCC_FE VCC_OUT GND
 
 * delta-VBE core
 * Self-heating is off in every bias HBT. Each dissipates well under 0.1 mW, and the thermal
@@ -66,26 +66,32 @@ xqshift_top shift_top shift_top shift_stack GND npn13G2 Nx=1 selft=0 ; 2 VBE sta
 xqshift_bottom shift_stack shift_stack GND GND npn13G2 Nx=1 selft=0 ; 2 VBE stack
 xqshift_mirror shift_mirror shift_stack GND GND npn13G2 Nx=1 selft=0 ; copies the stack current
 xqshift_cascode shift_diode shift_top shift_mirror GND npn13G2 Nx=1 selft=0 ; holds the mirror at one VBE
-xshift_offset_ptat shift_offset_mid ptat_gate VCC_FE VCC_FE sg13_hv_pmos w=10.6u l=2u ng=1 ad=3.604p as=3.604p pd=21.88u ps=21.88u ; 0.53 V / 16.6 kohm, PTAT share
-xshift_offset_ctat shift_offset_mid ctat_gate VCC_FE VCC_FE sg13_hv_pmos w=21.2u l=2u ng=2 ad=5.618p as=5.618p pd=32.86u ps=32.86u ; 0.53 V / 16.6 kohm, VBE/R share
-xshift_offset_cascode shift_diode cascode_gate shift_offset_mid shift_offset_mid sg13_hv_pmos w=31.8u l=2u ng=3 ad=7.632p as=7.632p pd=43.84u ps=43.84u ; same density as the pair
-xshift_diode shift_mid shift_diode VCC_FE VCC_FE sg13_hv_pmos w=25u l=2u ng=2 ad=6.625p as=6.625p pd=38.56u ps=38.56u ; 25 uA difference current
-xshift_diode_cascode shift_diode cascode_gate shift_mid shift_mid sg13_hv_pmos w=25u l=2u ng=2 ad=6.625p as=6.625p pd=38.56u ps=38.56u ; same as mirror
-xshift_out shift_out_mid shift_diode VCC_FE VCC_FE sg13_hv_pmos w=100u l=2u ng=10 ad=20.5p as=20.5p pd=114.1u ps=114.1u ; ratio 4, 100 uA
+* The gain is twice what the stack alone needs, so that the shift follows VCC_FE one to one,
+* The offset mix lets the shift grow with temperature as the VGA's VBE falls.
+xshift_offset_ptat shift_offset_mid ptat_gate VCC_FE VCC_FE sg13_hv_pmos w=25u l=2u ng=2 ad=6.625p as=6.625p pd=38.56u ps=38.56u ; 0.75 V / 16.6 kohm, PTAT share
+xshift_offset_ctat shift_offset_mid ctat_gate VCC_FE VCC_FE sg13_hv_pmos w=20.4u l=2u ng=2 ad=5.4p as=5.4p pd=32.4u ps=32.4u ; VBE/R share
+xshift_offset_cascode shift_diode cascode_gate shift_offset_mid shift_offset_mid sg13_hv_pmos w=45.4u l=2u ng=4 ad=10.6p as=10.6p pd=58.9u ps=58.9u ; same as mirror
+xshift_diode shift_mid shift_diode VCC_FE VCC_FE sg13_hv_pmos w=12u l=2u ng=1 ad=4.08p as=4.08p pd=24.68u ps=24.68u ; 13 uA difference current
+xshift_diode_cascode shift_diode cascode_gate shift_mid shift_mid sg13_hv_pmos w=12u l=2u ng=1 ad=4.08p as=4.08p pd=24.68u ps=24.68u ; same as mirror
+xshift_out shift_out_mid shift_diode VCC_FE VCC_FE sg13_hv_pmos w=100u l=2u ng=10 ad=20.5p as=20.5p pd=114.1u ps=114.1u ; ratio 8.3, 100 uA at tt
 xshift_out_cascode IB_LS cascode_gate shift_out_mid shift_out_mid sg13_hv_pmos w=100u l=2u ng=10 ad=20.5p as=20.5p pd=114.1u ps=114.1u ; same as mirror
 
 * bleed tracking
-xrbleed VCC_FE bleed_top GND rppd w=1u l=46u b=0 ; 12 kohm, 0.3 V gives 25 uA
-xqbleed bleed_top bleed_top GND GND npn13G2 Nx=10 selft=0 ; 14 uA per emitter, near the VBE/R cell
-xqbleed_mirror bleed_mirror bleed_top GND GND npn13G2 Nx=10 selft=0 ; copies the resistor current
+* The bleed sets the VGA output common mode. Its reference is (VCC_FE - VBE)/R plus a share
+* of VBE/R, less 0.7 (VCC_OUT - VBE)/R, so that the common mode ignores VCC_FE and rises 0.7 V per
+* volt of VCC_OUT, as the output stack needs.
+xrbleed VCC_FE bleed_top GND rppd w=1u l=36.8u b=0 ; 9.6 kohm, R of the law, 400 times the VGA's 24 ohm
+xqbleed bleed_top bleed_top GND GND npn13G2 Nx=10 selft=0 ; low density, near the VBE/R cell
+xqbleed_mirror bleed_mirror bleed_top GND GND npn13G2 Nx=10 selft=0 ; copies the diode current
 xqbleed_cascode bleed_diode shift_top bleed_mirror GND npn13G2 Nx=10 selft=0 ; holds the mirror at one VBE
-* The subtracted current is set so that VBE plus its drop on 12 kohm is 2.20 V from 0 to 85 C.
-xbleed_offset_ptat bleed_offset_mid ptat_gate VCC_FE VCC_FE sg13_hv_pmos w=53.55u l=2u ng=5 ad=11.78p as=11.78p pd=66.46u ps=66.46u ; PTAT share of 2.20 V - VBE
-xbleed_offset_ctat bleed_offset_mid ctat_gate VCC_FE VCC_FE sg13_hv_pmos w=67.55u l=2u ng=7 ad=14.28p as=14.28p pd=80.16u ps=80.16u ; VBE/R share of 2.20 V - VBE
-xbleed_offset_cascode bleed_diode cascode_gate bleed_offset_mid bleed_offset_mid sg13_hv_pmos w=121.1u l=2u ng=12 ad=24.52p as=24.52p pd=136.1u ps=136.1u ; same density as the pair
-xbleed_diode bleed_mid bleed_diode VCC_FE VCC_FE sg13_hv_pmos w=25u l=2u ng=2 ad=6.625p as=6.625p pd=38.56u ps=38.56u ; 25 uA difference current
+xrbleed_supply VCC_OUT supply_top GND rppd w=1u l=49u b=0 ; 12.75 kohm, R/0.7 less the mirror's loss
+xqbleed_supply supply_top supply_top GND GND npn13G2 Nx=1 selft=0 ; diode
+xqbleed_supply_mirror bleed_top supply_top GND GND npn13G2 Nx=1 selft=0 ; takes 0.7 (VCC_OUT - VBE)/R from the diode
+xbleed_offset bleed_offset_mid ctat_gate VCC_FE VCC_FE sg13_hv_pmos w=43u l=2u ng=4 ad=10.1p as=10.1p pd=56.2u ps=56.2u ; VBE/R, sets the level and the slope over temperature
+xbleed_offset_cascode bleed_top cascode_gate bleed_offset_mid bleed_offset_mid sg13_hv_pmos w=43u l=2u ng=4 ad=10.1p as=10.1p pd=56.2u ps=56.2u ; same as mirror
+xbleed_diode bleed_mid bleed_diode VCC_FE VCC_FE sg13_hv_pmos w=25u l=2u ng=2 ad=6.625p as=6.625p pd=38.56u ps=38.56u ; 30 uA at tt
 xbleed_diode_cascode bleed_diode cascode_gate bleed_mid bleed_mid sg13_hv_pmos w=25u l=2u ng=2 ad=6.625p as=6.625p pd=38.56u ps=38.56u ; same as mirror
-xbleed_out bleed_out_mid bleed_diode VCC_FE VCC_FE sg13_hv_pmos w=100u l=2u ng=10 ad=20.5p as=20.5p pd=114.1u ps=114.1u ; ratio 4, 100 uA
+xbleed_out bleed_out_mid bleed_diode VCC_FE VCC_FE sg13_hv_pmos w=100u l=2u ng=10 ad=20.5p as=20.5p pd=114.1u ps=114.1u ; ratio 4
 xbleed_out_cascode IB_BLEED cascode_gate bleed_out_mid bleed_out_mid sg13_hv_pmos w=100u l=2u ng=10 ad=20.5p as=20.5p pd=114.1u ps=114.1u ; same as mirror
 
 * gate decoupling

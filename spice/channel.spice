@@ -2,7 +2,7 @@
 .subckt channel INP INN OUTP OUTN EAM_BIAS VGAIN VPEAK VSHIFT TEST TEN D0 D1 TRST_N TSTART VCC_FE VCC_OUT VDD_DIG GND
 
 * bias
-xbias IB_BUF IB_LS IB_VGA IB_BLEED IB_TAIL IB_OUT VCC_FE GND bias
+xbias IB_BUF IB_LS IB_VGA IB_BLEED IB_TAIL IB_OUT VCC_FE VCC_OUT GND bias
 
 * front end
 xbuf INP INN FOP FON IB_BUF VCC_FE GND input_buffer

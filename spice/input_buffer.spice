@@ -11,13 +11,13 @@ xqfn VCC_FE INN FON GND npn13G2 Nx=2 ; 3.1 mA with the shifter current, near pea
 
 * sink reference
 xqr IB_BUF IB_BUF er GND npn13G2 Nx=1 ; 100 uA diode
-xrr er GND GND rppd w=0.5e-6 l=9.35e-6 b=0 ; 4.9 kohm, 0.45 V drop swamps the density step
+xrr er GND GND rppd w=0.5e-6 l=11.63e-6 b=0 ; 6.2 kohm, 0.6 V drop keeps the sinks under 1.6 V VCE when the input is held high
 
 * follower sinks
-xqsp FOP IB_BUF esp GND npn13G2 Nx=2 ; 2.5 mA, VCE about 1.2 V
-xrsp esp GND GND rppd w=4e-6 l=1.82e-6 b=0 ; 136 ohm
-xqsn FON IB_BUF esn GND npn13G2 Nx=2 ; 2.5 mA, VCE about 1.2 V
-xrsn esn GND GND rppd w=4e-6 l=1.82e-6 b=0 ; 136 ohm
+xqsp FOP IB_BUF esp GND npn13G2 Nx=2 ; 2.5 mA
+xrsp esp GND GND rppd w=4e-6 l=3.16e-6 b=0 ; 222 ohm
+xqsn FON IB_BUF esn GND npn13G2 Nx=2 ; 2.5 mA
+xrsn esn GND GND rppd w=4e-6 l=3.16e-6 b=0 ; 222 ohm
 
 * estimated wire loads
 cwip INP GND 15f ; estimated wire load, pad to termination and follower

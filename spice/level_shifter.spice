@@ -12,17 +12,24 @@ xqr IB_LS IB_LS er GND npn13G2 Nx=1 ; 100 uA diode
 xrr er GND GND rppd w=0.5e-6 l=1.65e-6 b=0 ; 1 kohm, 0.1 V drop
 
 * fixed sinks
-xqmp LSP IB_LS emp GND npn13G2 Nx=2 ; 0.5 mA
+xqmp cmp IB_LS emp GND npn13G2 Nx=2 ; 0.5 mA
 xrmp emp GND GND rppd w=2e-6 l=0.785e-6 b=0 ; 137 ohm
-xqmn LSN IB_LS emn GND npn13G2 Nx=2 ; 0.5 mA
+xqmn cmn IB_LS emn GND npn13G2 Nx=2 ; 0.5 mA
 xrmn emn GND GND rppd w=2e-6 l=0.785e-6 b=0 ; 137 ohm
 
+* cascode the sinks
+* A held input lifts LSP by 0.5 V, which would put 1.8 V across a plain sink.
+xrcas1 VCC_FE cas GND rppd w=1e-6 l=20.4e-6 b=0 ; 5.4 kohm, cascode bases at 0.557 of VCC_FE
+xrcas2 cas GND GND rppd w=1e-6 l=25.8e-6 b=0 ; 6.8 kohm
+xqcp LSP cas cmp GND npn13G2 Nx=2 ; same as the sink
+xqcn LSN cas cmn GND npn13G2 Nx=2 ; same as the sink
+
 * trim inputs
-xrbb1 VCC_FE bb GND rppd w=0.5e-6 l=77e-6 b=0 ; 40 kohm, half of VCC_FE
+xrbb1 VCC_FE bb GND rppd w=0.5e-6 l=71e-6 b=0 ; 36.9 kohm, 0.52 of VCC_FE keeps the trim tails out of the knee
 xrbb2 bb GND GND rppd w=0.5e-6 l=77e-6 b=0 ; 40 kohm
-xrba1 VSHIFT ba GND rppd w=0.5e-6 l=77e-6 b=0 ; 40 kohm, VSHIFT/2 + VCC_FE/4
-xrba2 VCC_FE ba GND rppd w=0.5e-6 l=154e-6 b=0 ; 80 kohm
-xrba3 ba GND GND rppd w=0.5e-6 l=154e-6 b=0 ; 80 kohm
+xrba1 VSHIFT ba GND rppd w=0.5e-6 l=77e-6 b=0 ; 40 kohm, VSHIFT/2 + 0.27 VCC_FE
+xrba2 VCC_FE ba GND rppd w=0.5e-6 l=142.6e-6 b=0 ; 74 kohm
+xrba3 ba GND GND rppd w=0.5e-6 l=167.4e-6 b=0 ; 87 kohm
 
 * trim pair
 * The VCC_FE/2 side returns its current to the follower outputs, so that its VCE stays near 1.1 V.

@@ -50,7 +50,8 @@ xrcol tdiode tcoll GND rppd w=2u l=7.4u b=0 ; 1 kohm, reference VCE near 0.55 V 
 xqref tcoll tbref eref GND npn13G2 Nx=1 ; 1.15 mA, the tail density
 xrbref tbase tbref GND rppd w=1u l=19.7u b=0 ; 5.2 kohm, 52 times the filter resistor, so that the base currents drop the same
 xrref eref GND GND rppd w=2.3u l=0.5u b=0 ; 87 ohm, 0.10 V like the tail emitters
-xqhelp VCC_FE tdiode tbase GND npn13G2 Nx=1 selft=0 ; beta helper, collector on VCC_FE to stay below 1.6 V VCE
+xrhelp_collector VCC_FE thelp GND rppd w=1u l=7.4u b=0 ; 2 kohm, keeps the helper under 1.6 V VCE at ff
+xqhelp thelp tdiode tbase GND npn13G2 Nx=1 selft=0 ; beta helper
 xrhelp tbase GND GND rppd w=1u l=85u b=0 ; 22 kohm, 50 uA minimum helper current
 xctb tbase GND cap_cmim w=30u l=30u ; 1.35 pF
 
@@ -77,7 +78,7 @@ xqta2 AUXEP tbias eta2 GND npn13G2 Nx=6 ; same as xqta1
 xrta2 eta2 GND GND rppd w=20u l=0.83u b=0 ; same as xrta1
 
 * hold the main emitters' common mode
-xcem EMID GND cap_cmim w=36.5u l=36.5u ; 2 pF
+xcem EMID VCC_FE cap_cmim w=36.5u l=36.5u ; 2 pF
 
 * decouple the supplies
 xcdo1 VCC_OUT GND cap_cmim w=50u l=50u ; 3.75 pF each
