@@ -68,11 +68,12 @@ print bias_ratio
 * from zero current with the supplies up
 * A uic start stalls at the first step in the self-heating HBT model, so the reference gates
 * are held at the supply through .ic instead. The run is read after 3 us, because the 1 Gohm
-* shunts alone start a reference with no kick within some tens of microseconds.
+* shunts alone start a reference with no kick within some tens of microseconds. Steps of 10 ns
+* stalled at ff_hot where such a reference crept up, so the steps are 2 ns.
 alterparam start_level=1
 alterparam zero_start=1
 reset
-tran 10n 3u 0 10n
+tran 2n 3u 0 2n
 meas tran front_c avg i(vfe) from=2.8u to=3u
 meas tran output_c avg i(vco) from=2.8u to=3u
 let bias_ratio = front_c/$front_ref

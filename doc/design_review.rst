@@ -59,7 +59,7 @@ review found Q1 to Q10, and the version above fixes both.
      - Rest margins of the signal-path junctions under 10 mV at two corners.
      - Blocks headroom_signal
      - V_CM law and a level shift that follows VCC_FE one to one.
-     - headroom bench. -0.018 V worst (ss_cold).
+     - headroom bench. -0.027 V worst (ss_cold).
    * - P7
      - The cascode base follows too small a fraction of the swing for the split that the plan assumes.
      - Degrades vce
@@ -110,7 +110,7 @@ review found Q1 to Q10, and the version above fixes both.
      - Degrades headroom
      - One law, (VCC_FE - VBE)/R + VBE/R share - 0.7 (VCC_OUT - VBE)/R, scaled by the measured mirror
        ratio.
-     - headroom bench, stack_base_v against the law. Within -46 mV and +23 mV.
+     - headroom bench, stack_base_v against the law. 7 to 56 mV below it.
    * - Q7
      - VCC_FE ripple moves V_CM above the generator's bandwidth, about -25 dB at the output.
      - Blocks psrr
@@ -149,7 +149,7 @@ First channel
        pair by 0.42 V, BVD tail 0.56 V, VGA tail 0.31 V, and 13.1 GHz at ss_hot.
      - Blocks bw, swing, function
      - The DC plan above.
-     - headroom bench and rows headroom_signal and headroom_sinks. -0.018 V and 0.36 V worst.
+     - headroom bench and rows headroom_signal and headroom_sinks. -0.027 V and 0.374 V worst.
    * - M2
      - The ratio of level mismatch is 0.94 on the transistors, and the fixed drive gives 621 to 774 mVpp.
      - Blocks rlm_model

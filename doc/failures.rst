@@ -138,8 +138,8 @@ The first cut of the bleed law scaled the VCC_FE and VCC_OUT terms by the nomina
 0.54 V per volt of VCC_OUT instead of 0.7, and 0.17 V per volt of VCC_FE instead of 0, because the chain of mirrors
 from the law's resistor to the bleed gives about 390 instead of 500 (base currents, and the density step between the
 bleed diode and the sink). The law's resistors were scaled to the measured ratio, and the bleed diode now runs near
-the sink's current density. Across the five corners at VCC_OUT 3.135 V and 3.465 V the common mode lies between
-46 mV below and 23 mV above the law.
+the sink's current density. Across the five corners at VCC_OUT 3.135 V and 3.465 V the common mode lies 7 to
+56 mV below the law.
 
 Level shift with half the supply slope
 --------------------------------------
@@ -190,8 +190,8 @@ to 17.9 dB at 1 GHz at tt and 15.8 dB at ss_hot. Above a few megahertz the bleed
 ripple, so the VGA output common mode, and with it the main emitters, move with VCC_FE at -2 to -4 dB. The
 capacitor turned that into common-mode current in both collectors. In AC the collector nodes followed VCC_FE at
 -19.6 dB at 1 GHz with the capacitor and -39 dB without it. Without the capacitor, though, the output stage
-reaches 1.626 V on the release of a held overdrive (ss_hot). Returned to VCC_FE the capacitor gives 19.6 dB at 1 GHz
-at tt and keeps 1.585 V, and returned to the node above the VGA loads it gives 26.5 dB at 1 GHz but 1.665 V. The
+reaches 1.626 V on the release of a held overdrive (ss_hot). Returned to VCC_FE the capacitor gives 19.5 dB at 1 GHz
+at tt (17.2 dB at ss_cold) and keeps 1.585 V, and returned to the node above the VGA loads it gives 26.5 dB at 1 GHz but 1.665 V. The
 capacitor now returns to VCC_FE, and the rejection stays open, worst at 1 GHz, with 20 MHz next (27 dB at tt,
 24 dB at ff_hot), where the bleed law has lost its loop gain.
 
@@ -202,3 +202,12 @@ The start-up bench stopped with "timestep too small" at ff_cold while VCC_OUT ra
 low the bleed law asks for up to 100 mA, which pulls the node above the VGA loads down to the emitters and would
 put 10 mA on each stripe of the sink. A clamp now limits the bleed to about 40 mA, and the bench converges at every
 locked corner. Five of the eight crossed corners still stop (see the design review).
+
+Start-up fault read as an error
+-------------------------------
+
+With the start-up branch removed, the zero-current run stopped with "timestep too small" at ff_hot after 1.2 us,
+as the reference crept up through the 1 Gohm shunts, so the run gave no value and the row was an error rather than
+a failure. Reading after 1 us instead left the good circuit short of its final current (0.15 to 1.8 of it). The run
+now takes 2 ns steps over 3 us: the good circuit gives 0.9998 to 1.0000 at every corner and the circuit without the
+branch 0.0034 to 0.0038.

@@ -71,7 +71,7 @@ xqshift_cascode shift_diode shift_top shift_mirror GND npn13G2 Nx=1 selft=0 ; ho
 xshift_offset_ptat shift_offset_mid ptat_gate VCC_FE VCC_FE sg13_hv_pmos w=25u l=2u ng=2 ad=6.625p as=6.625p pd=38.56u ps=38.56u ; 0.75 V / 16.6 kohm, PTAT share
 xshift_offset_ctat shift_offset_mid ctat_gate VCC_FE VCC_FE sg13_hv_pmos w=20.4u l=2u ng=2 ad=5.4p as=5.4p pd=32.4u ps=32.4u ; VBE/R share
 xshift_offset_cascode shift_diode cascode_gate shift_offset_mid shift_offset_mid sg13_hv_pmos w=45.4u l=2u ng=4 ad=10.6p as=10.6p pd=58.9u ps=58.9u ; same as mirror
-xshift_diode shift_mid shift_diode VCC_FE VCC_FE sg13_hv_pmos w=12u l=2u ng=1 ad=4.08p as=4.08p pd=24.68u ps=24.68u ; 13 uA difference current
+xshift_diode shift_mid shift_diode VCC_FE VCC_FE sg13_hv_pmos w=12u l=2u ng=1 ad=4.08p as=4.08p pd=24.68u ps=24.68u ; 12 uA difference current
 xshift_diode_cascode shift_diode cascode_gate shift_mid shift_mid sg13_hv_pmos w=12u l=2u ng=1 ad=4.08p as=4.08p pd=24.68u ps=24.68u ; same as mirror
 xshift_out shift_out_mid shift_diode VCC_FE VCC_FE sg13_hv_pmos w=100u l=2u ng=10 ad=20.5p as=20.5p pd=114.1u ps=114.1u ; ratio 8.3, 100 uA at tt
 xshift_out_cascode IB_LS cascode_gate shift_out_mid shift_out_mid sg13_hv_pmos w=100u l=2u ng=10 ad=20.5p as=20.5p pd=114.1u ps=114.1u ; same as mirror
@@ -89,7 +89,7 @@ xqbleed_supply supply_top supply_top GND GND npn13G2 Nx=1 selft=0 ; diode
 xqbleed_supply_mirror bleed_top supply_top GND GND npn13G2 Nx=1 selft=0 ; takes 0.7 (VCC_OUT - VBE)/R from the diode
 xbleed_offset bleed_offset_mid ctat_gate VCC_FE VCC_FE sg13_hv_pmos w=43u l=2u ng=4 ad=10.1p as=10.1p pd=56.2u ps=56.2u ; VBE/R, sets the level and the slope over temperature
 xbleed_offset_cascode bleed_top cascode_gate bleed_offset_mid bleed_offset_mid sg13_hv_pmos w=43u l=2u ng=4 ad=10.1p as=10.1p pd=56.2u ps=56.2u ; same as mirror
-xbleed_diode bleed_mid bleed_diode VCC_FE VCC_FE sg13_hv_pmos w=25u l=2u ng=2 ad=6.625p as=6.625p pd=38.56u ps=38.56u ; 30 uA at tt
+xbleed_diode bleed_mid bleed_diode VCC_FE VCC_FE sg13_hv_pmos w=25u l=2u ng=2 ad=6.625p as=6.625p pd=38.56u ps=38.56u ; 36 uA at tt
 xbleed_diode_cascode bleed_diode cascode_gate bleed_mid bleed_mid sg13_hv_pmos w=25u l=2u ng=2 ad=6.625p as=6.625p pd=38.56u ps=38.56u ; same as mirror
 xbleed_out bleed_out_mid bleed_diode VCC_FE VCC_FE sg13_hv_pmos w=100u l=2u ng=10 ad=20.5p as=20.5p pd=114.1u ps=114.1u ; ratio 4
 xbleed_out_cascode IB_BLEED cascode_gate bleed_out_mid bleed_out_mid sg13_hv_pmos w=100u l=2u ng=10 ad=20.5p as=20.5p pd=114.1u ps=114.1u ; same as mirror

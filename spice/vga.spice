@@ -43,19 +43,19 @@ xqtn en tbd etn GND npn13G2 Nx=10 ; same as xqtp
 xrtn etn GND GND rsil w=10e-6 l=6e-6 b=0 ; 5 ohm
 
 * bleed reference boost
-xqbr IB_BLEED IB_BLEED ebr GND npn13G2 Nx=1 ; 120 uA diode at tt
+xqbr IB_BLEED IB_BLEED ebr GND npn13G2 Nx=1 ; 145 uA diode at tt
 xrbr ebr GND GND rppd w=0.5e-6 l=2.6e-6 b=0 ; 1.5 kohm
 xqbx bpd IB_BLEED ebx GND npn13G2 Nx=1 ; 1:1 copy
 xrbx ebx GND GND rppd w=0.5e-6 l=2.6e-6 b=0 ; 1.5 kohm
 xmbp1 bpd bpd VCC_FE VCC_FE sg13_hv_pmos w=20e-6 l=1e-6 ng=4 ad=4.55e-12 as=4.55e-12 pd=26.8e-6 ps=26.8e-6 ; diode
-xmbp2 bbd bpd VCC_FE VCC_FE sg13_hv_pmos w=220e-6 l=1e-6 ng=44 ad=42.9e-12 as=42.9e-12 pd=247e-6 ps=247e-6 ; 11x, 1.3 mA
-xqbd bbd bbd ebd GND npn13G2 Nx=1 ; 1.3 mA diode, near the sink density
+xmbp2 bbd bpd VCC_FE VCC_FE sg13_hv_pmos w=220e-6 l=1e-6 ng=44 ad=42.9e-12 as=42.9e-12 pd=247e-6 ps=247e-6 ; 11x, 1.6 mA
+xqbd bbd bbd ebd GND npn13G2 Nx=1 ; 1.6 mA diode, near the sink density
 xrbd ebd GND GND rppd w=2e-6 l=0.5e-6 b=0 ; 97 ohm
 
 * limit the bleed
 * With VCC_FE up and VCC_OUT absent the law asks for about 100 mA. A copy of the reference
-* current into 2 kohm turns the clamp on near 0.75 V, about 40 mA of bleed, and leaves it below
-* 0.5 V, a microampere, at the law's largest bleed.
+* current into 2 kohm turns the clamp on near 0.75 V, about 40 mA of bleed, and leaves it off at
+* the law's largest bleed.
 xmbs bsense bpd VCC_FE VCC_FE sg13_hv_pmos w=20e-6 l=1e-6 ng=4 ad=4.55e-12 as=4.55e-12 pd=26.8e-6 ps=26.8e-6 ; copy of the reference
 xrbs bsense GND GND rppd w=0.5e-6 l=3.6e-6 b=0 ; 2 kohm
 xqclamp bbd bsense GND GND npn13G2 Nx=1 ; pulls the bleed diode down
@@ -67,7 +67,7 @@ xrbleed_base1 VCC_FE bleed_gate GND rppd w=0.5e-6 l=22.7e-6 b=0 ; 12 kohm, gate 
 xrbleed_base2 bleed_gate GND GND rppd w=0.5e-6 l=72.6e-6 b=0 ; 38 kohm
 xcbleed bleed_gate GND cap_cmim w=26e-6 l=26e-6 ; 1 pF, AC ground for the cascode gate
 xmbleed_cascode top bleed_gate bleed_collector GND sg13_hv_nmos w=600e-6 l=0.45e-6 ng=60 ad=138e-12 as=138e-12 pd=804e-6 ps=804e-6 ; wide, VGS near 1.2 V at 26 mA
-xqbleed bleed_collector bbd ebleed GND npn13G2 Nx=14 ; 15 mA at tt, 26 mA at the cold end of the law, 40 mA clamped
+xqbleed bleed_collector bbd ebleed GND npn13G2 Nx=14 ; 16 mA at tt, 29 mA at the cold end of the law, 40 mA clamped
 xrbleed ebleed GND GND rppd w=18.5e-6 l=0.5e-6 b=0 ; 10.5 ohm, 10 times the diode current
 
 * estimated wire loads

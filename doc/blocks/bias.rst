@@ -7,8 +7,8 @@ There is no amplifier loop. The two cells are mirror loops with a zero-current s
 
 The two tracking currents are differences of a resistor current and a reference current:
 
-* IB_LS: a 16.6 kΩ rppd resistor from VCC_FE into a stack of two diode-connected npn devices carries (VCC_FE − 2 VBE)/R. A cascoded npn copy of it sinks from a PMOS diode, and 32 µA of temperature-stable current (0.53 V over the same 16.6 kΩ) is fed into the same node. The PMOS diode carries (VCC_FE − 2 VBE − 0.53 V)/R, 25 µA at tt, and a 1:4 mirror gives IB_LS.
-* IB_BLEED: a 12 kΩ rppd resistor from VCC_FE into a diode-connected npn (Nx = 10) carries (VCC_FE − VBE)/R. A mix of PTAT and VBE/R current (121 µA at tt) is subtracted, which is 2.20 V − VBE over the same 12 kΩ. The mix was set so that the difference stays on (VCC_FE − 2.20 V)/R from 0 to 85 °C. The difference is 25 µA at tt, and a 1:4 mirror gives IB_BLEED.
+* IB_LS: a 16.6 kΩ rppd resistor from VCC_FE into a stack of two diode-connected npn devices carries (VCC_FE − 2 VBE)/R. A cascoded npn copy of it sinks from a PMOS diode, and 45 µA of PTAT and VBE/R current (about 0.75 V over the same 16.6 kΩ) is fed into the same node. The PMOS diode carries the difference, and a 1:8.3 mirror gives IB_LS (99 µA at tt). The gain is twice what the two VBEs alone need, so that the level shift follows VCC_FE one to one and the VGA bases ignore it, and the offset is a little over half PTAT, so that the shift grows with temperature as the VGA's VBE falls.
+* IB_BLEED: a 9.6 kΩ rppd resistor R from VCC_FE into a diode-connected npn (Nx = 10) carries (VCC_FE − VBE)/R. A VBE/R current (43 µA at tt) is added, and an npn mirror takes 0.7 (VCC_OUT − VBE)/R from the same node through 12.75 kΩ from VCC_OUT. The diode carries the sum, 36 µA at tt with VCC_OUT at 3.3 V, and a 1:4 mirror gives IB_BLEED. The VGA scales it into its bleed, so that its output common mode is 1.42 V + 0.33 mV/K x T + 0.7 x (VCC_OUT − 3.135 V). The resistors are scaled to the measured ratio of the mirror chain (about 400 from R to the VGA's 24 Ω), not to its nominal one.
 
 Every output is an hv PMOS pair (L = 2 µm) with an hv PMOS cascode whose n-well is tied to its own source. Every bias HBT runs with self-heating off (selft=0), because each dissipates well under 0.1 mW and the thermal nodes stalled start-up transients. The block figures in this note were simulated before that change and before the gate decoupling moved to VCC_FE, and the channel benches use the final netlist. The mirror gates and the cascode gate are decoupled to VCC_FE, so that every output stack rides on supply ripple. The IB_TAIL cascode has its own gate, filtered by 52 kΩ and 1.9 pF to VCC_FE. Above about 30 MHz the drain-to-well capacitance of the output cascode injects ripple current, which the 10 pF MIM on the receiving IB_TAIL node of the output network shunts.
 
@@ -29,13 +29,16 @@ Ports
      - 200 µA at tt, same law, so that I_T·R_BT stays at 1.38 V.
    * - IB_LS
      - output
-     - 100 µA at tt, (VCC_FE − 2 VBE − 0.53 V)/R_rppd.
+     - 100 µA at tt, about 2 (VCC_FE − 2 VBE − 0.75 V)/R_rppd.
    * - IB_BLEED
      - output
-     - 100 µA at tt, (VCC_FE − 2.20 V)/R_rppd.
+     - 145 µA at tt with VCC_OUT at 3.3 V, the bleed law above.
    * - VCC_FE, GND
      - supply
      - 2.5 V front-end supply and ground.
+   * - VCC_OUT
+     - supply
+     - 3.3 V output-stage supply, into the bleed law's 12.75 kΩ only.
 
 Every output holds its current within 0.1% from 0.5 V to 1.6 V at ss_hot, the corner with the lowest cascode gate. The receiving references must stay inside the 0.5 V to 1.6 V window of the bias interface.
 
@@ -132,23 +135,7 @@ Currents in µA, with the same diode loads. The corners are those of the channel
 
 IB_TAIL times the rppd sheet resistance stays within 0.4% of its tt value at every corner, so I_T·R_BT holds. IB_BUF, IB_VGA and IB_OUT move by less than 0.2% from 0 °C to 85 °C.
 
-IB_LS follows its law with the VBE of the bias stack (about 0.78 V at tt). With that VBE the law gives 0.51 of the tt value at ss_cold and 1.73 at ff_hot. Note that the level shifter was sized for 150 µA at ff_hot, so its shift at ff_hot will be about 15% larger than its own notes state.
-
-IB_BLEED is best read as the reference voltage that it implies, 2.20 V plus the error in the table below. The error is 1.5 mV or less over supply at tt, 5 mV over temperature, and up to 13 mV at the process corners, where the VBE of the wcs and bcs HBT models is not fully cancelled by the VBE/R share. The VGA output common mode moves by the same amount.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Implied reference error
-   * - tt, 0 °C / 85 °C
-     - +1.5 mV / −5.1 mV
-   * - tt_lo / tt_hi
-     - −1.4 mV / +1.7 mV
-   * - ss_cold / ss_hot
-     - +13.1 mV / +9.4 mV
-   * - ff_cold / ff_hot
-     - −5.2 mV / −12.8 mV
+The tables in this note come from the block testbench of the first channel, before IB_LS and IB_BLEED took the laws above, and their IB_LS and IB_BLEED columns are out of date. The channel's headroom bench shows the result of both laws at every corner (see the VGA and BVD core notes).
 
 Supply rejection
 ----------------

@@ -1,7 +1,7 @@
 Input buffer
 ============
 
-The input buffer terminates each input pin with 50 Ω of rsil to VCC_FE and buffers it with an npn13G2 emitter follower (Nx = 2). Each follower output has its own npn current sink, mirrored from IB_BUF through a diode-connected npn with an rppd emitter resistor. The emitter resistors drop about 0.35 V to 0.45 V, so that the mirror ratio depends little on the current density step between the reference and the sinks.
+The input buffer terminates each input pin with 50 Ω of rsil to VCC_FE and buffers it with an npn13G2 emitter follower (Nx = 2). Each follower output has its own npn current sink, mirrored from IB_BUF through a diode-connected npn with an rppd emitter resistor. The emitter resistors drop about 0.6 V, which keeps the sinks under 1.6 V VCE when a held input lifts a follower output by 0.3 V, and makes the mirror ratio depend little on the current density step between the reference and the sinks.
 
 Each follower carries about 3.1 mA at tt. Of that, 2.5 mA is its own sink and the rest is the level shifter's sink current, which flows through the follower and R_ls.
 
@@ -22,7 +22,7 @@ Ports
      - Follower outputs to the level shifter.
    * - IB_BUF
      - bias input
-     - 100 µA into a diode-connected npn with 4.9 kΩ of emitter resistance. The node sits at 1.23 V at tt.
+     - 100 µA into a diode-connected npn with 6.2 kΩ of emitter resistance.
    * - VCC_FE, GND
      - supply
      - 2.5 V front-end supply and ground.
@@ -65,11 +65,11 @@ Minimum voltages at the operating point with no signal. The supply, the bias cur
      - ss_cold (2.375 V, 0 °C)
      - ff_hot (2.625 V, 85 °C)
    * - Follower sinks (FOP, FON)
-     - npn13G2 Nx = 2, 136 Ω rppd emitter resistor
-     - 1.39 V at the collector, VCE 1.03 V
-     - 1.73 V at the collector, VCE 1.41 V
+     - npn13G2 Nx = 2, 222 Ω rppd emitter resistor
+     - 1.41 V at the collector, VCE about 0.8 V
+     - 1.72 V at the collector, VCE about 1.1 V
 
-With an input held overdriven (each pin 0.3 V from its rest level), the sink on the high side reaches a VCE of 1.49 V at tt and 1.70 V at ff_hot, which is above the 1.6 V guideline for npn13G2.
+The collector voltages are from the channel's headroom bench. With 136 Ω and a 0.34 V drop, a held input (each pin 0.3 V from its rest level) put 1.87 V on the high-side sink at ff_hot, and by the same sum the 0.6 V drop leaves about 1.4 V. The figures other than these come from the first channel's block testbench.
 
 What was simulated
 ------------------

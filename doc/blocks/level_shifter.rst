@@ -1,11 +1,11 @@
 Level shifter
 =============
 
-The level shifter lowers the follower outputs by a tracking amount before they reach the VGA bases. On each side a 350 Ω rppd resistor R_ls, bridged by a 1.9 pF MIM capacitor C_ls, runs from FOP (FON) to LSP (LSN), and an npn current sink pulls the shift current from LSP (LSN). The sinks are mirrored from IB_LS. Because IB_LS follows VCC_FE less two VBE divided by an rppd resistance, the shift is about 0.2 V at tt, 0.1 V at ss_cold and 0.28 V at ff_hot, and the VGA tail keeps its headroom when the supply and VBE move.
+The level shifter lowers the follower outputs by a tracking amount before they reach the VGA bases. On each side a 350 Ω rppd resistor R_ls, bridged by a 1.9 pF MIM capacitor C_ls, runs from FOP (FON) to LSP (LSN), and an npn current sink pulls the shift current from LSP (LSN). The sinks are mirrored from IB_LS. IB_LS follows VCC_FE less two VBE, with twice the gain that the VBEs alone need, so the shift follows VCC_FE one to one. At rest the shift is 0.19 V at tt, 0.03 V at ss_cold, 0.10 V at ss_hot, 0.33 V at ff_cold and 0.41 V at ff_hot, and the VGA bases sit between 1.31 V and 1.38 V at every corner (headroom bench). Each sink has an npn cascode with its base on a divider at 0.557 of VCC_FE, because a held input lifts LSP by about 0.3 V and a plain sink would then see 1.8 V.
 
 R_ls is small enough that the VGA base current adds under 2% to the VGA's low-frequency degeneration at maximum gain. C_ls is chosen so that R_ls·C_ls equals the time constant of the VGA input, so the path is flat from DC to 30 GHz within 0.06 dB and the step response has no slow tail.
 
-VSHIFT trims the shift. A small npn pair with a 5 kΩ emitter resistor compares VSHIFT/2 + VCC_FE/4 with VCC_FE/2 and steers 0.2 mA of trim current. One half of the pair adds to the sinks on LSP and LSN, and the other half returns its current to the follower outputs, so that it draws nothing extra from the supply. The trim centre is VSHIFT = VCC_FE/2 (1.25 V at tt), and the control is linear from about 0.25 V to 2.25 V.
+VSHIFT trims the shift. A small npn pair with a 5 kΩ emitter resistor compares VSHIFT/2 + 0.27 VCC_FE with 0.52 VCC_FE and steers 0.2 mA of trim current. One half of the pair adds to the sinks on LSP and LSN, and the other half returns its current to the follower outputs, so that it draws nothing extra from the supply. The divider levels keep the trim tails out of the knee at ss_cold. The trim centre is VSHIFT = VCC_FE/2 (1.25 V at tt), and the control is linear from about 0.25 V to 2.25 V.
 
 Ports
 -----

@@ -14,15 +14,16 @@ output common mode on the law that the output stack needs,
 
     V_CM = 1.42 V + 0.33 mV/K x T + 0.7 x (VCC_OUT − 3.135 V)
 
-The bias block makes the law's reference current (see the bias note), and the VGA mirrors it 440 times into one
-sink on TOP, so that the sink's capacitance stays off the signal nodes. The sink (Nx = 14, 10.5 Ω) sits under a wide
+The bias block makes the law's reference current (see the bias note) and sends it as IB_BLEED, and the VGA mirrors
+IB_BLEED about 110 times into one sink on TOP (16.2 mA at tt), so that the sink's capacitance stays off the signal nodes. The sink (Nx = 14, 10.5 Ω) sits under a wide
 high-voltage NMOS cascode whose gate is on a divider at 0.76 of VCC_FE. The cascode keeps the sink near 0.5 V, since
-TOP reaches 1.95 V at VCC_OUT 3.465 V, where the bleed is smallest. A clamp limits the bleed to about 40 mA when
-VCC_OUT is absent and the law asks for 100 mA: a copy of the reference current into 2 kΩ turns on an npn that pulls
-down the bleed diode. At the law's largest bleed (26 mA) the clamp draws about a microampere.
+TOP reaches 1.95 V at VCC_OUT 3.465 V, where the bleed is smallest. A clamp limits the bleed when VCC_OUT is absent, where the law alone would ask for about 100 mA: a copy of the
+reference current into 2 kΩ turns on an npn that pulls down the bleed diode. With VCC_OUT at 0 V the bleed is
+31 mA at tt and 40 mA at ff_cold (2.8 mA a stripe), and at the law's largest bleed within the supply ranges
+(29 mA, ff_cold with VCC_OUT at 3.135 V) the clamp draws under a nanoampere (operating points of the channel).
 
 The tail and the bleed mirrors each have a reference boost. IB_VGA (IB_BLEED) is copied 1:1 by an npn and scaled up
-by an hv PMOS mirror to 0.6 mA (1.3 mA) into a second diode-connected npn, which drives the output devices at
+by an hv PMOS mirror to 0.6 mA (1.6 mA) into a second diode-connected npn, which drives the output devices at
 about the same current density.
 
 Ports
@@ -48,10 +49,10 @@ Ports
      - Peaking control, 0 to VCC_FE, 1.25 V nominal. Gate load only.
    * - IB_VGA
      - bias input
-     - Tail reference, 100 µA at tt into a diode-connected npn with 1.5 kΩ of emitter resistance.
+     - Tail reference, 100 µA at tt into a diode-connected npn with 1.5 kΩ of emitter resistance. Tails of 5.8 mA at tt.
    * - IB_BLEED
      - bias input
-     - Bleed reference, 120 µA at tt, same input stage as IB_VGA.
+     - Bleed reference, 145 µA at tt with VCC_OUT at 3.3 V, same input stage as IB_VGA.
    * - VCC_FE, GND
      - supply
      - 2.5 V front-end supply and ground.
@@ -60,7 +61,7 @@ Operating point
 ---------------
 
 The headroom bench gives the nodes at every corner (table in the BVD core note). The output common mode lies
-between 46 mV below and 23 mV above the law over the five corners at VCC_OUT 3.135 V and 3.465 V, and it moves by
+between 56 mV and 7 mV below the law over the five corners at VCC_OUT 3.135 V and 3.465 V, and it moves by
 less than 15 mV over the VCC_FE range at tt. The pair's base-collector junction has 30 mV or more of reverse bias at
 rest, and the tails keep 0.40 V or more of VCE.
 

@@ -17,33 +17,46 @@ sequencer (SystemVerilog, VDD_DIG) --> test_block translators
 
 ## Results
 
-The figures below come from the schematic, with every block as transistors, in the CI run of commit 74f57e5
-(`signoff run signoff/eam_driver.toml`, 2026-12-20). They are copied from that run's specification table
-(`build/signoff/eam_driver/spec/table.md`). The verdict of that run was SIGNOFF OPEN: every unmet row stands in
-`signoff/pending`, and nothing is signed off yet.
+The figures below come from the CI run of commit COMMIT (`.ci/run` in a fresh clone with an empty HOME, 2026-12-20),
+copied from its specification table (`build/signoff/eam_driver/spec/table.md`). The output-stage core is the
+extracted layout in every channel bench, and every other block is schematic. The verdict of that run was SIGNOFF OPEN
+for the channel: every unmet row stands in `signoff/pending`, and nothing is signed off yet. The drawn core's own
+configuration (`signoff/bvd_core.toml`) gave SIGNOFF PASS.
 
 | Row | Limit | Typical | Worst (corner) | Status |
 |---|---|---|---|---|
-| Bandwidth at maximum gain, against the 1 MHz gain | at least 18 GHz (extracted core) | 19.2 GHz | 13.1 GHz (ss_hot) | open: slow corners, no layout yet |
-| Swing at 1 dB compression, 10 mA, VCC_OUT 3.135 V | at least 1.0 Vpp | 1.25 Vpp | 1.13 Vpp (ss_hot) | met |
-| Peak VCE of the output stage, overdriven, VCC_OUT 3.465 V | at most 1.6 V | 1.55 V | 1.607 V (ss_cold) | open at ss_cold |
-| Rejection of VCC_FE ripple, DC to 1 GHz | at least 30 dB | 35.7 dB | 35.1 dB (ff_hot) | met |
-| Level step at the test pin against the output step, 20 mismatch samples | at most 5% | 0.95% | 1.07% (ss_hot) | met |
-| Power from all rails, photocurrent excluded | at most 450 mW | 306 mW | | met |
-| Smallest PAM4 eye at the EAM, 28 GBd, 10 mA (typical row) | at least 150 mV | 231 mV | | met |
-| Smallest PAM4 eye at the EAM, every corner | at least 150 mV | 231 mV | 145 mV (ss_hot) | open at ss_hot |
-| Bias start-up, ramps in both orders and a zero-current start | 0.95 to 1.05 | 1.000 | 1.000 | met |
-| TEST at each strobe against its settled value (project row) | at most 1% | 0.004% | 0.011% (ff_hot) | met |
-| Eye with VDD_DIG at 0 V (project row) | at least 150 mV | 231 mV | 145 mV (ss_hot) | open at ss_hot |
-| Level steps at VDD_DIG 1.08 V and VCC_FE 2.625 V (project row) | at most 5% | 0.73% | 0.81% (ss_hot) | met |
-| Level steps with 50 ohm sources on the inputs (project row) | at most 5% | 0.74% | 0.86% (ss_hot) | met |
+| Bandwidth at maximum gain, against the 1 MHz gain | at least 18 GHz (extracted core) | 29.8 GHz | 19.4 GHz (ss_cold) | met |
+| Stretch: the same bandwidth | at least 25 GHz | 29.8 GHz | 19.4 GHz (ss_cold) | missed at ss_cold and ss_hot, gates nothing |
+| Swing at 1 dB compression, 10 mA, VCC_OUT 3.135 V | at least 1.0 Vpp | 1.29 Vpp | 1.24 Vpp (ss_hot) | met |
+| Peak VCE of the output stage, overdriven, VCC_OUT 3.465 V | at most 1.6 V | 1.561 V | 1.585 V (ss_cold) | met |
+| Rejection of VCC_FE ripple, DC to 1 GHz | at least 30 dB | 19.5 dB | 17.2 dB (ss_cold) | open, worst at 1 GHz |
+| Level step at the test pin against the output step, 20 mismatch samples | at most 5% | | 1.03% (ss_hot) | met |
+| Power from all rails, photocurrent excluded | at most 450 mW | 311 mW | | met |
+| Smallest PAM4 eye at the EAM, 750 mVpp, 10 mA (typical row) | at least 150 mV | 210 mV | | met |
+| Smallest PAM4 eye at the EAM, every corner | at least 150 mV | 210 mV | 199 mV (ss_cold) | met |
+| Bias start-up, ramps in both orders and a zero-current start | 0.95 to 1.05 | 1.000 | 0.9998 (ss_hot) | met |
 | Ratio of level mismatch, on the model | at least 0.95 | | | open: model not built |
 | Model bandwidth against the transistors | at most 10% | | | open: model not built |
 | Sequencer bench, reset test, routing and slack | | | | open: not built |
+| TEST at each strobe against its settled value (project row) | at most 1% | | 0.0067% (ff_hot) | met |
+| Eye with VDD_DIG at 0 V (project row) | at least 150 mV | 210 mV | 199 mV (ss_cold) | met |
+| Level steps at VDD_DIG 1.08 V and VCC_FE 2.625 V (project row) | at most 5% | | 0.81% (ss_hot) | met |
+| Level steps with 50 ohm sources on the inputs (project row) | at most 5% | | 0.86% (ss_hot) | met |
+| Gain from the source EMF to the EAM at 1 GHz (project row) | at least -0.56 dB | 3.41 dB | 1.90 dB (ss_hot) | met |
+| PAM4 outer levels at the EAM, set by the bench (project row) | 0.73 to 0.77 Vpp | 0.775 Vpp | 0.775 Vpp (tt) | open at tt |
+| Ratio of level mismatch of the PAM4 run on the transistors (project row) | at least 0.96 | 0.845 | 0.838 (ff_hot) | open |
+| Base-collector voltage of the signal path at rest, VCC_OUT 3.135 V (project row) | at most 0 V | | -0.027 V (ss_cold) | met |
+| VCE of the tail and sink HBTs at rest, VCC_OUT 3.135 V (project row) | at least 0.35 V | | 0.374 V (ff_cold) | met |
+| Peak VCE of every HBT of the channel, held and overdriven (project row) | at most 1.6 V | 1.663 V | 1.720 V (ff_cold) | open: VGA pair |
+| Collector current of one emitter stripe, held input (project row) | at most 3 mA | 2.64 mA | 2.97 mA (ff_hot) | met |
 
-At the typical corner the gain from the source EMF to the EAM is 5.2 dB at 1 MHz (about 11 dB from the input pins),
-and the PAM4 run gives 738 mVpp at the EAM from 400 mVppd with VGAIN at 1.6 V, with a ratio of level mismatch of
-0.947 on the transistors.
+The drawn core alone (`signoff/bvd_core.toml`, same run): DRC clean, LVS matched, area 5282 µm², and a peak VCE of
+1.598 V (ss_cold, at most 1.6 V) on the extracted core with the output network as schematic. Its planted layout
+fault is caught by LVS, and the channel's planted start-up fault by the startup row.
+
+At the typical corner the gain from the source EMF to the EAM is 4.2 dB at 1 MHz, and the PAM4 bench sets
+265 mVppd at the source for 775 mVpp at the EAM. The crossed corners (`make crossed`, outside CI) and what failed
+there are listed in the design review findings, section Crossed corners.
 
 ![PAM4 eye at the typical corner](doc/plots/pam4_eye_tt.png)
 
