@@ -45,7 +45,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("data")
     parser.add_argument("image")
-    parser.add_argument("--title", default="28 GBd PAM4 at the EAM, schematic, typical corner")
+    parser.add_argument("--title", default="28 GBd PAM4 at the EAM, extracted output core, typical corner")
     arguments = parser.parse_args(argv)
     try:
         plot(arguments.data, arguments.image, arguments.title)

@@ -17,7 +17,7 @@ sequencer (SystemVerilog, VDD_DIG) --> test_block translators
 
 ## Results
 
-The figures below come from the CI run of commit COMMIT (`.ci/run` in a fresh clone with an empty HOME, 2026-12-20),
+The figures below come from the CI run of commit 3113ced (`.ci/run` in a fresh clone with an empty HOME, 2026-12-20),
 copied from its specification table (`build/signoff/eam_driver/spec/table.md`). The output-stage core is the
 extracted layout in every channel bench, and every other block is schematic. The verdict of that run was SIGNOFF OPEN
 for the channel: every unmet row stands in `signoff/pending`, and nothing is signed off yet. The drawn core's own
@@ -78,6 +78,8 @@ Run the tests of the measurement code:
 
 The output core is also drawn: `make layout` writes `build/layout/bvd_core.gds` with Magic from the kit's device generators, and `signoff run signoff/bvd_core.toml` checks it (DRC, LVS, extraction and the core's peak-VCE row on the extracted layout). `doc/blocks/bvd_core_layout.rst` describes the layout.
 
+`make crossed` runs the shortest bench of each block once at the crossed corners of process, supplies, temperature and passives (`sweeps/crossed.toml`) and writes one line a bench and corner to `build/crossed/summary.txt`. It is not part of CI.
+
 ## Layout of the repository
 
 | Folder | Contents |
@@ -88,5 +90,6 @@ The output core is also drawn: `make layout` writes `build/layout/bvd_core.gds` 
 | `rtl/` | the test sequencer |
 | `layout/` | the Magic script that draws the output core, and its KLayout helpers |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
+| `sweeps/` | the crossed-corner configuration that `make crossed` runs outside CI |
 | `doc/` | block notes, the design-review table and the design failures |
 | `tests/` | tests of the measurement code, with their inputs in `tests/cases/`, and planted faults in `tests/faults/` |
