@@ -18,7 +18,7 @@ In a BVD the middle node of each side follows its cascode base, so the main devi
 multiplied by the swing of the middle node. Q13 and Q14 (two Nx=9 each, emitter tied to base) put the same
 junction from each main base to the other side's middle node, which moves the other way, and cancel most of it.
 
-The core holds only transistors and resistors, so that it is drawn as it stands (``doc/blocks/bvd_core_layout.rst``).
+The core holds only transistors and resistors, so that it is drawn as it stands (see the BVD core layout note).
 Every channel bench simulates its extracted layout.
 
 Ports
