@@ -4,7 +4,7 @@ Design review findings
 Each table below lists the failing cases that a review found, with their severity, the fix that the design
 carries (or the reason for none) and the run that covers it. The architecture and the output-stack DC plan were
 each reviewed before they were built, by reviewers who had only the specification and the plan. The first
-channel was reviewed from its netlists and its CI run. Unless a table says otherwise, a result is from the
+channel was reviewed from its netlists and its CI run. Unless a row or table says otherwise, a result is from the
 channel benches with the extracted output core and every other block as schematic, in the CI run named in the
 README, at the typical corner. A row that is still open at some corner stands in ``signoff/pending``.
 
@@ -89,7 +89,7 @@ review found Q1 to Q10, and the version above fixes both.
      - Emitters dip together when the pair switches, which lifts the releasing main device.
      - Blocks vce
      - Degeneration split in two with a 2 pF centre tap to VCC_FE.
-     - vce bench. Without the capacitor the transient peak is 1.626 V (ss_hot).
+     - vce bench. A copy without the capacitor (``signoff sim``) peaks at 1.626 V (ss_hot).
    * - Q3
      - VGA pair at 1.61 V with the input held.
      - Blocks vce_channel

@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each note gives what failed, its cause and its fix. The figures are from the schematic, in `signoff sim` runs of the benches on the netlist of that time, at the typical corner unless a corner is named.
+Each note gives what failed, its cause and its fix. The figures are from `signoff sim` runs of the benches on the netlist of that time, at the typical corner unless a corner is named. Up to the note on the PAM4 swing every block is schematic. From the note on the held sweep on, the output core is its extracted layout and every other block schematic, and a figure that came from a copy of a bench deck changed by hand (an AC probe, a staircase, an operating point) says so. Those copies are not kept in the repository.
 
 Test sequence counted twice as fast
 -----------------------------------
@@ -162,8 +162,8 @@ had its collector on VCC_FE and reached 1.68 V at ff_hot; a 2 kohm collector res
 Bandwidth of the drawn core at the slow corners
 -----------------------------------------------
 
-With the extracted core the channel reached 20.4 GHz at tt but 15.1 GHz at ss_cold and 14.5 GHz at ss_hot. Probes
-in AC showed the core alone (VGA outputs to the collector node) 3 dB down near 15 GHz at every corner, while the VGA
+With the extracted core the channel reached 20.4 GHz at tt but 15.1 GHz at ss_cold and 14.5 GHz at ss_hot. AC probes
+(copies of the ac deck that read the inner nodes) showed the core alone (VGA outputs to the collector node) 3 dB down near 15 GHz at every corner, while the VGA
 lost its inductive peaking at the slow corners, where the varactors sit near threshold. A 60 fF MIM across the VGA
 emitters adds a zero that does not depend on the corner, and the channel now reaches 19.6 GHz at ss_cold and
 21.9 GHz at ss_hot, with 1.4 dB of peaking at ff_hot. 100 fF gave 26 to 45 GHz but 2.2 dB of peaking and a 2.3 dB
@@ -173,8 +173,8 @@ Top PAM4 step compressed
 ------------------------
 
 At 750 mVpp the PAM4 run gives a ratio of level mismatch of 0.85 at tt, with the top step about 11% short of the
-others. A quarter of that swing gives 0.965, a 300 ps staircase of the four levels gives 0.953, and the DC
-transfer curve 0.964, so the loss comes from a nonlinearity that acts within a symbol, not from the static
+others. In copies of the pam4 deck, a quarter of that swing gives 0.965, a 300 ps staircase of the four levels gives
+0.953, and the DC transfer curve 0.964, so the loss comes from a nonlinearity that acts within a symbol, not from the static
 transfer or from linear intersymbol interference. In the staircase the main device of the side that carries the
 larger current has its base 0.12 V above its collector, because the middle node follows the cascode base down
 while the base rises. Three designs were measured (the table in the pending list gives the figures): the
@@ -188,8 +188,8 @@ Supply ripple through the degeneration centre tap
 With the 2 pF on the centre tap of the main degeneration returned to ground, the rejection of VCC_FE ripple fell
 to 17.9 dB at 1 GHz at tt and 15.8 dB at ss_hot. Above a few megahertz the bleed law no longer follows the
 ripple, so the VGA output common mode, and with it the main emitters, move with VCC_FE at -2 to -4 dB. The
-capacitor turned that into common-mode current in both collectors. In AC the collector nodes followed VCC_FE at
--19.6 dB at 1 GHz with the capacitor and -39 dB without it. Without the capacitor, though, the output stage
+capacitor turned that into common-mode current in both collectors. In AC probes (copies of the psrr deck) the collector
+nodes followed VCC_FE at -19.6 dB at 1 GHz with the capacitor and -39 dB without it. Without the capacitor, though, the output stage
 reaches 1.626 V on the release of a held overdrive (ss_hot). Returned to VCC_FE the capacitor gives 19.5 dB at 1 GHz
 at tt (17.2 dB at ss_cold) and keeps 1.585 V, and returned to the node above the VGA loads it gives 26.5 dB at 1 GHz but 1.665 V. The
 capacitor now returns to VCC_FE, and the rejection stays open, worst at 1 GHz, with 20 MHz next (27 dB at tt,
@@ -199,9 +199,9 @@ Bleed of 100 mA with VCC_OUT absent
 -----------------------------------
 
 The start-up bench stopped with "timestep too small" at ff_cold while VCC_OUT ramped after VCC_FE. With VCC_OUT
-low the bleed law asks for up to 100 mA, which pulls the node above the VGA loads down to the emitters and would
-put 10 mA on each stripe of the sink. A clamp now limits the bleed to about 40 mA, and the bench converges at every
-locked corner. Five of the eight crossed corners still stop (see the design review).
+low the bleed law asks for up to 100 mA (by its arithmetic), which pulls the node above the VGA loads down to the emitters and would
+put 10 mA on each stripe of the sink. A clamp now limits the bleed to 40 mA at ff_cold with VCC_OUT at 0 V (an operating point in a copy of the
+headroom deck), and the bench converges at every locked corner. Five of the eight crossed corners still stop (see the design review).
 
 Start-up fault read as an error
 -------------------------------

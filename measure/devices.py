@@ -14,6 +14,7 @@ SINKS = {
     "xbuf": {"xqsp", "xqsn"},
     "xshift": {"xqmp", "xqmn", "xqcp", "xqcn", "xqta", "xqtb"},
     "xvga": {"xqtp", "xqtn", "xqbleed"},
+    # the beta helper of the tail reference is no sink, but it is held to the same VCE floor
     "xnet": {"xqt1a", "xqt1b", "xqt2a", "xqt2b", "xqta1", "xqta2", "xqhelp"},
 }
 OUTPUT_STAGE = {"bvd_core": 2, "output_network": 1}

@@ -66,7 +66,7 @@ xqshift_top shift_top shift_top shift_stack GND npn13G2 Nx=1 selft=0 ; 2 VBE sta
 xqshift_bottom shift_stack shift_stack GND GND npn13G2 Nx=1 selft=0 ; 2 VBE stack
 xqshift_mirror shift_mirror shift_stack GND GND npn13G2 Nx=1 selft=0 ; copies the stack current
 xqshift_cascode shift_diode shift_top shift_mirror GND npn13G2 Nx=1 selft=0 ; holds the mirror at one VBE
-* The gain is twice what the stack alone needs, so that the shift follows VCC_FE one to one,
+* The gain is twice what the stack alone needs, so that the shift follows VCC_FE one to one.
 * The offset mix lets the shift grow with temperature as the VGA's VBE falls.
 xshift_offset_ptat shift_offset_mid ptat_gate VCC_FE VCC_FE sg13_hv_pmos w=25u l=2u ng=2 ad=6.625p as=6.625p pd=38.56u ps=38.56u ; 0.75 V / 16.6 kohm, PTAT share
 xshift_offset_ctat shift_offset_mid ctat_gate VCC_FE VCC_FE sg13_hv_pmos w=20.4u l=2u ng=2 ad=5.4p as=5.4p pd=32.4u ps=32.4u ; VBE/R share

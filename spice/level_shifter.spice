@@ -19,8 +19,8 @@ xrmn emn GND GND rppd w=2e-6 l=0.785e-6 b=0 ; 137 ohm
 
 * cascode the sinks
 * A held input lifts LSP by 0.5 V, which would put 1.8 V across a plain sink.
-xrcas1 VCC_FE cas GND rppd w=1e-6 l=20.4e-6 b=0 ; 5.4 kohm, cascode bases at 0.557 of VCC_FE
-xrcas2 cas GND GND rppd w=1e-6 l=25.8e-6 b=0 ; 6.8 kohm
+xrcas1 VCC_FE cas GND rppd w=1e-6 l=20.4e-6 b=0 ; 5.4 kohm, cascode bases at 0.557 of VCC_FE, apart from the trim divider, which is too weak to share
+xrcas2 cas GND GND rppd w=1e-6 l=25.8e-6 b=0 ; 6.8 kohm, 0.2 mA, so that the base currents move it under 20 mV
 xqcp LSP cas cmp GND npn13G2 Nx=2 ; same as the sink
 xqcn LSN cas cmn GND npn13G2 Nx=2 ; same as the sink
 

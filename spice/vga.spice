@@ -8,7 +8,7 @@ xq2 VOP LSN en GND npn13G2 Nx=5 ; same as xq1
 * loads
 * The common-mode resistor carries the tails and the bleed, so that the bleed sink stays off the
 * signal nodes.
-xrcm VCC_FE top GND rppd w=40e-6 l=3.42e-6 b=0 ; 24 ohm
+xrcm VCC_FE top GND rppd w=40e-6 l=3.42e-6 b=0 ; 24 ohm, small enough that the tails alone never drop more than the law allows
 xrlp VON lp GND rppd w=20e-6 l=3.58e-6 b=0 ; 50 ohm
 xlp lp top GND lumped_inductor l=400p q=10 f0=14g ; series peaking against about 220 fF of output-stage input and wiring
 xrln VOP ln GND rppd w=20e-6 l=3.58e-6 b=0 ; 50 ohm
@@ -63,8 +63,8 @@ xqclamp bbd bsense GND GND npn13G2 Nx=1 ; pulls the bleed diode down
 * bleed
 * The cascode holds the bleed sink near 0.5 V, which would otherwise see 1.8 V when VCC_OUT is
 * high and the bleed is small. It is a MOS, so that its gate draws no current from the divider.
-xrbleed_base1 VCC_FE bleed_gate GND rppd w=0.5e-6 l=22.7e-6 b=0 ; 12 kohm, gate at 0.76 of VCC_FE
-xrbleed_base2 bleed_gate GND GND rppd w=0.5e-6 l=72.6e-6 b=0 ; 38 kohm
+xrbleed_gate1 VCC_FE bleed_gate GND rppd w=0.5e-6 l=22.7e-6 b=0 ; 12 kohm, gate at 0.76 of VCC_FE
+xrbleed_gate2 bleed_gate GND GND rppd w=0.5e-6 l=72.6e-6 b=0 ; 38 kohm, 50 uA, as the gate draws nothing
 xcbleed bleed_gate GND cap_cmim w=26e-6 l=26e-6 ; 1 pF, AC ground for the cascode gate
 xmbleed_cascode top bleed_gate bleed_collector GND sg13_hv_nmos w=600e-6 l=0.45e-6 ng=60 ad=138e-12 as=138e-12 pd=804e-6 ps=804e-6 ; wide, VGS near 1.2 V at 26 mA
 xqbleed bleed_collector bbd ebleed GND npn13G2 Nx=14 ; 16 mA at tt, 29 mA at the cold end of the law, 40 mA clamped

@@ -8,7 +8,7 @@ There is no amplifier loop. The two cells are mirror loops with a zero-current s
 The two tracking currents are differences of a resistor current and a reference current:
 
 * IB_LS: a 16.6 kΩ rppd resistor from VCC_FE into a stack of two diode-connected npn devices carries (VCC_FE − 2 VBE)/R. A cascoded npn copy of it sinks from a PMOS diode, and 45 µA of PTAT and VBE/R current (about 0.75 V over the same 16.6 kΩ) is fed into the same node. The PMOS diode carries the difference, and a 1:8.3 mirror gives IB_LS (99 µA at tt). The gain is twice what the two VBEs alone need, so that the level shift follows VCC_FE one to one and the VGA bases ignore it, and the offset is a little over half PTAT, so that the shift grows with temperature as the VGA's VBE falls.
-* IB_BLEED: a 9.6 kΩ rppd resistor R from VCC_FE into a diode-connected npn (Nx = 10) carries (VCC_FE − VBE)/R. A VBE/R current (43 µA at tt) is added, and an npn mirror takes 0.7 (VCC_OUT − VBE)/R from the same node through 12.75 kΩ from VCC_OUT. The diode carries the sum, 36 µA at tt with VCC_OUT at 3.3 V, and a 1:4 mirror gives IB_BLEED. The VGA scales it into its bleed, so that its output common mode is 1.42 V + 0.33 mV/K x T + 0.7 x (VCC_OUT − 3.135 V). The resistors are scaled to the measured ratio of the mirror chain (about 400 from R to the VGA's 24 Ω), not to its nominal one.
+* IB_BLEED: a 9.6 kΩ rppd resistor R from VCC_FE into a diode-connected npn (Nx = 10) carries (VCC_FE − VBE)/R. A VBE/R current (43 µA at tt) is added, and an npn mirror takes 0.7 (VCC_OUT − VBE)/R from the same node through 12.75 kΩ from VCC_OUT. The diode carries the sum, 36 µA at tt with VCC_OUT at 3.3 V, and a 1:4 mirror gives IB_BLEED (the currents at tt are operating points of a copy of the channel's headroom deck with the extracted output core, on the netlist of the CI run named in the README). The VGA scales it into its bleed, so that its output common mode is 1.42 V + 0.33 mV/K x T + 0.7 x (VCC_OUT − 3.135 V). The resistors are scaled to the measured ratio of the mirror chain (about 400 from R to the VGA's 24 Ω), not to its nominal one.
 
 Every output is an hv PMOS pair (L = 2 µm) with an hv PMOS cascode whose n-well is tied to its own source. Every bias HBT runs with self-heating off (selft=0), because each dissipates well under 0.1 mW and the thermal nodes stalled start-up transients. The block figures in this note were simulated before that change and before the gate decoupling moved to VCC_FE, and the channel benches use the final netlist. The mirror gates and the cascode gate are decoupled to VCC_FE, so that every output stack rides on supply ripple. The IB_TAIL cascode has its own gate, filtered by 52 kΩ and 1.9 pF to VCC_FE. Above about 30 MHz the drain-to-well capacitance of the output cascode injects ripple current, which the 10 pF MIM on the receiving IB_TAIL node of the output network shunts.
 

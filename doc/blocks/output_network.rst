@@ -28,8 +28,9 @@ to VCC_FE through 2 kohm, which keeps it under 1.3 V VCE at ff. The tail bases a
 5.2 kohm and 100 ohm and decoupled by 30 pF.
 
 The BVD tail is split, two Nx=10 devices on each main emitter node with 8.7 ohm each (0.10 V), and each auxiliary
-emitter has one Nx=6 device with 14.3 ohm. I_T x R_BT is 1.34 V, and the tail is 44.9 mA at tt, 40.7 mA at the slow
-corners and 50.4 mA at the fast corners, with the rppd corner. EMID, the centre tap of the main degeneration,
+emitter has one Nx=6 device with 14.3 ohm. I_T x R_BT is 1.34 V, and the tail is 44.8 mA at tt, 40.6 mA at ss_cold and 50.3 mA
+at ff_hot, with the rppd corner (13.6, 12.2 and 15.3 mA in the auxiliary tails). These are operating points of a
+copy of the headroom bench's deck, with the extracted core, on the netlist of the CI run named in the README. EMID, the centre tap of the main degeneration,
 has 2 pF to VCC_FE.
 
 VCC_OUT and EAM_BIAS each have 7.5 pF of MIM decoupling. EAM_BIAS carries nothing but MIM, because it can reach 6 V.

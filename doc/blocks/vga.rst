@@ -20,7 +20,8 @@ high-voltage NMOS cascode whose gate is on a divider at 0.76 of VCC_FE. The casc
 TOP reaches 1.95 V at VCC_OUT 3.465 V, where the bleed is smallest. A clamp limits the bleed when VCC_OUT is absent, where the law alone would ask for about 100 mA: a copy of the
 reference current into 2 kΩ turns on an npn that pulls down the bleed diode. With VCC_OUT at 0 V the bleed is
 31 mA at tt and 40 mA at ff_cold (2.8 mA a stripe), and at the law's largest bleed within the supply ranges
-(29 mA, ff_cold with VCC_OUT at 3.135 V) the clamp draws under a nanoampere (operating points of the channel).
+(29 mA, ff_cold with VCC_OUT at 3.135 V) the clamp draws under a nanoampere. These four figures are operating points of copies of the headroom bench's
+deck with VCC_OUT set by hand, on the netlist of the CI run named in the README, with the extracted core.
 
 The tail and the bleed mirrors each have a reference boost. IB_VGA (IB_BLEED) is copied 1:1 by an npn and scaled up
 by an hv PMOS mirror to 0.6 mA (1.6 mA) into a second diode-connected npn, which drives the output devices at
