@@ -18,6 +18,23 @@ def prbs7(count, seed=0x7F):
     return bits
 
 
+def prbs13(count, seed=0x1FFF):
+    """count bits of PRBS13 (x^13 + x^12 + x^2 + x + 1, IEEE Std 802.3 clause 120.5.11.2.1)."""
+    state, bits = seed, []
+    for _ in range(count):
+        bit = ((state >> 12) ^ (state >> 11) ^ (state >> 1) ^ state) & 1
+        state = ((state << 1) | bit) & 0x1FFF
+        bits.append(bit)
+    return bits
+
+
+def prbs13q_symbols(lead=32):
+    """Gray-coded PAM4 symbols from two periods of PRBS13 (one period of PRBS13Q, 8191 symbols), led by its last lead symbols."""
+    bits = prbs13(2 * 8191)
+    period = [GRAY[(bits[2 * n], bits[2 * n + 1])] for n in range(8191)]
+    return period[-lead:] + period if lead else period
+
+
 def symbols(count=127, lead=16):
     """Gray-coded PAM4 symbols (0 to 3) from bit pairs of PRBS7, one full period led by its last lead symbols."""
     bits = prbs7(2 * count)

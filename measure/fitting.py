@@ -1,0 +1,210 @@
+"""Fits of the channel model's parameters to transistor runs."""
+
+import numpy as np
+from scipy.optimize import least_squares
+
+from .waveform import MeasurementError
+
+
+def _checked(frequency, values, what):
+    frequency = np.asarray(frequency, float)
+    values = np.asarray(values, complex)
+    if frequency.shape != values.shape or len(frequency) < 8:
+        raise MeasurementError(f"{what}: frequency and data differ in length or hold under 8 points")
+    if not np.all(np.diff(frequency) > 0):
+        raise MeasurementError(f"{what}: the frequency axis does not rise strictly")
+    if not np.all(np.isfinite(values)) or np.any(values == 0):
+        raise MeasurementError(f"{what}: the data hold zero, nan or inf")
+    return frequency, values
+
+
+def network_impedance(frequency, r_backterm, c_collector, r_damping, c_pad):
+    """Impedance at the pad of the back-termination and collector capacitance behind the damping resistor, with the pad capacitance."""
+    s = 2j * np.pi * np.asarray(frequency, float)
+    collector = r_backterm / (1 + s * r_backterm * c_collector)
+    return 1 / (1 / (collector + r_damping) + s * c_pad)
+
+
+def fit_network(frequency, impedance):
+    """Fit r_backterm, c_collector, r_damping and c_pad to the source impedance at the pad."""
+    frequency, impedance = _checked(frequency, impedance, "output impedance")
+
+    # fit in log space, relative error
+    def residual(p):
+        model = network_impedance(frequency, *np.exp(p))
+        error = (model - impedance) / np.abs(impedance)
+        return np.concatenate([error.real, error.imag])
+
+    best = None
+    for guess in ([30, 150e-15, 12, 40e-15], [40, 50e-15, 5, 100e-15], [20, 300e-15, 20, 20e-15]):
+        result = least_squares(residual, np.log(guess), method="lm")
+        if best is None or result.cost < best.cost:
+            best = result
+    names = ["r_backterm", "c_collector", "r_damping", "c_pad"]
+    fitted = dict(zip(names, np.exp(best.x)))
+    fitted["error_pct"] = 100 * float(np.max(np.abs(residual(best.x))))
+    return fitted
+
+
+def poles_response(frequency, gain, tau_real, tau_zero, f1, q1, f2, q2, delay=0.0):
+    """Response of the model's linear path above the thermal corner: a real pole with its zero and two complex pairs."""
+    s = 2j * np.pi * np.asarray(frequency, float)
+    pair1 = (s / (2 * np.pi * f1)) ** 2 + s / (2 * np.pi * f1 * q1) + 1
+    pair2 = (s / (2 * np.pi * f2)) ** 2 + s / (2 * np.pi * f2 * q2) + 1
+    return gain * (1 + s * tau_zero) / ((1 + s * tau_real) * pair1 * pair2) * np.exp(-s * delay)
+
+
+def fit_poles(frequency, response, edge_hz=None):
+    """Fit gain, tau_real, tau_zero, f1, q1, f2, q2 and a bulk delay to a complex response.
+
+    The delay is fitted so that the poles do not have to mimic it; the model leaves it out. The fit weighs
+    5 to 50 GHz three times, and 0.6 to 1.4 times edge_hz ten times.
+    """
+    frequency, response = _checked(frequency, response, "channel response")
+    sign = 1.0 if response[0].real >= 0 else -1.0
+
+    def unpack(p):
+        gain, tau_real, tau_zero, f1, q1, f2, q2 = np.exp(p[:7])
+        return sign * gain, tau_real, tau_zero, f1, q1, f2, q2, p[7] * 1e-12
+
+    # weigh the band and its edge
+    weight = np.where((frequency >= 5e9) & (frequency <= 50e9), 3.0, 1.0)
+    if edge_hz:
+        weight[(frequency >= 0.6 * edge_hz) & (frequency <= 1.4 * edge_hz)] = 10.0
+
+    def residual(p):
+        error = weight * (poles_response(frequency, *unpack(p)) - response) / np.abs(response)
+        return np.concatenate([error.real, error.imag])
+
+    # start from several pole placements
+    magnitude = np.abs(response[0])
+    best = None
+    for f1, f2, zero, pole in ((25e9, 60e9, 2e-12, 4e-12), (35e9, 80e9, 1e-12, 2e-12),
+                               (20e9, 45e9, 4e-12, 8e-12), (30e9, 120e9, 0.5e-12, 5e-12)):
+        for delay in (0.0, 20.0, 40.0):
+            start = np.concatenate([np.log([magnitude, pole, zero, f1, 0.8, f2, 0.6]), [delay]])
+            try:
+                result = least_squares(residual, start, method="trf", max_nfev=4000)
+            except ValueError:
+                continue
+            if best is None or result.cost < best.cost:
+                best = result
+    if best is None:
+        raise MeasurementError("the pole fit did not start from any guess")
+    gain, tau_real, tau_zero, f1, q1, f2, q2, delay = unpack(best.x)
+    fitted = {"gain": gain, "tau_real": tau_real, "tau_zero": tau_zero, "f1": f1, "q1": q1, "f2": f2, "q2": q2,
+              "delay": delay}
+    model = poles_response(frequency, *unpack(best.x))
+    fitted["error_db"] = float(np.max(np.abs(20 * np.log10(np.abs(model) / np.abs(response)))))
+    return fitted
+
+
+def fit_thermal_step(t, vin, vout, start, settle=1e-9):
+    """Time constant of the self-heating step and the ratio of its final value to the isothermal one.
+
+    The input steps at start. After settle, the output is fitted to a + b exp(-(t - start)/tau).
+    """
+    t, vin, vout = (np.asarray(a, float) for a in (t, vin, vout))
+    if len(t) < 32 or not np.all(np.diff(t) > 0) or t[-1] < start + 10 * settle:
+        raise MeasurementError("the step waveform is short or its time axis does not rise strictly")
+    before = t < start
+    if before.sum() < 2:
+        raise MeasurementError("the step waveform holds no rest before the step")
+    step_in = vin[-1] - vin[before].mean()
+    if abs(step_in) < 1e-6:
+        raise MeasurementError("the input does not step")
+    response = (vout - vout[before].mean()) / step_in
+    keep = t >= start + settle
+    x, y = t[keep] - start, response[keep]
+
+    def residual(p):
+        a, b, log_tau = p
+        return a + b * np.exp(-x / np.exp(log_tau)) - y
+
+    result = least_squares(residual, [y[-1], y[0] - y[-1], np.log(5e-9)], method="lm")
+    a, b, log_tau = result.x
+    tau = float(np.exp(log_tau))
+    if not 1e-11 < tau < 10 * x[-1]:
+        raise MeasurementError(f"the thermal time constant {tau:g} s lies outside the run")
+    return {"tau": tau, "final": float(a), "isothermal": float(a + b), "ratio": float(a / (a + b)),
+            "error_pct": 100 * float(np.max(np.abs(residual(result.x)))) / abs(a)}
+
+
+def limiter(u, saturation, sharpness):
+    """Odd part of the model's compression."""
+    return u / (1 + (u * u / saturation ** 2) ** (sharpness / 2)) ** (1 / sharpness)
+
+
+def _harmonics(amplitude, saturation, sharpness, even, points=256):
+    theta = 2 * np.pi * np.arange(points) / points
+    odd = limiter(amplitude * np.sin(theta), saturation, sharpness)
+    y = odd + even * odd * odd / saturation
+    first = 2 * np.mean(y * np.sin(theta))
+    second = 2 * np.mean(y * np.cos(2 * theta))
+    return first, second
+
+
+def fit_compression(amplitude_in, amplitude_out, second_out, gain):
+    """Fit saturation, sharpness and even to a stepped sine.
+
+    amplitude_in holds the input amplitudes, amplitude_out the output fundamentals and second_out the output
+    second harmonics in phase with cos(2 theta) of the fundamental's phase theta. gain is the model's small-signal
+    gain from the input to the limiter, so that the limiter sees gain times amplitude_in. The output is taken
+    at the smallest step's gain.
+    """
+    a_in, a_out, b_out = (np.asarray(v, float) for v in (amplitude_in, amplitude_out, second_out))
+    if not (len(a_in) == len(a_out) == len(b_out)) or len(a_in) < 4:
+        raise MeasurementError("the compression fit needs at least four steps of equal-length data")
+    if np.any(a_in <= 0) or np.any(a_out <= 0):
+        raise MeasurementError("an amplitude step holds no tone")
+    order = np.argsort(a_in)
+    a_in, a_out, b_out = a_in[order], a_out[order], b_out[order]
+    u = abs(gain) * a_in
+    measured = a_out / a_in / (a_out[0] / a_in[0])
+    if measured.min() > 10 ** (-0.5 / 20):
+        raise MeasurementError(f"the steps compress only {20 * np.log10(measured.min()):.2f} dB, too little to fit")
+
+    def relative(saturation, sharpness):
+        first = np.array([_harmonics(a, saturation, sharpness, 0.0)[0] for a in u])
+        return first / u / (first[0] / u[0])
+
+    def residual(p):
+        return 20 * np.log10(relative(np.exp(p[0]), 1 + np.exp(p[1])) / measured)
+
+    best = None
+    for saturation in (0.5, 1.0, 2.0):
+        for sharpness in (1.0, 3.0):
+            result = least_squares(residual, [np.log(saturation * u[-1]), np.log(sharpness)], method="lm")
+            if best is None or result.cost < best.cost:
+                best = result
+    saturation, sharpness = float(np.exp(best.x[0])), float(1 + np.exp(best.x[1]))
+
+    # even share from the second harmonic, scaled to the output
+    scale = a_out[0] / u[0]
+    unit = np.array([_harmonics(a, saturation, sharpness, 1.0)[1] for a in u]) * scale
+    even = float(np.dot(unit, b_out) / np.dot(unit, unit))
+    return {"saturation": saturation, "sharpness": sharpness, "even": even,
+            "error_db": float(np.max(np.abs(residual(best.x))))}
+
+
+def fit_gain_law(control, gains, full):
+    """Cubic in (control/full - 1) of gains over the gain at full, through 1 at full."""
+    control, gains = np.asarray(control, float), np.asarray(gains, float)
+    if len(control) != len(gains) or len(control) < 4:
+        raise MeasurementError("the gain law needs at least four control values")
+    at_full = np.argmin(np.abs(control - full))
+    if abs(control[at_full] - full) > 1e-3 * full:
+        raise MeasurementError("the gain sweep does not reach the full control value")
+    x = control / full - 1
+    y = gains / gains[at_full] - 1
+    basis = np.column_stack([x, x ** 2, x ** 3])
+    coefficients = np.linalg.lstsq(basis, y, rcond=None)[0]
+    return {f"law{k + 1}": float(c) for k, c in enumerate(coefficients)}
+
+
+def fit_line(x, y, degree=1):
+    """Polynomial coefficients, highest first, with a check that the points are distinct."""
+    x, y = np.asarray(x, float), np.asarray(y, float)
+    if len(x) != len(y) or len(np.unique(x)) <= degree:
+        raise MeasurementError(f"a fit of degree {degree} needs more distinct points than {len(np.unique(x))}")
+    return np.polyfit(x, y, degree)

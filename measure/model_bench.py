@@ -1,0 +1,341 @@
+"""Channel model bench: transistor runs, fit, and the fitted Verilog-A model."""
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import brentq
+
+from . import compression, fitting, frequency, pam4, stimulus
+from .post import dc_gain_db
+from .waveform import MeasurementError, check_scale, print_figure, read_columns
+
+ROOT = Path(__file__).resolve().parent.parent
+TONE_HZ = 1e9
+STEP_START = 0.2e-9
+TARGET_VPP = 0.75
+SWING_TOLERANCE = 0.01
+DRIVE_RUNS = 4
+
+
+def _environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise MeasurementError(f"${name} is not set; the model bench runs under signoff")
+    return value
+
+
+def _fill(template, values):
+    text = (ROOT / template).read_text()
+    for key, value in values.items():
+        text = text.replace(f"@{key}@", str(value))
+    left = re.findall(r"@[A-Z]+@", text)
+    if left:
+        raise MeasurementError(f"{template}: placeholders left unfilled: {' '.join(sorted(set(left)))}")
+    return text
+
+
+def run_ngspice(deck, folder, name):
+    """Run one ngspice deck in folder, and fail on a non-zero exit or an error line in its log."""
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    log = folder / f"{name}.log"
+    print(f"running {name}", flush=True)
+    with open(log, "w") as output:
+        code = subprocess.call(["ngspice", "-b", str(path)], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    errors = [line for line in text.splitlines()
+              if re.match(r"\s*(error|fatal)", line, re.IGNORECASE) or "simulation(s) aborted" in line
+              or "timestep too small" in line]
+    if code != 0 or errors:
+        raise MeasurementError(f"{name}: ngspice exited {code}: " + "; ".join(errors[:3]))
+    return text
+
+
+def _complex(data, name):
+    return data[f"{name}_re"] + 1j * data[f"{name}_im"]
+
+
+# transistor runs
+def transistor_runs(folder):
+    values = {"HEADER": _environment("SIGNOFF_HEADER"), "NETLIST": _environment("SIGNOFF_NETLIST"),
+              "ROOT": ROOT, "DIR": folder, "VDD": _environment("SIGNOFF_VDD"), "VDIG": _environment("SIGNOFF_VDIG")}
+    run_ngspice(_fill("benches/model_transistors.spice", values), folder, "transistors")
+
+
+def fit(folder):
+    """Fit every model parameter to the transistor runs in folder."""
+    vdd = float(_environment("SIGNOFF_VDD"))
+    vdig = float(_environment("SIGNOFF_VDIG"))
+    parameters = {"vgain_full": vdd, "v_logic": vdig}
+    report = {}
+
+    # read the input termination
+    drive = read_columns(folder / "ac_drive.txt", ["frequency", "outp_re", "outp_im", "load_re", "load_im",
+                                                   "anode_re", "anode_im", "vin_re", "vin_im", "pin_re", "pin_im",
+                                                   "source_re", "source_im"])
+    f = drive["frequency"]
+    check_scale(f, "frequency", folder / "ac_drive.txt")
+    pin = _complex(drive, "pin")
+    admittance = (_complex(drive, "source") - pin) / 50 / pin
+    low = f <= 5e9
+    parameters["r_term"] = float(1 / np.mean(admittance[low].real))
+    parameters["c_in"] = float(max(np.mean(admittance[low].imag / (2 * np.pi * f[low])), 0.0))
+    rest = read_columns(folder / "rest.txt", ["pin_p", "pin_n", "outp"])
+    parameters["i_base"] = float(max((vdd - np.mean([rest["pin_p"][0], rest["pin_n"][0]])) / parameters["r_term"], 0.0))
+
+    # fit the output network
+    load = read_columns(folder / "ac_load.txt", ["frequency", "outp_re", "outp_im", "load_re", "load_im"])
+    if not np.allclose(load["frequency"], f):
+        raise MeasurementError("the two AC runs differ in frequency")
+    source_impedance = _complex(load, "outp") / (1 - _complex(load, "load"))
+    network = fitting.fit_network(f, source_impedance)
+    report["network_error_pct"] = network.pop("error_pct")
+    parameters.update(network)
+
+    # fit the poles to what the model's input divider and output network leave
+    # The target is the transistors' OUTP over the model's own divider and network, loaded by the measured
+    # bond wire and EAM, so that the poles also take up what the network fit missed.
+    s = 2j * np.pi * f
+    pins = 1 / (1 / parameters["r_term"] + s * parameters["c_in"])
+    divider = pins / (pins + 50)
+    load_impedance = _complex(drive, "outp") / _complex(drive, "load")
+    pad = 1 / (s * network["c_pad"] + 1 / load_impedance)
+    r_backterm, r_damping = network["r_backterm"], network["r_damping"]
+    transfer = 1 / (r_backterm * ((1 + r_damping / pad) * (1 / r_backterm + s * network["c_collector"] + 1 / r_damping)
+                                  - 1 / r_damping))
+    response = _complex(drive, "outp") / (divider * transfer)
+    poles = fitting.fit_poles(f, response, transistor_bandwidth(folder))
+    poles["tau_real"] = max(poles["tau_real"], 1e-13)
+    report["pole_error_db"] = poles.pop("error_db")
+    report["delay_ps"] = poles.pop("delay") * 1e12
+    parameters.update(poles)
+
+    # fit the self-heating step
+    gain_data = read_columns(folder / "gain.txt", ["emf", "vin", "gain_control", "outp"])
+    controls = np.unique(np.round(gain_data["gain_control"], 9))
+    dc_gains = []
+    for control in controls:
+        rows = np.abs(gain_data["gain_control"] - control) < 1e-6
+        dc_gains.append(fitting.fit_line(gain_data["vin"][rows], gain_data["outp"][rows])[0])
+    dc_gain = dc_gains[int(np.argmin(np.abs(controls - vdd)))]
+    step = read_columns(folder / "step.txt", ["time", "vin", "outp"])
+    thermal = fitting.fit_thermal_step(step["time"], step["vin"], step["outp"], STEP_START + 10e-12)
+    parameters["thermal_tau"] = thermal["tau"]
+    full = np.abs(gain_data["gain_control"] - controls[int(np.argmin(np.abs(controls - vdd)))]) < 1e-6
+    emf_gain = fitting.fit_line(gain_data["emf"][full], gain_data["outp"][full])[0]
+    divider_dc = parameters["r_term"] / (parameters["r_term"] + 50)
+    parameters["thermal_ratio"] = float(emf_gain / (divider_dc * parameters["gain"]))
+    report["thermal_step_ratio"] = thermal["ratio"]
+    report["thermal_error_pct"] = thermal["error_pct"]
+    parameters.update(fitting.fit_gain_law(controls, dc_gains, vdd))
+
+    # fit the compression from the stepped sine
+    sine = read_columns(folder / "sine.txt", ["time", "amp", "vin", "outp"])
+    check_scale(sine["time"], "time", folder / "sine.txt")
+    inputs, outputs, seconds = [], [], []
+    for _, stop in compression.steps(sine["time"], sine["amp"]):
+        start = stop - 1 / TONE_HZ
+        inputs.append(compression.tone_amplitude(sine["time"], sine["vin"], TONE_HZ, start, stop))
+        first, second = tone_phases(sine["time"], sine["outp"], TONE_HZ, start, stop)
+        outputs.append(first)
+        seconds.append(second)
+    gain_1ghz = abs(fitting.poles_response([TONE_HZ], parameters["gain"], parameters["tau_real"],
+                                           parameters["tau_zero"], parameters["f1"], parameters["q1"],
+                                           parameters["f2"], parameters["q2"])[0])
+    squeeze = fitting.fit_compression(inputs, outputs, seconds, gain_1ghz)
+    report["compression_error_db"] = squeeze.pop("error_db")
+    parameters.update(squeeze)
+    report["sine_steps"] = len(inputs)
+
+    # fit the output level against photocurrent
+    photo = read_columns(folder / "photo.txt", ["i-sweep", "outp"])
+    square, linear, level = fitting.fit_line(photo["i-sweep"], photo["outp"], 2)
+    parameters["v_rest"] = float(level)
+    parameters["shift_linear"] = float(linear - network["r_backterm"] - network["r_damping"])
+    parameters["shift_square"] = float(square)
+
+    # fit the test path
+    # The DAC's levels are equivalent inputs that give the transistors' output level in each code through the
+    # model, because the model has no common-mode path and the DAC moves the input common mode.
+    levels = read_columns(folder / "levels.txt", ["pin_p", "pin_n", "outp", "test"])
+    if len(levels["test"]) != 4:
+        raise MeasurementError(f"levels.txt holds {len(levels['test'])} codes, not 4")
+    equivalent = np.array([static_input(parameters, level) for level in levels["outp"]])
+    report["levels_input_shift_mv"] = 1e3 * float(np.max(np.abs(equivalent - (levels["pin_p"] - levels["pin_n"]))))
+    for code in range(4):
+        common = (rest["pin_p"][0] - levels["pin_p"][code] + rest["pin_n"][0] - levels["pin_n"][code]) / parameters["r_term"]
+        differential = (rest["pin_p"][0] - rest["pin_n"][0] - equivalent[code]) / parameters["r_term"]
+        parameters[f"dac_p{code}"] = float((common + differential) / 2)
+        parameters[f"dac_n{code}"] = float((common - differential) / 2)
+    parameters["tap_gain"], parameters["tap_offset"] = map(float, fitting.fit_line(levels["outp"], levels["test"]))
+    test_model = parameters["tap_offset"] + parameters["tap_gain"] * levels["outp"]
+    report["levels_test_error_mv"] = 1e3 * float(np.max(np.abs(test_model - levels["test"])))
+    follower = read_columns(folder / "follower.txt", ["i-sweep", "test"])
+    slope = -fitting.fit_line(follower["i-sweep"], follower["test"])[0]
+    parameters["r_follower"] = float(1 / (1 / abs(slope) - 1 / 100e3))
+    report["dc_gain"] = dc_gain
+    return parameters, report, {"expected_test": test_model, "levels": levels}
+
+
+def tone_phases(t, v, frequency, start, stop):
+    """Fundamental amplitude, and the second harmonic in phase with cos 2 theta of the fundamental's phase."""
+    cycles = int(np.floor((stop - start) * frequency + 1e-9))
+    if cycles < 1:
+        raise MeasurementError(f"the window {start:g} to {stop:g} s holds no whole cycle")
+    grid = start + np.arange(64 * cycles) / (64 * frequency)
+    samples = np.interp(grid, t, v)
+    phase = 2 * np.pi * frequency * grid
+    basis = np.column_stack([np.sin(phase), np.cos(phase), np.sin(2 * phase), np.cos(2 * phase), np.ones_like(grid)])
+    s1, c1, s2, c2, _ = np.linalg.lstsq(basis, samples, rcond=None)[0]
+    theta = np.arctan2(c1, s1)
+    return float(np.hypot(s1, c1)), float(c2 * np.cos(2 * theta) - s2 * np.sin(2 * theta))
+
+
+def static_output(parameters, vin):
+    """OUTP of the model at DC, no photocurrent, full VGAIN."""
+    u = parameters["gain"] * parameters["thermal_ratio"] * np.asarray(vin, float)
+    odd = fitting.limiter(u, parameters["saturation"], parameters["sharpness"])
+    return parameters["v_rest"] + odd + parameters["even"] * odd * odd / parameters["saturation"]
+
+
+def static_input(parameters, level):
+    """Input at the pins that gives OUTP at level through the model at DC."""
+    grid = np.linspace(-2, 2, 4001) / abs(parameters["gain"] * parameters["thermal_ratio"])
+    outputs = static_output(parameters, grid) - level
+    crossing = np.nonzero(np.sign(outputs[:-1]) != np.sign(outputs[1:]))[0]
+    if len(crossing) != 1:
+        raise MeasurementError(f"the model reaches OUTP {level:.3f} V {len(crossing)} times, not once")
+    k = crossing[0]
+    return float(brentq(lambda v: static_output(parameters, v) - level, grid[k], grid[k + 1]))
+
+
+def write_logic(folder, text=None):
+    """Write the sequencer's drive of the model: held in reset unless text gives it."""
+    default = "* data mode\nvten ten 0 0\nvd0 d0 0 0\nvd1 d1 0 0\n"
+    (folder / "logic.spice").write_text(text if text is not None else default)
+
+
+def write_parameters(folder, parameters):
+    """Write the fitted model card for this run only, and compile the model beside it."""
+    lines = ["* fitted in this run by measure/model_bench.py", ".model eam_fitted eam_driver"]
+    lines += [f"+ {name}={value:.9g}" for name, value in sorted(parameters.items())]
+    (folder / "model_parameters.spice").write_text("\n".join(lines) + "\n")
+    print("compiling model/eam_driver.va", flush=True)
+    result = subprocess.run(["openvaf", str(ROOT / "model" / "eam_driver.va"), "-o", str(folder / "eam_driver.osdi")],
+                            capture_output=True, text=True)
+    if result.returncode != 0 or not (folder / "eam_driver.osdi").is_file():
+        raise MeasurementError("openvaf failed: " + (result.stderr or result.stdout)[-400:])
+
+
+def model_values(folder, drive, analysis):
+    return {"ROOT": ROOT, "DIR": folder, "VDD": _environment("SIGNOFF_VDD"), "VCCO": _environment("SIGNOFF_VCCO"),
+            "VDIG": _environment("SIGNOFF_VDIG"), "DRIVE": f"{drive:.9g}", "ANALYSIS": analysis}
+
+
+def write_pattern(folder, sequence=None):
+    """Write the unit PAM4 source of sequence, or a flat one."""
+    if sequence is None:
+        lines = ["vpattern pattern 0 0"]
+    else:
+        points = stimulus.pwl_points(sequence)
+        lines = ["vpattern pattern 0 pwl("] + [f"+ {time * 1e12:.3f}p {level:.6f}" for time, level in points] + ["+ )"]
+    (folder / "pattern.spice").write_text("* unit PAM4 pattern, written by measure/model_bench.py\n" + "\n".join(lines) + "\n")
+
+
+# model runs
+def model_bandwidth(folder):
+    write_pattern(folder)
+    write_logic(folder)
+    analysis = "\n".join(["dc vdif -2m 2m 2m", "let veam = v(anode)-v(eam)", f"wrdata {folder}/model_dc.txt veam",
+                          "ac dec 40 1e6 1e11", "let gain_db = db(mag(v(anode)-v(eam)) + 1e-15)",
+                          f"wrdata {folder}/model_ac.txt gain_db"])
+    run_ngspice(_fill("benches/model_channel.spice", model_values(folder, 0, analysis)), folder, "model_ac")
+    data = read_columns(folder / "model_ac.txt", ["frequency", "gain_db"])
+    reference = dc_gain_db(folder / "model_dc.txt")
+    gains = data["gain_db"] - data["gain_db"][0] + reference
+    return frequency.response(data["frequency"], gains, 1e6)["bw_hz"]
+
+
+def transistor_bandwidth(folder):
+    """Bandwidth of the transistors from the same runs as the ac bench: 1 MHz from the DC sweep, AC from 1 GHz."""
+    gain_data = read_columns(folder / "gain.txt", ["emf", "gain_control", "outp"])
+    full = np.abs(gain_data["gain_control"] - gain_data["gain_control"].max()) < 1e-6
+    reference = 20 * np.log10(abs(fitting.fit_line(gain_data["emf"][full], gain_data["outp"][full])[0]))
+    drive = read_columns(folder / "ac_drive.txt", ["frequency", "anode_re", "anode_im"])
+    frequencies = np.concatenate([[1e6], drive["frequency"]])
+    gains = np.concatenate([[reference], 20 * np.log10(np.abs(_complex(drive, "anode")))])
+    return frequency.response(frequencies, gains, 1e6)["bw_hz"]
+
+
+def model_pam4(folder, parameters):
+    """Ratio of level mismatch of the model on PRBS13Q at 750 mVpp, 10 mA; the drive is searched by count."""
+    sequence = pam4.prbs13q_symbols()
+    write_pattern(folder, sequence)
+    write_logic(folder)
+    stop = stimulus.START + len(sequence) / pam4.BAUD
+    analysis = "\n".join([f"tran 1p {stop:.6g} 0 2p", "let veam = v(anode)-v(eam)",
+                          f"wrdata {folder}/model_pam4.txt veam"])
+    divider = parameters["r_term"] / (parameters["r_term"] + 50)
+    drive = TARGET_VPP / 2 / abs(parameters["gain"] * divider)
+    tried = []
+    for run in range(DRIVE_RUNS):
+        run_ngspice(_fill("benches/model_channel.spice", model_values(folder, drive, analysis)),
+                    folder, f"model_pam4_{run}")
+        data = read_columns(folder / "model_pam4.txt", ["time", "veam"])
+        check_scale(data["time"], "time", folder / "model_pam4.txt")
+        result = pam4.analyse(data["time"], data["veam"], sequence, stimulus.START, skip=32)
+        swing = abs(result["levels"][3] - result["levels"][0])
+        print(f"model PRBS13Q run {run}: drive {2 * drive * 1e3:.1f} mVppd EMF, {swing * 1e3:.1f} mVpp, "
+              f"ratio of level mismatch {result['rlm']:.4f}", flush=True)
+        tried.append((drive, swing))
+        if abs(swing / TARGET_VPP - 1) <= SWING_TOLERANCE:
+            return result, swing, drive, data
+        if len(tried) >= 2:
+            (d0, s0), (d1, s1) = tried[-2], tried[-1]
+            drive = d1 + (TARGET_VPP - s1) * (d1 - d0) / (s1 - s0)
+        else:
+            drive *= TARGET_VPP / swing
+    raise MeasurementError(f"the model's swing did not reach {TARGET_VPP} Vpp within 1% in {DRIVE_RUNS} runs")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--fit-only", action="store_true", help="stop after the fit")
+    arguments = parser.parse_args(argv)
+    folder = Path(os.environ.get("SIGNOFF_DIR", ".")).resolve()
+    try:
+        transistor_runs(folder)
+        parameters, report, _ = fit(folder)
+        for name, value in report.items():
+            print(f"fit: {name} {value:.4g}")
+        write_parameters(folder, parameters)
+        if arguments.fit_only:
+            return 0
+
+        # compare bandwidths at this corner
+        model_bw = model_bandwidth(folder)
+        transistor_bw = transistor_bandwidth(folder)
+        print(f"bandwidth: transistors {transistor_bw / 1e9:.2f} GHz (extracted core), model {model_bw / 1e9:.2f} GHz")
+        print_figure("transistor_bw_ghz", transistor_bw / 1e9)
+        print_figure("model_bw_ghz", model_bw / 1e9)
+        print_figure("bw_error_pct", 100 * abs(model_bw / transistor_bw - 1))
+
+        # run the long pattern on the model
+        result, swing, drive, _ = model_pam4(folder, parameters)
+        print("model PRBS13Q at 28 GBd, 10 mA: figures below are from the model")
+        print_figure("model_swing_vpp", swing)
+        print_figure("model_eye_mv", 1e3 * min(result["eyes"]))
+        print_figure("rlm", result["rlm"])
+    except MeasurementError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
