@@ -36,6 +36,7 @@ itest 0 test dc 0
 set wr_vecnames
 set wr_singlescale
 let top = @VDD@
+let quarter = top/4
 let high = @VDIG@
 
 * output level against photocurrent
@@ -45,15 +46,22 @@ wrdata @DIR@/photo.txt outp
 alter ieam dc = 10m
 
 * low-frequency gain against VGAIN, 10 mA
-let quarter = top/4
-dc vdif -2m 2m 2m vgn 0 $&top $&quarter
+* VGAIN is swept at two EMFs, because a two-source DC sweep upsets the sweeps that follow it.
+alter vdif dc = -2m
+dc vgn 0 $&top $&quarter
 let emf = v(dif)
 let vin = v(inp)-v(inn)
 let gain_control = v(vgain)
 let outp = v(outp)
-wrdata @DIR@/gain.txt emf vin gain_control outp
+wrdata @DIR@/gain_low emf vin gain_control outp
+alter vdif dc = 2m
+dc vgn 0 $&top $&quarter
+let emf = v(dif)
+let vin = v(inp)-v(inn)
+let gain_control = v(vgain)
+let outp = v(outp)
+wrdata @DIR@/gain_high emf vin gain_control outp
 alter vdif dc = 0
-alter vgn dc = $&top
 
 * AC from the input, then into the output
 ac dec 40 1e9 1e11
@@ -85,7 +93,7 @@ alter @vdif[acmag] = 1
 
 * thermal step
 alter @vstep[pulse] = [ 0 20m 0.2n 10p 10p 1 2 ]
-tran 20p 60n 0 50p
+tran 20p 40n 0 100p
 let vin = v(inp)-v(inn)
 let outp = v(outp)
 wrdata @DIR@/step.txt vin outp
@@ -103,7 +111,6 @@ wrdata @DIR@/sine.txt amp vin outp
 alter vscale dc = 0
 
 * test path, inputs open, 0 mA
-* The follower is probed at code 0 ahead of the two-source sweep.
 alter ieam dc = 0
 alter rsp = 1e9
 alter rsn = 1e9
@@ -113,14 +120,29 @@ let pin_n = v(inn)
 let outp = v(outp)
 wrdata @DIR@/rest.txt pin_p pin_n outp
 alter vten dc = $&high
-dc itest -5u 5u 5u
-let test = v(test)
-wrdata @DIR@/follower.txt test
-dc vd0 0 $&high $&high vd1 0 $&high $&high
-let pin_p = v(inp)
-let pin_n = v(inn)
-let outp = v(outp)
-let test = v(test)
-wrdata @DIR@/levels.txt pin_p pin_n outp test
+* Each code gets an operating point of its own: a DC sweep from one code to the next can land on
+* another solution of the test-mode circuit.
+foreach msb 0 1
+  foreach lsb 0 1
+    let level = $msb*high
+    alter vd1 dc = $&level
+    let level = $lsb*high
+    alter vd0 dc = $&level
+    op
+    let pin_p = v(inp)
+    let pin_n = v(inn)
+    let outp = v(outp)
+    let test = v(test)
+    wrdata @DIR@/level$msb$lsb pin_p pin_n outp test
+  end
+end
+
+* follower output resistance, code 3
+foreach current -5u 5u
+  alter itest dc = $current
+  op
+  let test = v(test)
+  wrdata @DIR@/follower$current test
+end
 .endc
 .end

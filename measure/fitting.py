@@ -81,7 +81,7 @@ def fit_poles(frequency, response, edge_hz=None):
     best = None
     for f1, f2, zero, pole in ((25e9, 60e9, 2e-12, 4e-12), (35e9, 80e9, 1e-12, 2e-12),
                                (20e9, 45e9, 4e-12, 8e-12), (30e9, 120e9, 0.5e-12, 5e-12)):
-        for delay in (0.0, 20.0, 40.0):
+        for delay in (0.0, 20.0):
             start = np.concatenate([np.log([magnitude, pole, zero, f1, 0.8, f2, 0.6]), [delay]])
             try:
                 result = least_squares(residual, start, method="trf", max_nfev=4000)

@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import brentq
 
-from . import compression, fitting, frequency, pam4, stimulus
+from . import compression, fitting, frequency, pam4, sequencer_check, stimulus
 from .post import dc_gain_db
 from .waveform import MeasurementError, check_scale, print_figure, read_columns
 
@@ -20,6 +20,7 @@ STEP_START = 0.2e-9
 TARGET_VPP = 0.75
 SWING_TOLERANCE = 0.01
 DRIVE_RUNS = 4
+TEST_LOAD = 100e3
 
 
 def _environment(name):
@@ -54,6 +55,28 @@ def run_ngspice(deck, folder, name):
     if code != 0 or errors:
         raise MeasurementError(f"{name}: ngspice exited {code}: " + "; ".join(errors[:3]))
     return text
+
+
+def gain_sweeps(folder):
+    """Small-signal DC gains against VGAIN from the sweeps at -2 and +2 mV EMF.
+
+    Returns the VGAIN values, the gains from the pins and the gains from the EMF to OUTP.
+    """
+    names = ["emf", "vin", "gain_control", "outp"]
+    low, high = (read_columns(folder / f"gain_{side}", names) for side in ("low", "high"))
+    if len(low["outp"]) != len(high["outp"]) or len(low["outp"]) < 4 or not np.allclose(low["gain_control"], high["gain_control"]):
+        raise MeasurementError("the two VGAIN sweeps differ or hold under 4 points")
+    if np.any(high["vin"] == low["vin"]) or np.any(high["emf"] == low["emf"]):
+        raise MeasurementError("the input does not move between the two VGAIN sweeps")
+    rise = high["outp"] - low["outp"]
+    return high["gain_control"], rise / (high["vin"] - low["vin"]), rise / (high["emf"] - low["emf"])
+
+
+def level_points(folder):
+    """The test-mode operating points of codes 0 to 3."""
+    tables = [read_columns(folder / f"level{code >> 1}{code & 1}", ["pin_p", "pin_n", "outp", "test"])
+              for code in range(4)]
+    return {name: np.array([table[name][0] for table in tables]) for name in tables[0]}
 
 
 def _complex(data, name):
@@ -116,20 +139,16 @@ def fit(folder):
     parameters.update(poles)
 
     # fit the self-heating step
-    gain_data = read_columns(folder / "gain.txt", ["emf", "vin", "gain_control", "outp"])
-    controls = np.unique(np.round(gain_data["gain_control"], 9))
-    dc_gains = []
-    for control in controls:
-        rows = np.abs(gain_data["gain_control"] - control) < 1e-6
-        dc_gains.append(fitting.fit_line(gain_data["vin"][rows], gain_data["outp"][rows])[0])
-    dc_gain = dc_gains[int(np.argmin(np.abs(controls - vdd)))]
+    controls, dc_gains, emf_gains = gain_sweeps(folder)
+    full = int(np.argmax(controls))
+    if abs(controls[full] - vdd) > 1e-3 * vdd:
+        raise MeasurementError(f"the VGAIN sweep ends at {controls[full]:.4g} V, not at VCC_FE")
+    dc_gain = dc_gains[full]
     step = read_columns(folder / "step.txt", ["time", "vin", "outp"])
     thermal = fitting.fit_thermal_step(step["time"], step["vin"], step["outp"], STEP_START + 10e-12)
     parameters["thermal_tau"] = thermal["tau"]
-    full = np.abs(gain_data["gain_control"] - controls[int(np.argmin(np.abs(controls - vdd)))]) < 1e-6
-    emf_gain = fitting.fit_line(gain_data["emf"][full], gain_data["outp"][full])[0]
     divider_dc = parameters["r_term"] / (parameters["r_term"] + 50)
-    parameters["thermal_ratio"] = float(emf_gain / (divider_dc * parameters["gain"]))
+    parameters["thermal_ratio"] = float(emf_gains[full] / (divider_dc * parameters["gain"]))
     report["thermal_step_ratio"] = thermal["ratio"]
     report["thermal_error_pct"] = thermal["error_pct"]
     parameters.update(fitting.fit_gain_law(controls, dc_gains, vdd))
@@ -162,9 +181,7 @@ def fit(folder):
     # fit the test path
     # The DAC's levels are equivalent inputs that give the transistors' output level in each code through the
     # model, because the model has no common-mode path and the DAC moves the input common mode.
-    levels = read_columns(folder / "levels.txt", ["pin_p", "pin_n", "outp", "test"])
-    if len(levels["test"]) != 4:
-        raise MeasurementError(f"levels.txt holds {len(levels['test'])} codes, not 4")
+    levels = level_points(folder)
     equivalent = np.array([static_input(parameters, level) for level in levels["outp"]])
     report["levels_input_shift_mv"] = 1e3 * float(np.max(np.abs(equivalent - (levels["pin_p"] - levels["pin_n"]))))
     for code in range(4):
@@ -172,12 +189,17 @@ def fit(folder):
         differential = (rest["pin_p"][0] - rest["pin_n"][0] - equivalent[code]) / parameters["r_term"]
         parameters[f"dac_p{code}"] = float((common + differential) / 2)
         parameters[f"dac_n{code}"] = float((common - differential) / 2)
-    parameters["tap_gain"], parameters["tap_offset"] = map(float, fitting.fit_line(levels["outp"], levels["test"]))
-    test_model = parameters["tap_offset"] + parameters["tap_gain"] * levels["outp"]
+    low, high = (read_columns(folder / f"follower{current}", ["test"])["test"][0] for current in ("-5u", "5u"))
+    if low == high:
+        raise MeasurementError("TEST does not move with the probe current")
+    slope = abs(high - low) / 10e-6
+    parameters["r_follower"] = float(1 / (1 / slope - 1 / TEST_LOAD))
+
+    # fit the tap and follower unloaded, since the model's follower drives the same load
+    unloaded = levels["test"] * (1 + parameters["r_follower"] / TEST_LOAD)
+    parameters["tap_gain"], parameters["tap_offset"] = map(float, fitting.fit_line(levels["outp"], unloaded))
+    test_model = (parameters["tap_offset"] + parameters["tap_gain"] * levels["outp"]) / (1 + parameters["r_follower"] / TEST_LOAD)
     report["levels_test_error_mv"] = 1e3 * float(np.max(np.abs(test_model - levels["test"])))
-    follower = read_columns(folder / "follower.txt", ["i-sweep", "test"])
-    slope = -fitting.fit_line(follower["i-sweep"], follower["test"])[0]
-    parameters["r_follower"] = float(1 / (1 / abs(slope) - 1 / 100e3))
     report["dc_gain"] = dc_gain
     return parameters, report, {"expected_test": test_model, "levels": levels}
 
@@ -263,9 +285,8 @@ def model_bandwidth(folder):
 
 def transistor_bandwidth(folder):
     """Bandwidth of the transistors from the same runs as the ac bench: 1 MHz from the DC sweep, AC from 1 GHz."""
-    gain_data = read_columns(folder / "gain.txt", ["emf", "gain_control", "outp"])
-    full = np.abs(gain_data["gain_control"] - gain_data["gain_control"].max()) < 1e-6
-    reference = 20 * np.log10(abs(fitting.fit_line(gain_data["emf"][full], gain_data["outp"][full])[0]))
+    controls, _, emf_gains = gain_sweeps(folder)
+    reference = 20 * np.log10(abs(emf_gains[int(np.argmax(controls))]))
     drive = read_columns(folder / "ac_drive.txt", ["frequency", "anode_re", "anode_im"])
     frequencies = np.concatenate([[1e6], drive["frequency"]])
     gains = np.concatenate([[reference], 20 * np.log10(np.abs(_complex(drive, "anode")))])
@@ -280,8 +301,11 @@ def model_pam4(folder, parameters):
     stop = stimulus.START + len(sequence) / pam4.BAUD
     analysis = "\n".join([f"tran 1p {stop:.6g} 0 2p", "let veam = v(anode)-v(eam)",
                           f"wrdata {folder}/model_pam4.txt veam"])
+    # start from the drive whose outer levels reach the target through the limiter
     divider = parameters["r_term"] / (parameters["r_term"] + 50)
-    drive = TARGET_VPP / 2 / abs(parameters["gain"] * divider)
+    outer = brentq(lambda u: fitting.limiter(u, parameters["saturation"], parameters["sharpness"]) - TARGET_VPP / 2,
+                   0, 10 * parameters["saturation"])
+    drive = outer / abs(parameters["gain"] * divider)
     tried = []
     for run in range(DRIVE_RUNS):
         run_ngspice(_fill("benches/model_channel.spice", model_values(folder, drive, analysis)),
@@ -303,12 +327,87 @@ def model_pam4(folder, parameters):
     raise MeasurementError(f"the model's swing did not reach {TARGET_VPP} Vpp within 1% in {DRIVE_RUNS} runs")
 
 
+SEQUENCER_LOGIC = """* tester: reset, four starts, and a clock that slows from 10 MHz to 1 MHz
+* The second start falls inside the first sequence, and a reset cuts the third.
+vrst trst_n 0 pwl(0 0 0.25u 0 0.251u {vdig} 5u {vdig} 5.001u 0 5.2u 0 5.201u {vdig})
+vstart tstart 0 pwl(0 0 0.42u 0 0.421u {vdig} 0.7u {vdig} 0.701u 0 1.52u 0 1.521u {vdig} 1.8u {vdig} 1.801u 0
++ 4.02u 0 4.021u {vdig} 4.3u {vdig} 4.301u 0 7.02u 0 7.021u {vdig} 9.5u {vdig} 9.501u 0)
+vfast fast 0 pulse(0 {vdig} 50n 1n 1n 49n 100n)
+vslow slow 0 pulse(0 {vdig} 6.5u 1n 1n 499n 1u)
+bclock tck 0 v = time < 6.23u ? v(fast) : v(slow)
+
+* sequencer in Icarus
+abridge_in [tck trst_n tstart] [dtck dtrst dstart] tester_in
+.model tester_in adc_bridge(in_low={0.5*vdig} in_high={0.5*vdig} rise_delay=10p fall_delay=10p)
+asequencer [dtck dtrst dstart] [dten dcode1 dcode0 dstrobe] sequencer
+.model sequencer d_cosim simulation="ivlng" sim_args=["@VVP@"]
+abridge_out [dten dcode1 dcode0 dstrobe] [ten d1 d0 tstrobe] logic_out
+.model logic_out dac_bridge(out_low=0 out_high={vdig} t_rise=1n t_fall=1n)
+rstrobe tstrobe 0 1meg
+"""
+SEQUENCER_STOP = 41e-6
+OPEN_INPUTS = ["* the tester leaves the inputs open", "alter rsp = 1e9", "alter rsn = 1e9"]
+EXPECTED_RUNS = {"complete": 2, "slow": 1, "interrupted": 1, "strobes": 9}
+
+
+def sequencer_bench(folder):
+    """Self-checking run of the sequencer in Icarus around the model fitted at this corner; prints failures."""
+    transistor_runs(folder)
+    parameters, report, _ = fit(folder)
+    print(f"fit: levels_test_error_mv {report['levels_test_error_mv']:.4g}")
+    write_parameters(folder, parameters)
+
+    # compile the sequencer
+    image = folder / "sequencer.vvp"
+    print("compiling rtl/sequencer.sv", flush=True)
+    result = subprocess.run(["iverilog", "-g2012", "-o", str(image), str(ROOT / "rtl" / "sequencer.sv")],
+                            capture_output=True, text=True)
+    if result.returncode != 0 or not image.is_file():
+        raise MeasurementError("iverilog failed: " + (result.stderr or result.stdout)[-400:])
+
+    # read the settled TEST of each code from the model
+    write_pattern(folder)
+    write_logic(folder, "* test mode, codes swept\nvten ten 0 {vdig}\nvd0 d0 0 0\nvd1 d1 0 0\n")
+    analysis = "\n".join([f"let high = {_environment('SIGNOFF_VDIG')}", "alter ieam dc = 0", *OPEN_INPUTS,
+                          "dc vd0 0 $&high $&high vd1 0 $&high $&high", "let test = v(test)",
+                          f"wrdata {folder}/model_levels.txt test"])
+    run_ngspice(_fill("benches/model_channel.spice", model_values(folder, 0, analysis)), folder, "model_levels")
+    expected = read_columns(folder / "model_levels.txt", ["test"])["test"]
+    if len(expected) != 4:
+        raise MeasurementError(f"the model's levels run gave {len(expected)} codes, not 4")
+    tolerance = 0.01 * abs(expected[3] - expected[0]) / 3
+    print("model TEST by code: " + ", ".join(f"{value:.5f} V" for value in expected)
+          + f"; tolerance at a strobe {tolerance * 1e3:.3f} mV")
+
+    # run the tester sequence
+    write_logic(folder, SEQUENCER_LOGIC.replace("@VVP@", str(image)))
+    analysis = "\n".join(["alter ieam dc = 0", *OPEN_INPUTS, f"tran 2n {SEQUENCER_STOP:.6g} 0 20n",
+                          f"wrdata {folder}/sequence.txt tck trst_n tstart ten d1 d0 tstrobe test"])
+    run_ngspice(_fill("benches/model_channel.spice", model_values(folder, 0, analysis)), folder, "sequence")
+    names = ["time", "tck", "trst_n", "tstart", "ten", "d1", "d0", "tstrobe", "test"]
+    signals = read_columns(folder / "sequence.txt", names)
+    record = sequencer_check.sample_cycles(signals["time"], signals, float(_environment("SIGNOFF_VDIG")) / 2)
+    failures, summary = sequencer_check.check(record, expected, tolerance)
+    for name, count in EXPECTED_RUNS.items():
+        if summary[name] != count:
+            failures.append(f"{summary[name]} {name} sequences or strobes, {count} expected")
+    for failure in failures:
+        print(f"failure: {failure}")
+    print(f"sequences: {summary['complete']} complete ({summary['slow']} at 1 MHz), {summary['interrupted']} cut by "
+          f"reset, {summary['strobes']} strobes; TEST from the model")
+    print_figure("failures", len(failures))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--fit-only", action="store_true", help="stop after the fit")
+    parser.add_argument("--sequencer", action="store_true", help="run the sequencer's self-checking bench instead")
     arguments = parser.parse_args(argv)
     folder = Path(os.environ.get("SIGNOFF_DIR", ".")).resolve()
     try:
+        if arguments.sequencer:
+            sequencer_bench(folder)
+            return 0
         transistor_runs(folder)
         parameters, report, _ = fit(folder)
         for name, value in report.items():
