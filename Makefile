@@ -4,7 +4,7 @@ PYTHON := /usr/bin/python3
 CONFIG := signoff/eam_driver.toml
 APT_PACKAGES := python3-numpy python3-scipy python3-matplotlib python3-pytest
 
-.PHONY: deps rtl stimulus devices pam4 layout layout-plot signoff crossed test clean
+.PHONY: deps rtl stimulus devices pam4 layout layout-plot datasheet-plots signoff crossed test clean
 
 # install what the benches and tests import
 deps:
@@ -36,6 +36,11 @@ build/layout/bvd_core.gds: layout/bvd_core.tcl layout/npn13g2.py layout/extblock
 # picture of the drawn core for the block note
 layout-plot: build/layout/bvd_core.gds
 	PDK_ROOT=$(PDK_ROOT) klayout -zz -rd gds=$< -rd png=doc/plots/bvd_core_layout.png -r layout/plot.py
+
+# datasheet curves from the run folders of a whole signoff run of the channel
+RUN ?= build/signoff/eam_driver
+datasheet-plots:
+	$(PYTHON) -m measure.datasheet_plots $(RUN) doc/plots
 
 # generated PAM4 stimulus
 stimulus:

@@ -41,7 +41,12 @@ end
 let step1_mv = 1e3*(out[1]-out[0])
 let step2_mv = 1e3*(out[2]-out[1])
 let step3_mv = 1e3*(out[3]-out[2])
+let test0_v = test[0]
+let test1_v = test[1]
+let test2_v = test[2]
+let test3_v = test[3]
 print step1_mv step2_mv step3_mv error1 error2 error3
+print test0_v test1_v test2_v test3_v
 print step_error_pct
 .endc
 .end

@@ -154,7 +154,7 @@ First channel
      - The ratio of level mismatch is 0.94 on the transistors, and the fixed drive gives 621 to 774 mVpp.
      - Blocks rlm_model
      - The pam4 bench sets its own input for 750 mVpp. Linearity is open.
-     - pam4_swing row (met) and pam4_rlm row (open, see ``signoff/pending``).
+     - pam4_swing and pam4_rlm rows, and the model's rlm_model row (open at ss_hot, see ``signoff/pending``).
    * - M3
      - 3.4 mA a stripe in the main device and 3.3 mA in the VGA, input held.
      - Blocks reliability
@@ -223,8 +223,9 @@ Architecture
    * - R6
      - The self-heating step near 29 MHz makes a bandwidth read against a mid-band gain optimistic.
      - Blocks bw
-     - Bandwidth is read against the 1 MHz gain from a DC sweep.
-     - ac bench.
+     - Bandwidth is read against the 1 MHz gain from a DC sweep. The model has a pole-zero pair for the step,
+       with its time constant from a transistor step run.
+     - ac bench, and the model_bw row.
    * - R7
      - Rejection at 1 GHz 33.7 dB with the planned tail admittance.
      - Degrades psrr
@@ -239,7 +240,7 @@ Architecture
      - VCC_FE up before VDD_DIG, or TRST_N and TSTART open, may turn the DAC on in data mode.
      - Blocks function in silicon
      - Pull-downs, reset means data mode, the translators need TEN and VDD_DIG.
-     - function_no_logic_supply and levels_translators rows.
+     - function_no_logic_supply, levels_translators and seq_reset rows.
    * - R10
      - A fast supply ramp starts the bias without any start-up branch, so the startup row could not fail.
      - Startup row cannot fail
@@ -255,6 +256,49 @@ Architecture
      - Hides a levels failure in production
      - The DAC is sized for open inputs, and a project row runs with 50 ohm sources attached.
      - levels and levels_inputs_terminated rows.
+
+Work orders
+-----------
+
+One reviewer read the specification, the plan, the locked limits, the landed circuit and the work orders that
+followed it, and hunted requirements that contradict each other or cannot be met or run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, result
+   * - N1
+     - A base-collector limit of 0.3 V on the tails cannot hold at ss_cold, 3.135 V, 0 mA.
+     - Blocks a row
+     - Tails and sinks get a VCE floor of 0.35 V instead.
+     - headroom_sinks row.
+   * - N2
+     - rlm at least 0.96 and a fixed drive cannot both hold over a 1.9 dB gain spread.
+     - Blocks a row
+     - The pam4 bench sets its own input for 750 mVpp, and a gain_1ghz row holds the reach.
+     - pam4_swing and gain_1ghz rows.
+   * - N3
+     - A sequencer bench with no corner cannot run around a model that CI fits at a corner.
+     - Blocks a row
+     - seq_bench is a command bench with its blocks as cells, held at tt by its row, and fits the test path in
+       the same run.
+     - seq_bench row.
+   * - N4
+     - A psrr read at three frequencies misses the corners at 1.6 and 30 MHz.
+     - Hides a failure
+     - One ripple transient with nine tones, a DC sweep and AC from 1 GHz.
+     - psrr row.
+   * - N5
+     - A compression fitted to a DC sweep includes the pair's electrothermal expansion and lifts the model's
+       ratio by about 0.007.
+     - Passes rlm_model falsely
+     - The model's compression comes from an isothermal 1 GHz stepped sine, and the DC sweep sets only the gain.
+     - model bench, rlm_model row.
 
 Crossed corners
 ---------------

@@ -211,3 +211,35 @@ as the reference crept up through the 1 Gohm shunts, so the run gave no value an
 a failure. Reading after 1 us instead left the good circuit short of its final current (0.15 to 1.8 of it). The run
 now takes 2 ns steps over 3 us: the good circuit gives 0.9998 to 1.0000 at every corner and the circuit without the
 branch 0.0034 to 0.0038.
+
+Test-mode points after a two-source sweep
+-----------------------------------------
+
+The first model bench read the four test codes at tt as 3.11, 3.07, 2.69 and 2.55 V on OUTP, where the levels
+bench gives four rising levels about 0.3 V apart, and a later sweep of a probe current into TEST returned the code
+levels instead of the probe's effect. The deck ran a two-source DC sweep of the EMF and VGAIN first, and ngspice
+carried its sweep state into the later DC sweeps. Sweeping the codes one after another also landed on another
+solution of the test-mode circuit at ss_hot (OUTP stuck near 2.94 V in every code). VGAIN is now swept at two
+fixed EMFs, and each code and each probe current gets an operating point of its own.
+
+Model bandwidth on a -2.99 dB dip
+---------------------------------
+
+The first fit gave the model 41.7 GHz at tt against the transistors' 29.8 GHz, a 40% error. The transistors'
+response dips to -2.99 dB at 30 GHz and climbs again to 40 GHz, so the first fall through -3 dB depends on a few
+hundredths of a decibel: at 20 points a decade the transistors' own data missed the crossing and read 41 GHz. The
+model bench now reads both responses at 40 points a decade like the ac bench, fits the poles to the transistors'
+OUTP over the model's own input divider and output network, weighs the band edge ten times, and takes the
+self-heating ratio from the gain referred to the EMF, which had been 0.008 dB off through the termination. The
+model then reads 29.6 GHz at tt and within 0.7% at every corner.
+
+Model ratio of level mismatch at ss_hot
+---------------------------------------
+
+The first fitted model gave a ratio of level mismatch of 0.946 at ss_hot, below the specification's 0.95 (0.956 to
+0.969 at the other corners). In copies of the model bench deck at ss_hot, the output stage lost 0.27 dB and the VGA
+0.10 dB at a 0.45 V output peak, and replacing the VGA's triode MOS by an ideal resistor cut the VGA's share to 0.02
+dB. The MOS now sits between two 27 ohm rppd resistors at twice its width, so that it sees about half of the
+emitter swing at the same maximum degeneration, and the model gives 0.956 at ss_hot. Two other designs were
+measured: the same with a 70 fF emitter MIM (0.957, but the pole fit failed at ff_cold), and with 2 x 18 ohm
+(0.954). The rest of the compression is the main pair's own third order at ±11 mA of signal on 20 mA a side.

@@ -13,16 +13,17 @@ from . import pam4, stimulus  # noqa: E402
 from .waveform import MeasurementError, check_scale, read_columns  # noqa: E402
 
 
-def plot(path, image, title):
+def plot(path, image, title, sequence=None, skip=16):
     data = read_columns(path, ["time", "veam"])
     check_scale(data["time"], "time", path)
-    result = pam4.analyse(data["time"], data["veam"], pam4.symbols(), stimulus.START)
+    sequence = pam4.symbols() if sequence is None else sequence
+    result = pam4.analyse(data["time"], data["veam"], sequence, stimulus.START, skip=skip)
     unit = 1 / pam4.BAUD
 
     # fold two symbols around the sampling instant
     centre = stimulus.START + result["delay"] + 0.5 * unit
     t = data["time"]
-    keep = t >= stimulus.START + result["delay"] + 16 * unit
+    keep = t >= stimulus.START + result["delay"] + skip * unit
     phase = np.mod(t[keep] - centre + unit, 2 * unit) - unit
     order = np.argsort(t[keep])
     figure, axes = plt.subplots(figsize=(6, 4), dpi=100)

@@ -76,19 +76,23 @@ def fit_poles(frequency, response, edge_hz=None):
         error = weight * (poles_response(frequency, *unpack(p)) - response) / np.abs(response)
         return np.concatenate([error.real, error.imag])
 
-    # start from several pole placements
+    # start from a grid of pole placements, since the fit has shallow wrong minima
+    # A short run from each start picks the three best, which then run to convergence.
     magnitude = np.abs(response[0])
+    trials = []
+    for f1 in (15e9, 25e9, 40e9):
+        for f2 in (50e9, 90e9, 150e9):
+            for zero in (3e-12, 10e-12):
+                start = np.concatenate([np.log([magnitude, zero / 2, zero, f1, 0.8, f2, 0.8]), [0.0]])
+                try:
+                    trials.append(least_squares(residual, start, method="trf", max_nfev=40))
+                except ValueError:
+                    continue
     best = None
-    for f1, f2, zero, pole in ((25e9, 60e9, 2e-12, 4e-12), (35e9, 80e9, 1e-12, 2e-12),
-                               (20e9, 45e9, 4e-12, 8e-12), (30e9, 120e9, 0.5e-12, 5e-12)):
-        for delay in (0.0, 20.0):
-            start = np.concatenate([np.log([magnitude, pole, zero, f1, 0.8, f2, 0.6]), [delay]])
-            try:
-                result = least_squares(residual, start, method="trf", max_nfev=4000)
-            except ValueError:
-                continue
-            if best is None or result.cost < best.cost:
-                best = result
+    for trial in sorted(trials, key=lambda result: result.cost)[:3]:
+        result = least_squares(residual, trial.x, method="trf", max_nfev=2000)
+        if best is None or result.cost < best.cost:
+            best = result
     if best is None:
         raise MeasurementError("the pole fit did not start from any guess")
     gain, tau_real, tau_zero, f1, q1, f2, q2, delay = unpack(best.x)

@@ -21,6 +21,7 @@ TARGET_VPP = 0.75
 SWING_TOLERANCE = 0.01
 DRIVE_RUNS = 4
 TEST_LOAD = 100e3
+POLE_ERROR_DB = 1.0
 
 
 def _environment(name):
@@ -135,6 +136,8 @@ def fit(folder):
     poles = fitting.fit_poles(f, response, transistor_bandwidth(folder))
     poles["tau_real"] = max(poles["tau_real"], 1e-13)
     report["pole_error_db"] = poles.pop("error_db")
+    if report["pole_error_db"] > POLE_ERROR_DB:
+        raise MeasurementError(f"the pole fit misses the transistors by {report['pole_error_db']:.2f} dB")
     report["delay_ps"] = poles.pop("delay") * 1e12
     parameters.update(poles)
 
@@ -149,6 +152,8 @@ def fit(folder):
     parameters["thermal_tau"] = thermal["tau"]
     divider_dc = parameters["r_term"] / (parameters["r_term"] + 50)
     parameters["thermal_ratio"] = float(emf_gains[full] / (divider_dc * parameters["gain"]))
+    if not 0.9 < parameters["thermal_ratio"] < 1.5:
+        raise MeasurementError(f"the DC gain is {parameters['thermal_ratio']:.3f} times the isothermal gain")
     report["thermal_step_ratio"] = thermal["ratio"]
     report["thermal_error_pct"] = thermal["error_pct"]
     parameters.update(fitting.fit_gain_law(controls, dc_gains, vdd))

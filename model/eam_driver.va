@@ -54,7 +54,7 @@ module eam_driver(inp, inn, outp, test, vgain, ten, d0, d1, vcc_fe, gnd);
     parameter real tap_gain = 0.25;
     parameter real r_follower = 500 from (0:inf);
 
-    real law, x, x_thermal, x_zero, u, limited, y, current, enable, bit0, bit1, i_p, i_n;
+    real control, law, x, x_thermal, x_zero, u, limited, y, current, enable, bit0, bit1, i_p, i_n;
 
     analog begin
         // termination and pins
@@ -64,8 +64,8 @@ module eam_driver(inp, inn, outp, test, vgain, ten, d0, d1, vcc_fe, gnd);
         I(inn, gnd) <+ i_base + c_in * ddt(V(inn, gnd));
 
         // gain against VGAIN
-        law = 1 + law1 * (V(vgain, gnd) / vgain_full - 1) + law2 * pow(V(vgain, gnd) / vgain_full - 1, 2)
-            + law3 * pow(V(vgain, gnd) / vgain_full - 1, 3);
+        control = V(vgain, gnd) / vgain_full - 1;
+        law = 1 + control * (law1 + control * (law2 + control * law3));
         x = gain * law * V(inp, inn);
 
         // self-heating pole-zero pair

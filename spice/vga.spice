@@ -15,8 +15,13 @@ xrln VOP ln GND rppd w=20e-6 l=3.58e-6 b=0 ; 50 ohm
 xln ln top GND lumped_inductor l=400p q=10 f0=14g ; series peaking against about 220 fF of output-stage input and wiring
 
 * degeneration and gain control
+* The triode MOS sits between two fixed resistors, so that it sees about half of the emitter
+* swing. Its channel resistance rises with its own swing, and across the whole emitter swing it
+* would set most of the VGA's compression.
 xre ep en GND rppd w=1e-6 l=0.75e-6 b=0 ; 265 ohm, sets the minimum gain
-xmg ep VGAIN en GND sg13_hv_nmos w=26e-6 l=0.45e-6 ng=4 ad=5.92e-12 as=5.92e-12 pd=34.8e-6 ps=34.8e-6 ; 88 ohm at VGAIN = VCC_FE
+xrgp ep gp GND rppd w=7.4e-6 l=0.5e-6 b=0 ; 27 ohm, half the series share
+xrgn gn en GND rppd w=7.4e-6 l=0.5e-6 b=0 ; same as xrgp
+xmg gp VGAIN gn GND sg13_hv_nmos w=52e-6 l=0.45e-6 ng=8 ad=11.84e-12 as=11.84e-12 pd=69.6e-6 ps=69.6e-6 ; 44 ohm at VGAIN = VCC_FE, 98 ohm with the resistors
 
 * emitter peaking
 xcpk ep en cap_cmim w=6.3e-6 l=6.3e-6 ; 60 fF, zero near 12 GHz with the degeneration at ss_hot
@@ -75,5 +80,7 @@ cwop VOP GND 10f ; estimated wire load, run to the output-stage bases
 cwon VON GND 10f ; estimated wire load, run to the output-stage bases
 cwep ep GND 3f ; estimated wire load
 cwen en GND 3f ; estimated wire load
+cwgp gp GND 1f ; estimated wire load
+cwgn gn GND 1f ; estimated wire load
 
 .ends vga

@@ -2,8 +2,10 @@ VGA
 ===
 
 The VGA is an npn13G2 differential pair (Nx = 5 each, 6 mA) with a split tail. Each emitter has its own 6 mA npn
-sink, and a fixed 265 Ω rppd resistor RE joins the two emitters. A high-voltage NMOS in triode (26 µm by 0.45 µm)
-sits across RE with its gate on VGAIN and lowers the degeneration to about 88 Ω at VGAIN = VCC_FE. A 60 fF MIM
+sink, and a fixed 265 Ω rppd resistor RE joins the two emitters. A high-voltage NMOS in triode (52 µm by 0.45 µm)
+between two 27 Ω rppd resistors sits across RE with its gate on VGAIN and lowers the degeneration to about 98 Ω at
+VGAIN = VCC_FE (44 Ω of channel). The resistors leave the MOS about half of the emitter swing, because its channel
+resistance rises with its own swing, and across the whole swing it set most of the VGA's compression. A 60 fF MIM
 across the emitters sets a peaking zero that does not depend on the corner, and two high-voltage NMOS varactors,
 each from one emitter to VPEAK, add 12 to 45 fF of adjustable peaking. The loads are 50 Ω rppd resistors in series
 with 400 pH peaking inductors (lumped_inductor, Q = 10 at 14 GHz) to the node TOP. The collector of the pair device
@@ -66,8 +68,10 @@ between 56 mV and 7 mV below the law over the five corners at VCC_OUT 3.135 V an
 less than 15 mV over the VCC_FE range at tt. The pair's base-collector junction has 30 mV or more of reverse bias at
 rest, and the tails keep 0.40 V or more of VCE.
 
-The gain of the whole channel from the source EMF to the EAM at 1 GHz is 1.9 dB (ss_hot) to 4.1 dB (ff_cold) at
-maximum gain, and its bandwidth 19.4 GHz (ss_cold) to 43.9 GHz (ff_hot), with the extracted output core (ac bench).
+The gain of the whole channel from the source EMF to the EAM at 1 GHz is @GAINLOW@ to @GAINHIGH@ at maximum gain,
+and its bandwidth @BWLOW@ to @BWHIGH@, with the extracted output core (ac bench). The DC gain from the EMF to OUTP
+falls from its maximum at VGAIN = VCC_FE to about 0.5 (−6 dB) at VGAIN = VCC_FE/4 and below, at every corner (model
+bench, transistor sweeps).
 
 Held overdrive
 --------------
