@@ -27,8 +27,9 @@ rsn srcn inn 50
 + v(xdut.xbias.shift_diode)={zero_start*vdd} v(xdut.xbias.bleed_diode)={zero_start*vdd}
 
 * 1 Gohm shunts let the zero-current operating point converge, and the runs keep short
-* steps because the self-heating HBTs stall near zero current
-.option rshunt=1e9
+* steps because the self-heating HBTs stall near zero current. A gmin of 10 pS lets the forced
+* start of a reference without its kick pass 28 ns at ss_hot, where the default stalled.
+.option rshunt=1e9 gmin=1e-11
 
 .control
 * forced start

@@ -85,7 +85,138 @@ Pins
 Specification
 -------------
 
-@SPECTABLE@
+The figures are from the CI run of commit @RUN@ (``.ci/run`` in a fresh clone), taken from its specification table and per-corner values. "Transistors, extracted core" means the channel benches with the drawn output core as its extracted layout and every other block as schematic. The model rows come from the Verilog-A model fitted to those transistors at each corner in the same run. The pending rows and their analysis are listed under Open items.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 12 18 12 10
+
+   * - Row
+     - Limit
+     - Typical (tt)
+     - Worst (corner)
+     - From
+     - Run
+   * - −3 dB bandwidth at maximum gain, source EMF to EAM, against the 1 MHz gain
+     - at least 18 GHz
+     - 42.3 GHz
+     - 20.0 GHz (ss_hot)
+     - transistors, extracted core
+     - CI @RUN@
+   * - Stretch: the same bandwidth
+     - at least 25 GHz
+     - 42.3 GHz
+     - 20.0 GHz (ss_hot), missed at ss_cold and ss_hot
+     - transistors, extracted core
+     - CI @RUN@
+   * - Swing at 1 dB compression, 10 mA, VCC_OUT 3.135 V
+     - at least 1.0 Vpp
+     - 1.32 Vpp
+     - 1.29 Vpp (ss_hot)
+     - transistors, extracted core
+     - CI @RUN@
+   * - Peak VCE of the output stage, overdriven, 0 to 10 mA, VCC_OUT 3.465 V
+     - at most 1.6 V
+     - 1.560 V
+     - 1.585 V (ss_cold)
+     - transistors, extracted core
+     - CI @RUN@
+   * - Rejection of VCC_FE ripple at the EAM, DC to 1 GHz
+     - at least 30 dB
+     - 19.4 dB
+     - 17.1 dB (ss_cold), missed, worst at 1 GHz
+     - transistors, extracted core
+     - CI @RUN@
+   * - Level step at TEST over the tap ratio against the output step, 20 mismatch samples, 0 and 10 mA
+     - at most 5%
+     - 0.53 to 0.87%
+     - 0.99% (ss_hot)
+     - transistors, extracted core
+     - CI @RUN@
+   * - Ratio of level mismatch, 28 GBd PRBS13Q, 750 mVpp, 10 mA
+     - at least 0.95
+     - 0.969
+     - 0.956 (ss_hot)
+     - model
+     - CI @RUN@
+   * - Model bandwidth against the transistors
+     - at most 10%
+     - 0.19%
+     - 0.19% (tt)
+     - model and transistors
+     - CI @RUN@
+   * - Power from both rails, photocurrent excluded
+     - at most 450 mW
+     - 311 mW
+     -
+     - transistors, extracted core
+     - CI @RUN@
+   * - Smallest PAM4 eye at the EAM, PRBS7, 750 mVpp, 10 mA
+     - at least 150 mV
+     - 209 mV
+     - 191 mV (ss_hot)
+     - transistors, extracted core
+     - CI @RUN@
+   * - Bias start-up, ramps in both orders and a zero-current start
+     - 0.95 to 1.05
+     - 1.000
+     - 0.9998 (ss_hot)
+     - transistors, extracted core
+     - CI @RUN@
+   * - Sequencer self-checking bench, failures
+     - 0
+     - 0
+     -
+     - logic in Icarus around the model
+     - CI @RUN@
+   * - Sequencer outputs unknown after reset
+     - 0
+     - 0
+     -
+     - logic in Icarus
+     - CI @RUN@
+   * - Sequencer route violations, worst setup and hold slack, slow and fast, 5% derate
+     - 0, at least 0 ns
+     - 0, 14.23 ns, 0.136 ns
+     -
+     - stock flow
+     - CI @RUN@
+   * - TEST at each strobe against its settled value (project row)
+     - at most 1% of a step
+     - 0.004%
+     - 0.007% (ff_hot)
+     - transistors, extracted core
+     - CI @RUN@
+   * - Gain from the source EMF to the EAM at 1 GHz (project row)
+     - at least −0.56 dB
+     - 2.78 dB
+     - 2.18 dB (ss_hot)
+     - transistors, extracted core
+     - CI @RUN@
+   * - PAM4 outer levels set by the bench (project row)
+     - 0.73 to 0.77 Vpp
+     - 0.761 Vpp
+     - 0.746 Vpp (ss_hot)
+     - transistors, extracted core
+     - CI @RUN@
+   * - Ratio of level mismatch of the PAM4 run (project row)
+     - at least 0.96
+     - 0.846
+     - 0.840 (ff_hot), missed
+     - transistors, extracted core
+     - CI @RUN@
+   * - Peak VCE of every HBT of the channel, input held (project row)
+     - at most 1.6 V
+     - 1.665 V
+     - 1.733 V (ff_cold), missed on the VGA pair
+     - transistors, extracted core
+     - CI @RUN@
+   * - Collector current of one emitter stripe, input held (project row)
+     - at most 3 mA
+     - 2.64 mA
+     - 2.97 mA (ff_hot)
+     - transistors, extracted core
+     - CI @RUN@
 
 Operating conditions
 --------------------
@@ -123,7 +254,7 @@ Controls
      - Effect
    * - VGAIN
      - 0 to VCC_FE
-     - @VGAINTEXT@
+     - Sets the gain. The DC gain from the source EMF to OUTP is 1.52 (3.6 dB) at VCC_FE at tt and 1.36 to 1.58 over the corners. It falls to 1.29 at 3/4 of VCC_FE and to 0.50 to 0.54 (about −6 dB) at VCC_FE/4 and below (model bench, transistor sweeps of the same run). The bandwidth and compression figures are at VCC_FE.
    * - VPEAK
      - 0 to VCC_FE
      - Sets the VGA's peaking varactors. Every figure here is at 1.25 V, and no other value is characterised.
@@ -134,7 +265,36 @@ Controls
 Main curves
 -----------
 
-@CURVES@
+The curves are drawn by ``make datasheet-plots`` from the run folders of the same CI run.
+
+.. figure:: plots/response.png
+
+   Gain from the source EMF to the EAM against its 1 MHz value, maximum gain, 10 mA, at tt and at the corner of
+   least bandwidth (transistors, extracted core), with the model fitted at tt. At tt the response sags to −2.74 dB
+   near 30 GHz and recovers before it falls, so its −3 dB point is 42.3 GHz; a sag a few hundredths of a decibel
+   deeper would put it near 30 GHz.
+
+.. figure:: plots/pam4_eye_tt.png
+
+   PAM4 eye at the EAM, PRBS7 at 28 GBd, 750 mVpp, 10 mA, tt (transistors, extracted core).
+
+.. figure:: plots/model_eye_tt.png
+
+   PRBS13Q eye at the EAM, 28 GBd, 750 mVpp, 10 mA, from the model fitted at tt.
+
+.. figure:: plots/compression.png
+
+   Gain of a 1 GHz sine stepped in amplitude against its smallest step, 10 mA, VCC_OUT 3.135 V, at tt and at
+   the corner of least swing (transistors, extracted core).
+
+.. figure:: plots/photocurrent.png
+
+   OUTP at rest against photocurrent at each corner (transistors, extracted core, from the model bench's
+   transistor sweep). The slope is the output's DC resistance, about 42 Ω.
+
+.. figure:: plots/bvd_core_layout.png
+
+   The drawn output core, 5282 µm² (Magic script from the kit's device cells).
 
 Test mode
 ---------
@@ -146,4 +306,15 @@ PMOS follower. The procedure, the computations and the pass limits are in the Pr
 Open items
 ----------
 
-@OPEN@
+These rows of the specification are not met and stand in ``signoff/pending`` with their analysis:
+
+- Rejection of VCC_FE ripple: 17.1 dB at ss_cold, worst at 1 GHz, against 30 dB. Above a few megahertz the VGA's
+  output common mode follows VCC_FE, and the capacitor that the output stage's held overdrive needs on the
+  degeneration centre tap turns it into output current.
+- Peak VCE of every HBT of the channel with the input held (a project row): 1.73 V on the VGA pair at ff_cold.
+  The output-stage devices, which the specification's row covers, stay at 1.585 V or below.
+- Ratio of level mismatch of the transistor PAM4 run (a project row): 0.840 to 0.900 against 0.96. The top level
+  compresses within a symbol, which the model does not reproduce, so the model's 0.956 to 0.972 is optimistic.
+- The stretch bandwidth of 25 GHz is missed at ss_cold and ss_hot.
+
+The four-channel version is not built.

@@ -320,69 +320,70 @@ locked corners are unchanged.
      - startup
    * - ss, 0 C, high supplies
      - -0.028, 0.371
-     - 18.3
-     - 4.11
-     - 1.582, 1.651
+     - 20.0
+     - 2.99
+     - 1.582, 1.671
      - 0.74
      - no convergence
    * - ss, 85 C, high supplies
      - -0.029, 0.363
-     - 19.9
-     - 2.75
-     - 1.558, 1.619
+     - 19.6
+     - 2.63
+     - 1.557, 1.619
      - 0.81
-     - no convergence
+     - 0.9999
    * - ff, 85 C, low supplies
      - -0.032, 0.456
-     - 44.5
-     - 2.13
-     - 1.586, 1.646
+     - 44.1
+     - 2.28
+     - 1.583, 1.639
      - 0.78
-     - 1.000
+     - 1.0000
    * - ff, 0 C, low supplies
      - -0.016, 0.398
-     - 43.7
-     - 3.28
-     - 1.554, 1.681
+     - 44.1
+     - 2.46
+     - 1.554, 1.683
      - 0.72
-     - 1.000
+     - 1.0000
    * - ss, 0 C, bcs passives
      - -0.009, 0.364
-     - 41.5
-     - 0.14
-     - **1.608**, 1.635
+     - 41.6
+     - -0.21
+     - **1.601**, 1.632
      - 0.76
-     - 1.000
+     - 1.0000
    * - ss, 85 C, bcs passives
      - -0.023, 0.355
-     - 42.5
-     - **-0.97**
-     - **1.638**, 1.638
+     - 41.6
+     - -0.47
+     - **1.632**, 1.632
      - 0.83
-     - no convergence
+     - 1.0000
    * - ff, 0 C, wcs passives
      - -0.024, 0.378
-     - 23.9
-     - 7.16
-     - 1.570, 1.682
+     - 42.9
+     - 5.45
+     - 1.572, 1.717
      - 0.71
-     - no convergence
+     - 0.9999
    * - ff, 85 C, wcs passives
      - -0.021, 0.419
-     - 27.0
-     - 5.76
-     - 1.546, 1.654
+     - 42.7
+     - 5.16
+     - 1.548, 1.661
      - 0.77
      - no convergence
 
 The headroom runs use VCC_OUT 3.135 V and the vce runs VCC_OUT 3.465 V with 10 mA, as the rows do. The levels runs
-leave mismatch out. Three cases fail, and each stands in ``signoff/pending``:
+leave mismatch out. Two cases fail, and each stands in ``signoff/pending``:
 
-* The output stage reaches 1.608 V and 1.638 V with slow HBTs and bcs passives (``crossed_vce``). The lower
+* The output stage reaches 1.601 V and 1.632 V with slow HBTs and bcs passives (``crossed_vce``). The lower
   back-termination and VA drop lift the held collector node while the slow VBE lowers the emitters.
-* The gain at 1 GHz falls to -0.97 dB with slow HBTs and bcs passives at 85 C, below the -0.56 dB that 750 mVpp
-  from 400 mVppd needs (``crossed_gain``). The lower load resistors take the gain with them.
-* The start-up bench stops with "timestep too small" at five of the eight crossings, in the ramps or the forced
-  start (``crossed_startup``). At the locked corners it converges.
+* The start-up bench stops with "timestep too small" at two of the eight crossings (ss with high supplies at 0 C,
+  ff with wcs passives at 85 C), in a supply ramp (``crossed_startup``). At the locked corners it converges.
+
+The gain at 1 GHz with slow HBTs and bcs passives at 85 C, -0.97 dB before the VGA's gain MOS moved between two
+resistors, is now -0.47 dB, above the -0.56 dB that 750 mVpp from 400 mVppd needs.
 
 The vce_channel figures exceed 1.6 V at every crossing, as at the locked corners (VGA pair, open).

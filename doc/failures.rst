@@ -201,7 +201,7 @@ Bleed of 100 mA with VCC_OUT absent
 The start-up bench stopped with "timestep too small" at ff_cold while VCC_OUT ramped after VCC_FE. With VCC_OUT
 low the bleed law asks for up to 100 mA (by its arithmetic), which pulls the node above the VGA loads down to the emitters and would
 put 10 mA on each stripe of the sink. A clamp now limits the bleed to 40 mA at ff_cold with VCC_OUT at 0 V (an operating point in a copy of the
-headroom deck), and the bench converges at every locked corner. Five of the eight crossed corners still stop (see the design review).
+headroom deck), and the bench converges at every locked corner. Two of the eight crossed corners still stop (see the design review).
 
 Start-up fault read as an error
 -------------------------------
@@ -243,3 +243,11 @@ dB. The MOS now sits between two 27 ohm rppd resistors at twice its width, so th
 emitter swing at the same maximum degeneration, and the model gives 0.956 at ss_hot. Two other designs were
 measured: the same with a 70 fF emitter MIM (0.957, but the pole fit failed at ff_cold), and with 2 x 18 ohm
 (0.954). The rest of the compression is the main pair's own third order at ±11 mA of signal on 20 mA a side.
+
+Start-up fault stalled again
+----------------------------
+
+After the VGA's gain MOS moved between two resistors, the reference without its start-up branch stopped with
+"timestep too small" at 28 ns of the forced start at ss_hot, so the faults check saw an error instead of a
+failure. The start-up bench now runs with a gmin of 10 pS: the good circuit gives 0.9998 to 1.0000 at every corner,
+and the circuit without the branch 0.0034 to 0.0038 (signoff sim of the bench, and of a patched copy).

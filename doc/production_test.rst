@@ -50,7 +50,7 @@ Sequence
 3. Drive TSTART high for one or more cycles. The sequence starts at the first rising edge that sees it high, and a
    start during a sequence is ignored.
 4. The sequencer holds codes 0, 1, 2 and 3 for 8 cycles each and raises TSTROBE in the last cycle of each code.
-   Read TEST while TSTROBE is high. At 10 MHz TEST has settled to within @SETTLE@ of a step by then (testmode row).
+   Read TEST while TSTROBE is high. At 10 MHz TEST has settled to within 0.007% of a step by then (testmode row).
 5. After 32 cycles the channel returns to data mode by itself. Check that exactly four strobes were seen.
 
 Results
@@ -65,13 +65,18 @@ Call the four readings T0 to T3 and the nominal tap ratio r = 1/4. Compute:
 - the step linearity, the largest of ΔO_k over the mean step, and the smallest.
 
 The level steps read this way are within 5% of the true output steps at every corner under mismatch (levels row,
-@LEVELS@ worst). The DAC's input span is not trimmed and moves with its reference current and the termination, by
-@DACSPREAD@ over the corners, so G is a coarse reading of the gain. The steps are not equal even on a good part:
-the outer codes drive the output to about ±0.46 V around its rest level, where the output stage already
-compresses, so the middle step is the largest.
+0.99% worst). The DAC's input span is not trimmed and moves with its reference current and the termination, by
+from 247 mV (ss_cold) to 376 mV (ff_hot) against 299 mV at tt over the corners, so G is a coarse reading of the gain. The steps are not equal even on a good part:
+the outer codes drive the output to about ±0.43 V around its rest level at tt, and further at ff_hot, where the
+DAC is strongest and the output stage compresses. With mismatch moving the rest level along that curve, one step
+can fall to 0.57 of the mean at ff_hot, so the linearity limits only catch gross faults. The level-step accuracy
+itself, the tap against the true output, is what the levels row holds to 5%.
 
-The figures below are from the levels bench (20 mismatch samples at each corner, 0 mA) in the CI run named in the
-README, read from its run logs.
+The figures below are from the CI run named in the README. The lowest and highest values are from the run logs of
+the levels bench (20 mismatch samples at each corner, 0 mA), the tt values from the model bench's transistor
+operating points at tt (no mismatch), and the supply currents from the power bench at tt. The limits leave about
+10% beyond the simulated range, and the supply-current windows are set around the tt value only, because the power
+bench runs at tt alone. Neither the limits nor the readings have been compared with silicon.
 
 .. list-table::
    :header-rows: 1
@@ -81,7 +86,56 @@ README, read from its run logs.
      - Lowest over corners and samples
      - Highest over corners and samples
      - Pass limits
-@TABLE@
+   * - T0
+     - 1.265 V
+     - 1.129 V (ff_hot)
+     - 1.368 V (ss_cold)
+     - 1.10 to 1.40 V
+   * - T3
+     - 1.481 V
+     - 1.369 V (ss_hot)
+     - 1.556 V (ff_cold)
+     - 1.34 to 1.59 V
+   * - T3 − T0
+     - 216 mV
+     - 158 mV (ss_cold)
+     - 331 mV (ff_cold)
+     - 140 to 350 mV
+   * - Output span O_span
+     - 0.865 V
+     - 0.632 V
+     - 1.324 V
+     - 0.56 to 1.40 V
+   * - Gain G
+     - 2.88
+     - 2.11
+     - 4.42
+     - 1.9 to 4.7
+   * - Largest step over the mean step
+     - 1.04
+     - 1.005
+     - 1.29 (ff_hot)
+     - at most 1.40
+   * - Smallest step over the mean step
+     - 0.98
+     - 0.57 (ff_hot)
+     - 0.996
+     - at least 0.45
+   * - Strobes in one sequence
+     - 4
+     - 4
+     - 4
+     - exactly 4
+   * - VCC_FE current, data mode
+     - 39.6 mA
+     -
+     -
+     - 30 to 50 mA
+   * - VCC_OUT current, data mode, no photocurrent
+     - 64.2 mA
+     -
+     -
+     - 50 to 80 mA
 
 What a failure points to
 ------------------------

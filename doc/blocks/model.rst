@@ -98,8 +98,8 @@ amplitude that the fitted poles give at 1 GHz.
 
 The model has no common-mode path, while the DAC only sinks and drops the input common mode by 75 mV. The fit
 therefore sets each code's differential DAC current so that the model's DC transfer gives the transistors' OUTP in
-that code, and keeps the common-mode current as measured. The equivalent input differs from the measured pins by 1
-to 5 mV. The tap and follower are fitted to TEST unloaded by 100 kΩ, because the model's follower drives the same
+that code, and keeps the common-mode current as measured. The equivalent input differs from the measured pins by 0.1
+to 3.2 mV. The tap and follower are fitted to TEST unloaded by 100 kΩ, because the model's follower drives the same
 load.
 
 Agreement and figures
@@ -111,6 +111,8 @@ two 50 Ω sources with 20 ps edges (``measure.pam4.prbs13q_symbols``, IEEE Std 8
 10 mA, searches the drive by count (at most four runs) until the outer levels are within 1% of 750 mVpp, and prints
 ``model_swing_vpp``, ``model_eye_mv`` and ``rlm``. Every one of those figures is from the model.
 
+The table is from the model bench in the CI run named in the README.
+
 .. list-table::
    :header-rows: 1
 
@@ -119,42 +121,48 @@ two 50 Ω sources with 20 ps edges (``measure.pam4.prbs13q_symbols``, IEEE Std 8
      - Model's bandwidth (GHz)
      - bw_error_pct
      - Model rlm
+     - Pole fit error (dB)
    * - tt
-     - 29.82
-     - 29.62
-     - 0.66
-     - 0.964
-   * - ss_cold
-     - 19.36
-     - 19.36
-     - 0.02
-     - 0.957
-   * - ss_hot
-     - 21.56
-     - 21.63
-     - 0.30
-     - 0.945
-   * - ff_cold
-     - 43.03
-     - 43.09
-     - 0.16
+     - 42.29
+     - 42.37
+     - 0.19
      - 0.969
-   * - ff_hot
-     - 43.87
-     - 43.90
-     - 0.07
+     - 0.44
+   * - ss_cold
+     - 20.19
+     - 20.21
+     - 0.11
      - 0.966
+     - 0.27
+   * - ss_hot
+     - 20.01
+     - 20.04
+     - 0.15
+     - 0.956
+     - 0.20
+   * - ff_cold
+     - 43.92
+     - 43.96
+     - 0.09
+     - 0.972
+     - 0.60
+   * - ff_hot
+     - 43.83
+     - 43.86
+     - 0.08
+     - 0.968
+     - 0.46
 
-At tt the transistors' response dips to −2.99 dB at 30 GHz and climbs again to 40 GHz, so its first fall through
-−3 dB is at 29.8 GHz. A model within 0.01 dB of that dip can still cross at 40 GHz instead, which is why the fit
-weighs the band edge ten times.
+At tt the transistors' response sags to −2.74 dB near 30 GHz and climbs again before it falls, so its first fall
+through −3 dB is at 42.3 GHz. An earlier circuit sagged to −2.99 dB and read 29.8 GHz, and a first fit that missed
+that sag by 0.01 dB read 41.7 GHz, so the fit weighs the band edge ten times, and it fails the bench if it misses
+the transistors anywhere by more than 1 dB (see Design failures, Model bandwidth on a -2.99 dB dip).
 
-The model's ratio of level mismatch is 0.945 at ss_hot, below the specification's 0.95, and stands in
-``signoff/pending``. It is set by the fitted compression (S = 0.89 V at ss_hot against 0.92 V at tt) and by the
-overshoot of the slow corner's response into the limiter. The transistors' own PAM4 run gives 0.84 to 0.89 (row
-pam4_rlm), well below the model, because the transistors also compress the top level within a symbol, which a
-static limiter after a linear filter cannot do. The model's ratio is therefore an optimistic estimate of the
-channel's.
+The model's ratio of level mismatch is 0.956 at ss_hot, its worst corner, against the specification's 0.95. It is
+set by the fitted compression and the slow corner's overshoot into the limiter. The transistors' own PAM4 run
+gives 0.840 to 0.900 (row pam4_rlm, open), well below the model, because the transistors also compress the top
+level within a symbol, which a static limiter after a linear filter cannot do. The model's ratio is therefore an
+optimistic estimate of the channel's.
 
 Limits of the model
 -------------------

@@ -68,16 +68,16 @@ between 56 mV and 7 mV below the law over the five corners at VCC_OUT 3.135 V an
 less than 15 mV over the VCC_FE range at tt. The pair's base-collector junction has 30 mV or more of reverse bias at
 rest, and the tails keep 0.40 V or more of VCE.
 
-The gain of the whole channel from the source EMF to the EAM at 1 GHz is @GAINLOW@ to @GAINHIGH@ at maximum gain,
-and its bandwidth @BWLOW@ to @BWHIGH@, with the extracted output core (ac bench). The DC gain from the EMF to OUTP
-falls from its maximum at VGAIN = VCC_FE to about 0.5 (−6 dB) at VGAIN = VCC_FE/4 and below, at every corner (model
+The gain of the whole channel from the source EMF to the EAM at 1 GHz is 2.18 dB (ss_hot) to 2.82 dB (ff_cold) at maximum gain,
+and its bandwidth 20.0 GHz (ss_hot) to 43.9 GHz (ff_cold), with the extracted output core (ac bench). The DC gain from the EMF to OUTP
+falls from 1.36 to 1.58 at VGAIN = VCC_FE to 0.50 to 0.54 (about −6 dB) at VGAIN = VCC_FE/4 and below (model
 bench, transistor sweeps).
 
 Held overdrive
 --------------
 
 With the input held at 1.2 Vppd the device that turns off sees TOP on its collector while its emitter is pulled
-down by its own tail through the degeneration, and it reaches 1.61 V (ss_hot) to 1.72 V (ff_cold) with VCC_OUT at
+down by its own tail through the degeneration, and it reaches 1.58 V (ss_hot) to 1.73 V (ff_cold) with VCC_OUT at
 3.465 V. This is above the 1.6 V of the vce_channel row, which stays open (see ``signoff/pending``). A cascode does
 not fit, because the pair's collectors sit only about 50 mV above its bases at rest.
 
@@ -85,5 +85,6 @@ What was simulated
 ------------------
 
 The figures in this note come from the channel benches (headroom, ac, vce) with the extracted output core, on the
-netlist of the CI run named in the README. The gain-control range and the varactor range were not simulated again
-after the changes above, and the figures of the first channel's block testbench were dropped.
+netlist of the CI run named in the README, and the gain against VGAIN from the model bench's transistor sweeps in
+the same run. The varactor range (VPEAK) was not simulated again after the changes above, and the figures of the
+first channel's block testbench were dropped.
