@@ -405,7 +405,6 @@ def sequencer_bench(folder):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--fit-only", action="store_true", help="stop after the fit")
     parser.add_argument("--sequencer", action="store_true", help="run the sequencer's self-checking bench instead")
     arguments = parser.parse_args(argv)
     folder = Path(os.environ.get("SIGNOFF_DIR", ".")).resolve()
@@ -418,8 +417,6 @@ def main(argv=None):
         for name, value in report.items():
             print(f"fit: {name} {value:.4g}")
         write_parameters(folder, parameters)
-        if arguments.fit_only:
-            return 0
 
         # compare bandwidths at this corner
         model_bw = model_bandwidth(folder)
