@@ -65,10 +65,10 @@ Call the four readings T0 to T3 and the nominal tap ratio r = 1/4. Compute:
 - the step linearity, the largest of ΔO_k over the mean step, and the smallest.
 
 The level steps read this way are within 5% of the true output steps at every corner under mismatch (levels row,
-0.99% worst). The DAC's input span is not trimmed and moves with its reference current and the termination, by
-from 247 mV (ss_cold) to 376 mV (ff_hot) against 299 mV at tt over the corners, so G is a coarse reading of the gain. The steps are not equal even on a good part:
-the outer codes drive the output to about ±0.43 V around its rest level at tt, and further at ff_hot, where the
-DAC is strongest and the output stage compresses. With mismatch moving the rest level along that curve, one step
+0.99% worst). The DAC's input span is not trimmed and moves with its reference current and the termination, from
+247 mV (ss_cold) to 376 mV (ff_hot) against 299 mV at tt, so G is a coarse reading of the gain. The steps are not
+equal even on a good part. The outer codes drive the output to about ±0.43 V around its rest level at tt, and
+further at ff_hot, where the DAC is strongest and the output stage compresses. With mismatch moving the rest level along that curve, one step
 can fall to 0.57 of the mean at ff_hot, so the linearity limits only catch gross faults. The level-step accuracy
 itself, the tap against the true output, is what the levels row holds to 5%.
 

@@ -164,6 +164,10 @@ gives 0.840 to 0.900 (row pam4_rlm, open), well below the model, because the tra
 level within a symbol, which a static limiter after a linear filter cannot do. The model's ratio is therefore an
 optimistic estimate of the channel's.
 
+The planted circuit fault ``tests/faults/narrow_tail_resistor.patch`` draws one of the four BVD tail emitter
+resistors at a tenth of its width. In the faults check of the same CI run the model fitted to that circuit gives
+0.743 to 0.785 at the five corners, and the rlm_model row fails.
+
 Limits of the model
 -------------------
 
