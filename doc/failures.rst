@@ -240,7 +240,8 @@ The first fitted model gave a ratio of level mismatch of 0.946 at ss_hot, below 
 0.969 at the other corners). In copies of the model bench deck at ss_hot, the output stage lost 0.27 dB and the VGA
 0.10 dB at a 0.45 V output peak, and replacing the VGA's triode MOS by an ideal resistor cut the VGA's share to 0.02
 dB. The MOS now sits between two 27 ohm rppd resistors at twice its width, so that it sees about half of the
-emitter swing at the same maximum degeneration, and the model gives 0.956 at ss_hot. Two other designs were
+emitter swing at the same maximum degeneration, and the model gives 0.956 at ss_hot (0.956 to 0.972 over the
+corners in the CI run named in the README). Two other designs were
 measured: the same with a 70 fF emitter MIM (0.957, but the pole fit failed at ff_cold), and with 2 x 18 ohm
 (0.954). The rest of the compression is the main pair's own third order at ±11 mA of signal on 20 mA a side.
 

@@ -5,8 +5,11 @@ import numpy as np
 from .waveform import MeasurementError
 
 
-def tone_amplitude(t, v, frequency, start, stop):
-    """Amplitude of the tone at frequency in v over the whole cycles that fit between start and stop."""
+def tone_components(t, v, frequency, start, stop, harmonics=1):
+    """Sine and cosine coefficients of the tone and its harmonics over the whole cycles between start and stop.
+
+    Returns [s1, c1, s2, c2, ...] for harmonics 1 to harmonics.
+    """
     cycles = int(np.floor((stop - start) * frequency + 1e-9))
     if cycles < 1:
         raise MeasurementError(f"the window {start:g} to {stop:g} s holds no whole cycle at {frequency:g} Hz")
@@ -15,9 +18,24 @@ def tone_amplitude(t, v, frequency, start, stop):
     grid = start + np.arange(64 * cycles) / (64 * frequency)
     samples = np.interp(grid, t, v)
     phase = 2 * np.pi * frequency * grid
-    basis = np.column_stack([np.sin(phase), np.cos(phase), np.ones_like(grid)])
-    coefficients = np.linalg.lstsq(basis, samples, rcond=None)[0]
-    return float(np.hypot(coefficients[0], coefficients[1]))
+    columns = []
+    for k in range(1, harmonics + 1):
+        columns += [np.sin(k * phase), np.cos(k * phase)]
+    basis = np.column_stack(columns + [np.ones_like(grid)])
+    return np.linalg.lstsq(basis, samples, rcond=None)[0][:-1]
+
+
+def tone_amplitude(t, v, frequency, start, stop):
+    """Amplitude of the tone at frequency in v over the whole cycles that fit between start and stop."""
+    s1, c1 = tone_components(t, v, frequency, start, stop)
+    return float(np.hypot(s1, c1))
+
+
+def tone_and_second(t, v, frequency, start, stop):
+    """Fundamental amplitude, and the second harmonic in phase with cos 2 theta of the fundamental's phase theta."""
+    s1, c1, s2, c2 = tone_components(t, v, frequency, start, stop, harmonics=2)
+    theta = np.arctan2(c1, s1)
+    return float(np.hypot(s1, c1)), float(c2 * np.cos(2 * theta) - s2 * np.sin(2 * theta))
 
 
 def steps(t, control, settle=0.5):

@@ -27,6 +27,18 @@ def _folder(spec, bench, corner):
     return matches[0]
 
 
+def _finish(figure, axes, image, labels, title, note=""):
+    """Label, grid and save a curve."""
+    axes.set_xlabel(labels[0])
+    axes.set_ylabel(labels[1])
+    axes.set_title(title, fontsize=9)
+    axes.legend(fontsize=8)
+    axes.grid(True, which="both", lw=0.3)
+    figure.tight_layout()
+    figure.savefig(image)
+    print(f"wrote {image}{note}")
+
+
 def _response(folder):
     reference = dc_gain_db(folder / "dc.txt")
     data = read_columns(folder / "ac.txt", ["frequency", "gain_db"])
@@ -55,14 +67,8 @@ def response_plot(spec, image):
     axes.axhline(-3, color="grey", lw=0.5)
     axes.set_xlim(1, 100)
     axes.set_ylim(-15, 5)
-    axes.set_xlabel("frequency (GHz)")
-    axes.set_ylabel("gain against 1 MHz (dB)")
-    axes.set_title("Source EMF to EAM, maximum gain, 10 mA, extracted output core", fontsize=9)
-    axes.legend(fontsize=8)
-    axes.grid(True, which="both", lw=0.3)
-    figure.tight_layout()
-    figure.savefig(image)
-    print(f"wrote {image} (worst corner {worst})")
+    _finish(figure, axes, image, ("frequency (GHz)", "gain against 1 MHz (dB)"),
+            "Source EMF to EAM, maximum gain, 10 mA, extracted output core", f" (worst corner {worst})")
 
 
 def compression_plot(spec, image):
@@ -81,14 +87,8 @@ def compression_plot(spec, image):
         loss = [c for _, _, c in rows]
         axes.plot(swing, loss, style, label=f"{corner}: 1 dB at {value:.2f} Vpp")
     axes.axhline(-1, color="grey", lw=0.5)
-    axes.set_xlabel("output swing at the EAM (Vpp)")
-    axes.set_ylabel("gain against the smallest step (dB)")
-    axes.set_title("1 GHz stepped sine, 10 mA, VCC_OUT 3.135 V, extracted output core", fontsize=9)
-    axes.legend(fontsize=8)
-    axes.grid(True, lw=0.3)
-    figure.tight_layout()
-    figure.savefig(image)
-    print(f"wrote {image} (worst corner {worst})")
+    _finish(figure, axes, image, ("output swing at the EAM (Vpp)", "gain against the smallest step (dB)"),
+            "1 GHz stepped sine, 10 mA, VCC_OUT 3.135 V, extracted output core", f" (worst corner {worst})")
 
 
 def photocurrent_plot(spec, image):
@@ -97,14 +97,8 @@ def photocurrent_plot(spec, image):
     for corner in CORNERS:
         data = read_columns(_folder(spec, "model", corner) / "photo.txt", ["i-sweep", "outp"])
         axes.plot(data["i-sweep"] * 1e3, data["outp"], "o-", label=corner)
-    axes.set_xlabel("photocurrent (mA)")
-    axes.set_ylabel("OUTP at rest (V)")
-    axes.set_title("Output level against photocurrent, transistors with the extracted core", fontsize=9)
-    axes.legend(fontsize=8)
-    axes.grid(True, lw=0.3)
-    figure.tight_layout()
-    figure.savefig(image)
-    print(f"wrote {image}")
+    _finish(figure, axes, image, ("photocurrent (mA)", "OUTP at rest (V)"),
+            "Output level against photocurrent, transistors with the extracted core")
 
 
 def main(argv=None):

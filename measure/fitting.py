@@ -1,7 +1,7 @@
 """Fits of the channel model's parameters to transistor runs."""
 
 import numpy as np
-from scipy.optimize import least_squares
+from scipy.optimize import brentq, least_squares
 
 from .waveform import MeasurementError
 
@@ -139,10 +139,32 @@ def limiter(u, saturation, sharpness):
     return u / (1 + (u * u / saturation ** 2) ** (sharpness / 2)) ** (1 / sharpness)
 
 
+def compressed(u, saturation, sharpness, even):
+    """The model's compression: the limiter with its even-order share."""
+    odd = limiter(u, saturation, sharpness)
+    return odd + even * odd * odd / saturation
+
+
+def static_output(parameters, vin):
+    """OUTP of the model at DC for the pin voltage vin, no photocurrent, full VGAIN."""
+    u = parameters["gain"] * parameters["thermal_ratio"] * np.asarray(vin, float)
+    return parameters["v_rest"] + compressed(u, parameters["saturation"], parameters["sharpness"], parameters["even"])
+
+
+def static_input(parameters, level):
+    """Pin voltage that gives OUTP at level through the model at DC."""
+    grid = np.linspace(-2, 2, 4001) / abs(parameters["gain"] * parameters["thermal_ratio"])
+    above = static_output(parameters, grid) > level
+    crossing = np.nonzero(above[:-1] != above[1:])[0]
+    if len(crossing) != 1:
+        raise MeasurementError(f"the model reaches OUTP {level:.3f} V {len(crossing)} times, not once")
+    k = crossing[0]
+    return float(brentq(lambda v: static_output(parameters, v) - level, grid[k], grid[k + 1]))
+
+
 def _harmonics(amplitude, saturation, sharpness, even, points=256):
     theta = 2 * np.pi * np.arange(points) / points
-    odd = limiter(amplitude * np.sin(theta), saturation, sharpness)
-    y = odd + even * odd * odd / saturation
+    y = compressed(amplitude * np.sin(theta), saturation, sharpness, even)
     first = 2 * np.mean(y * np.sin(theta))
     second = 2 * np.mean(y * np.cos(2 * theta))
     return first, second

@@ -165,7 +165,7 @@ def fit(folder):
     for _, stop in compression.steps(sine["time"], sine["amp"]):
         start = stop - 1 / TONE_HZ
         inputs.append(compression.tone_amplitude(sine["time"], sine["vin"], TONE_HZ, start, stop))
-        first, second = tone_phases(sine["time"], sine["outp"], TONE_HZ, start, stop)
+        first, second = compression.tone_and_second(sine["time"], sine["outp"], TONE_HZ, start, stop)
         outputs.append(first)
         seconds.append(second)
     gain_1ghz = abs(fitting.poles_response([TONE_HZ], parameters["gain"], parameters["tau_real"],
@@ -187,7 +187,7 @@ def fit(folder):
     # The DAC's levels are equivalent inputs that give the transistors' output level in each code through the
     # model, because the model has no common-mode path and the DAC moves the input common mode.
     levels = level_points(folder)
-    equivalent = np.array([static_input(parameters, level) for level in levels["outp"]])
+    equivalent = np.array([fitting.static_input(parameters, level) for level in levels["outp"]])
     report["levels_input_shift_mv"] = 1e3 * float(np.max(np.abs(equivalent - (levels["pin_p"] - levels["pin_n"]))))
     for code in range(4):
         common = (rest["pin_p"][0] - levels["pin_p"][code] + rest["pin_n"][0] - levels["pin_n"][code]) / parameters["r_term"]
@@ -207,38 +207,6 @@ def fit(folder):
     report["levels_test_error_mv"] = 1e3 * float(np.max(np.abs(test_model - levels["test"])))
     report["dc_gain"] = dc_gain
     return parameters, report, {"expected_test": test_model, "levels": levels}
-
-
-def tone_phases(t, v, frequency, start, stop):
-    """Fundamental amplitude, and the second harmonic in phase with cos 2 theta of the fundamental's phase."""
-    cycles = int(np.floor((stop - start) * frequency + 1e-9))
-    if cycles < 1:
-        raise MeasurementError(f"the window {start:g} to {stop:g} s holds no whole cycle")
-    grid = start + np.arange(64 * cycles) / (64 * frequency)
-    samples = np.interp(grid, t, v)
-    phase = 2 * np.pi * frequency * grid
-    basis = np.column_stack([np.sin(phase), np.cos(phase), np.sin(2 * phase), np.cos(2 * phase), np.ones_like(grid)])
-    s1, c1, s2, c2, _ = np.linalg.lstsq(basis, samples, rcond=None)[0]
-    theta = np.arctan2(c1, s1)
-    return float(np.hypot(s1, c1)), float(c2 * np.cos(2 * theta) - s2 * np.sin(2 * theta))
-
-
-def static_output(parameters, vin):
-    """OUTP of the model at DC, no photocurrent, full VGAIN."""
-    u = parameters["gain"] * parameters["thermal_ratio"] * np.asarray(vin, float)
-    odd = fitting.limiter(u, parameters["saturation"], parameters["sharpness"])
-    return parameters["v_rest"] + odd + parameters["even"] * odd * odd / parameters["saturation"]
-
-
-def static_input(parameters, level):
-    """Input at the pins that gives OUTP at level through the model at DC."""
-    grid = np.linspace(-2, 2, 4001) / abs(parameters["gain"] * parameters["thermal_ratio"])
-    outputs = static_output(parameters, grid) - level
-    crossing = np.nonzero(np.sign(outputs[:-1]) != np.sign(outputs[1:]))[0]
-    if len(crossing) != 1:
-        raise MeasurementError(f"the model reaches OUTP {level:.3f} V {len(crossing)} times, not once")
-    k = crossing[0]
-    return float(brentq(lambda v: static_output(parameters, v) - level, grid[k], grid[k + 1]))
 
 
 def write_logic(folder, text=None):

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from measure import fitting, pam4
+from measure import compression, fitting, pam4
 from measure.waveform import MeasurementError
 
 FREQUENCY = np.logspace(9, 11, 81)
@@ -107,3 +107,24 @@ def test_prbs13q_period_and_balance():
     symbols = pam4.prbs13q_symbols(lead=0)
     assert len(symbols) == 8191
     assert sorted(np.bincount(symbols)) == [2047, 2048, 2048, 2048]
+
+
+def test_static_input_inverts_static_output():
+    print("the model's DC input for a level gives that level back, and a level out of reach fails")
+    parameters = {"gain": -2.9, "thermal_ratio": 1.1, "v_rest": 2.6, "saturation": 0.9, "sharpness": 2.6, "even": 0.02}
+    for level in (2.2, 2.6, 3.0):
+        vin = fitting.static_input(parameters, level)
+        assert fitting.static_output(parameters, vin) == pytest.approx(level, abs=1e-9)
+    assert fitting.static_input(parameters, 2.2) > 0
+    with pytest.raises(MeasurementError):
+        fitting.static_input(parameters, 4.0)
+
+
+def test_tone_and_second_known_answer():
+    print("fundamental of 0.3 V and a second harmonic of -0.02 V in cos 2 theta, at a phase of 0.7 rad")
+    t = np.linspace(0, 4e-9, 4001)
+    theta = 2 * np.pi * 1e9 * t + 0.7
+    v = 1.0 + 0.3 * np.sin(theta) - 0.02 * np.cos(2 * theta)
+    first, second = compression.tone_and_second(t, v, 1e9, 2e-9, 4e-9)
+    assert first == pytest.approx(0.3, rel=1e-3)
+    assert second == pytest.approx(-0.02, rel=1e-2)

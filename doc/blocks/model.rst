@@ -117,7 +117,7 @@ The table is from the model bench in the CI run named in the README.
    :header-rows: 1
 
    * - Corner
-     - Transistors' bandwidth (GHz)
+     - Transistors' bandwidth, extracted core (GHz)
      - Model's bandwidth (GHz)
      - bw_error_pct
      - Model rlm
