@@ -85,7 +85,7 @@ Pins
 Specification
 -------------
 
-The figures are from the CI run of commit d3a2aa5 (``.ci/run`` in a fresh clone), taken from its specification
+The figures are from the CI run of commit 7d00ea3 (``.ci/run`` in a fresh clone), taken from its specification
 table and per-corner values. "Transistors, extracted core" means the channel benches with the drawn output core as
 its extracted layout and every other block as schematic. The model rows come from the Verilog-A model fitted to
 those transistors at each corner in the same run. The pending rows and their analysis are listed under Open items.
@@ -105,121 +105,121 @@ those transistors at each corner in the same run. The pending rows and their ana
      - 42.3 GHz
      - 20.0 GHz (ss_hot)
      - transistors, extracted core
-     - CI d3a2aa5
+     - CI 7d00ea3
    * - Stretch: the same bandwidth
      - at least 25 GHz
      - 42.3 GHz
      - 20.0 GHz (ss_hot), missed at ss_cold and ss_hot
      - transistors, extracted core
-     - CI d3a2aa5
+     - CI 7d00ea3
    * - Swing at 1 dB compression, 10 mA, VCC_OUT 3.135 V
      - at least 1.0 Vpp
      - 1.32 Vpp
      - 1.29 Vpp (ss_hot)
      - transistors, extracted core
-     - CI d3a2aa5
+     - CI 7d00ea3
    * - Peak VCE of the output stage, overdriven, 0 to 10 mA, VCC_OUT 3.465 V
      - at most 1.6 V
      - 1.560 V
      - 1.585 V (ss_cold)
      - transistors, extracted core
-     - CI d3a2aa5
+     - CI 7d00ea3
    * - Rejection of VCC_FE ripple at the EAM, DC to 1 GHz
      - at least 30 dB
      - 19.4 dB
      - 17.1 dB (ss_cold), missed, worst at 1 GHz
      - transistors, extracted core
-     - CI d3a2aa5
+     - CI 7d00ea3
    * - Level step at TEST over the tap ratio against the output step, 20 mismatch samples, 0 and 10 mA
      - at most 5%
      - 0.53 to 0.87%
      - 0.99% (ss_hot)
      - transistors, extracted core
-     - CI d3a2aa5
+     - CI 7d00ea3
    * - Ratio of level mismatch, 28 GBd PRBS13Q, 750 mVpp, 10 mA
      - at least 0.95
      - 0.969
      - 0.956 (ss_hot)
      - model
-     - CI d3a2aa5
+     - CI 7d00ea3
    * - Model bandwidth against the transistors
      - at most 10%
      - 0.19%
      - 0.19% (tt)
      - model and transistors
-     - CI d3a2aa5
+     - CI 7d00ea3
    * - Power from both rails, photocurrent excluded
      - at most 450 mW
      - 311 mW
      -
      - transistors, extracted core
-     - CI d3a2aa5
+     - CI 7d00ea3
    * - Smallest PAM4 eye at the EAM, PRBS7, 750 mVpp, 10 mA
      - at least 150 mV
      - 209 mV
      - 191 mV (ss_hot)
      - transistors, extracted core
-     - CI d3a2aa5
+     - CI 7d00ea3
    * - Bias start-up, ramps in both orders and a zero-current start
      - 0.95 to 1.05
      - 1.000
      - 0.9998 (ss_hot)
      - transistors, extracted core
-     - CI d3a2aa5
+     - CI 7d00ea3
    * - Sequencer self-checking bench, failures
      - 0
      - 0
      -
      - logic in Icarus around the model
-     - CI d3a2aa5
+     - CI 7d00ea3
    * - Sequencer outputs unknown after reset
      - 0
      - 0
      -
      - logic in Icarus
-     - CI d3a2aa5
+     - CI 7d00ea3
    * - Sequencer route violations, worst setup and hold slack, slow and fast, 5% derate
      - 0, at least 0 ns
      - 0, 14.23 ns, 0.136 ns
      -
      - stock flow
-     - CI d3a2aa5
+     - CI 7d00ea3
    * - TEST at each strobe against its settled value (project row)
      - at most 1% of a step
      - 0.004%
      - 0.007% (ff_hot)
      - transistors, extracted core
-     - CI d3a2aa5
+     - CI 7d00ea3
    * - Gain from the source EMF to the EAM at 1 GHz (project row)
      - at least −0.56 dB
      - 2.78 dB
      - 2.18 dB (ss_hot)
      - transistors, extracted core
-     - CI d3a2aa5
+     - CI 7d00ea3
    * - PAM4 outer levels set by the bench (project row)
      - 0.73 to 0.77 Vpp
      - 0.761 Vpp
      - 0.746 Vpp (ss_hot)
      - transistors, extracted core
-     - CI d3a2aa5
+     - CI 7d00ea3
    * - Ratio of level mismatch of the PAM4 run (project row)
      - at least 0.96
      - 0.846
      - 0.840 (ff_hot), missed
      - transistors, extracted core
-     - CI d3a2aa5
+     - CI 7d00ea3
    * - Peak VCE of every HBT of the channel, input held (project row)
      - at most 1.6 V
      - 1.665 V
      - 1.733 V (ff_cold), missed on the VGA pair
      - transistors, extracted core
-     - CI d3a2aa5
+     - CI 7d00ea3
    * - Collector current of one emitter stripe, input held (project row)
      - at most 3 mA
      - 2.64 mA
      - 2.97 mA (ff_hot)
      - transistors, extracted core
-     - CI d3a2aa5
+     - CI 7d00ea3
 
 Operating conditions
 --------------------

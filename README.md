@@ -17,7 +17,7 @@ sequencer (SystemVerilog, VDD_DIG) --> test_block translators
 
 ## Results
 
-The figures below come from the CI run of commit d3a2aa5 (`.ci/run` in a fresh clone with an empty HOME, 2026-12-20),
+The figures below come from the CI run of commit 7d00ea3 (`.ci/run` in a fresh clone with an empty HOME and only PATH set, 2026-12-20, 1379 s),
 copied from its specification table and its per-corner values (`build/signoff/eam_driver/spec/table.md` and
 `values.csv`). The output-stage core is the extracted layout in every channel bench, and every other block is
 schematic (the sign-off report labels these figures "on the schematic", because six blocks are). The two model rows
