@@ -19,6 +19,7 @@ vdrive drive selected dc 0 ac 1
 set wr_vecnames
 set wr_singlescale
 save anode eam srcp srcn
+save xdut.vop xdut.von xdut.midp xdut.midn xdut.casbp xdut.casbn xdut.colp xdut.coln xdut.auxmidp xdut.auxmidn xdut.auxcb
 set target_vpp = 0.75
 
 * estimate the input at 1 GHz
@@ -81,12 +82,45 @@ let input_vppd = $small_signal_vppd*$target_vpp/pulse_swing_vpp
 print pulse_swing_vpp input_vppd
 set input_vppd = "$&input_vppd"
 
-* run the PAM4
+* run the PAM4, then a short run without photocurrent
+* At 0 mA the OUTP collector sits 0.3 V lower, and its cascode takes the forward bias that the plan allows. The
+* short run's 90 symbols cover every level and the delay search.
 alterparam pam4_share = 1
 alterparam vppd = $input_vppd
-reset
-tran 0.25p 5.671n 0 0.5p
-let veam = v(anode)-v(eam)
-wrdata pam4.txt veam
+set bases = ( von vop casbp casbn von vop auxcb auxcb )
+set collectors = ( midp midn colp coln auxmidp auxmidn casbp casbn )
+foreach dark 0 1
+  if $dark = 0
+    reset
+    tran 0.25p 5.671n 0 0.5p
+  else
+    alterparam iph = 0
+    reset
+    tran 0.25p 3.5n 0 0.5p
+  end
+  let veam = v(anode)-v(eam)
+
+  * find the largest base-collector voltage of the main pair, the cascodes and the auxiliary pair
+  let vbc = -1
+  let k = 1
+  while k <= 8
+    set base = $bases[$&k]
+    set collector = $collectors[$&k]
+    let junction = vecmax(v(xdut.$base) - v(xdut.$collector))
+    if junction > vbc
+      let vbc = junction
+    end
+    let k = k + 1
+  end
+  if $dark = 0
+    wrdata pam4.txt veam
+    let vbc_pam4_v = vbc
+    print vbc_pam4_v
+  else
+    wrdata pam4_dark.txt veam
+    let vbc_pam4_dark_v = vbc
+    print vbc_pam4_dark_v
+  end
+end
 .endc
 .end

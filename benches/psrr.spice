@@ -32,7 +32,7 @@ save vcc_fe anode eam
 
 * sweep VCC_FE by 10 mV
 * ngspice's AC gets the HBT self-heating term wrong below about 1 GHz, so the bench reads DC from a sweep,
-* the band up to 500 MHz from a ripple transient and only 1 GHz from AC.
+* the band up to 500 MHz from a ripple transient and 700 MHz to 1 GHz from AC.
 dc vstep -10m 10m 10m
 let supply = v(vcc_fe)
 let veam = v(anode)-v(eam)
@@ -46,8 +46,8 @@ let supply = v(vcc_fe)
 let veam = v(anode)-v(eam)
 wrdata psrr.txt supply veam
 
-* read 1 GHz in AC
-ac lin 3 1g 1.1g
+* read 700 MHz to 1 GHz in AC
+ac lin 4 0.7g 1g
 let gain_db = db(mag((v(anode)-v(eam))/v(vcc_fe)) + 1e-15)
 wrdata psrr_ac.txt gain_db
 .endc

@@ -10,10 +10,12 @@ vgn vgain 0 {vdd}
 
 * input: a held level, then a 1.2 Vppd square, then 1.2 Vppd PAM4
 * In a DC analysis time is 0, where the square sits at -1, so hold from 0 to 2 sweeps -1 to +1.
+* A second, short run starts the square at +1, so that each side is released from a settled hold.
 * The gates switch from square to PAM4 at 4 ns. A B-source that tests time misreads it in a DC
 * sweep, so the switch is made by sources whose DC values pick the square.
 vhold hold 0 dc 0
-vsquare square 0 pulse(-1 1 0.2n 20p 20p 0.98n 2n)
+.param release=1
+vsquare square 0 pulse({-release} {release} 0.2n 20p 20p 0.98n 2n)
 vsquare_gate square_gate 0 pulse(1 0 4n 20p 20p 1 2)
 vpam_gate pam_gate 0 pulse(0 1 4n 20p 20p 1 2)
 bdrive drive 0 v = v(hold) + v(square)*v(square_gate) + v(pam)*v(pam_gate)
@@ -95,31 +97,41 @@ let held_vce_v = vce_peak_v
 print held_vce_v
 print ic_stripe_ma
 
-* square, then PAM4
+* square, then PAM4, then the release of the other side
 set peak = "$&vce_peak_v"
 set channel = "$&vce_channel_v"
-tran 1p 7n 0 2p
-let vce_peak_v = $peak
-let vce_channel_v = $channel
-let n = 1
-while n < count
-  set name = $hbt[$&n]
-  let k = n + 2
-  let stage = $hbt[$&k]
-  let k = n + 3
-  set c = $hbt[$&k]
-  let k = n + 5
-  set e = $hbt[$&k]
-  let vce = vecmax(v($c) - v($e))
-  if vce > vce_channel_v
-    let vce_channel_v = vce
-    set worst_channel = $name
+foreach release 1 -1
+  alterparam release = $release
+  reset
+  if $release = 1
+    tran 1p 7n 0 2p
+  else
+    tran 1p 1.2n 0 2p
   end
-  if stage > 0 & vce > vce_peak_v
-    let vce_peak_v = vce
-    set worst_stage = $name
+  let vce_peak_v = $peak
+  let vce_channel_v = $channel
+  let n = 1
+  while n < count
+    set name = $hbt[$&n]
+    let k = n + 2
+    let stage = $hbt[$&k]
+    let k = n + 3
+    set c = $hbt[$&k]
+    let k = n + 5
+    set e = $hbt[$&k]
+    let vce = vecmax(v($c) - v($e))
+    if vce > vce_channel_v
+      let vce_channel_v = vce
+      set worst_channel = $name
+    end
+    if stage > 0 & vce > vce_peak_v
+      let vce_peak_v = vce
+      set worst_stage = $name
+    end
+    let n = n + 7
   end
-  let n = n + 7
+  set peak = "$&vce_peak_v"
+  set channel = "$&vce_channel_v"
 end
 echo overall: output stage $worst_stage, channel $worst_channel
 print vce_peak_v vce_channel_v

@@ -56,10 +56,11 @@ def _frequency_name(hertz):
     return f"{hertz:g}hz"
 
 
-def psrr(path, tones=RIPPLE_TONES_HZ, settle=0.5e-6, window=1e-6, top_hz=1e9):
-    """Worst rejection of VCC_FE ripple from DC to top_hz.
+def psrr(path, tones=RIPPLE_TONES_HZ, settle=0.5e-6, window=1e-6, ac_band_hz=(0.7e9, 1e9)):
+    """Worst rejection of VCC_FE ripple from DC to the top of the AC band.
 
-    DC comes from psrr_dc.txt, the tones from the ripple transient in path, and top_hz from psrr_ac.txt.
+    DC comes from psrr_dc.txt, the tones from the ripple transient in path, and every point of the AC band from
+    psrr_ac.txt.
     """
     path = Path(path)
     points = []
@@ -74,14 +75,15 @@ def psrr(path, tones=RIPPLE_TONES_HZ, settle=0.5e-6, window=1e-6, top_hz=1e9):
     gains = rejection.tone_gains(data["time"], data["supply"], data["veam"], tones, settle, window)
     points += [(tone, rejection.rejection_db(gain)) for tone, gain in zip(tones, gains)]
 
-    # read 1 GHz from AC
-    sweep = read_columns(path.with_name("psrr_ac.txt"), ["frequency", "gain_db"])
-    check_scale(sweep["frequency"], "frequency", path.with_name("psrr_ac.txt"))
-    keep = sweep["frequency"] >= top_hz * (1 - 1e-9)
-    if sweep["frequency"][0] > top_hz * (1 + 1e-9) or keep.sum() < 2:
-        raise MeasurementError(f"{path.with_name('psrr_ac.txt')}: the AC sweep does not run from {top_hz:g} Hz up")
-    at = max(top_hz, sweep["frequency"][keep][0])
-    points.append((top_hz, -frequency.gain_at(sweep["frequency"][keep], sweep["gain_db"][keep], at)))
+    # read the AC band
+    ac_path = path.with_name("psrr_ac.txt")
+    sweep = read_columns(ac_path, ["frequency", "gain_db"])
+    check_scale(sweep["frequency"], "frequency", ac_path)
+    low, high = ac_band_hz
+    band = (sweep["frequency"] >= low * (1 - 1e-9)) & (sweep["frequency"] <= high * (1 + 1e-9))
+    if sweep["frequency"][0] > low * (1 + 1e-9) or sweep["frequency"][-1] < high * (1 - 1e-9) or band.sum() < 2:
+        raise MeasurementError(f"{ac_path}: the AC sweep does not cover {low:g} to {high:g} Hz")
+    points += [(float(hertz), -float(gain)) for hertz, gain in zip(sweep["frequency"][band], sweep["gain_db"][band])]
 
     # print the points and the worst
     for hertz, value in points:
@@ -100,15 +102,26 @@ def swing(path, tone_hz=1e9):
     print_figure("p1db_vpp", value)
 
 
-def pam4_figures(path):
+def _pam4_run(path):
     data = read_columns(path, ["time", "veam"])
     check_scale(data["time"], "time", path)
-    result = pam4.analyse(data["time"], data["veam"], pam4.symbols(), stimulus.START)
+    return data, pam4.analyse(data["time"], data["veam"], pam4.symbols(), stimulus.START)
+
+
+def pam4_figures(path):
+    """Eyes, levels and ratio of level mismatch of the PAM4 run in path, and of the short run without photocurrent."""
+    path = Path(path)
+    data, result = _pam4_run(path)
     for k, eye in enumerate(result["eyes"]):
         print_figure(f"eye{k}_mv", eye * 1e3)
     print_figure("eye_mv", min(result["eyes"]) * 1e3)
     print_figure("rlm", result["rlm"])
     print_figure("swing_vpp", abs(result["levels"][3] - result["levels"][0]))
+
+    # read the run without photocurrent
+    _, dark = _pam4_run(path.with_name("pam4_dark.txt"))
+    print_figure("eye_dark_mv", min(dark["eyes"]) * 1e3)
+    print_figure("rlm_dark", dark["rlm"])
     return data, result
 
 

@@ -99,3 +99,29 @@ def test_garbled_waveform_fails():
         pam4.analyse(t, v, sequence, stimulus.START)
     with pytest.raises(MeasurementError, match="rise"):
         pam4.analyse(t[::-1], v, sequence, stimulus.START)
+
+
+def _write(path, t, v):
+    path.write_text("time veam\n" + "\n".join(f"{a:.6e} {b:.9e}" for a, b in zip(t, v)) + "\n")
+
+
+def test_post_reads_both_runs(tmp_path, capsys):
+    print("pam4 post script on a full run and a short run without photocurrent, with unequal levels")
+    from measure import post
+    _write(tmp_path / "pam4.txt", *waveform([-0.375, -0.125, 0.125, 0.375])[:2])
+    dark = [-0.375, -0.14, 0.125, 0.35]
+    t, v, _ = waveform(dark, count=95)
+    _write(tmp_path / "pam4_dark.txt", t, v)
+    post.pam4_figures(tmp_path / "pam4.txt")
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert float(printed["rlm"]) == pytest.approx(1.0, abs=1e-3)
+    assert float(printed["swing_vpp"]) == pytest.approx(0.75, abs=1e-3)
+    assert float(printed["rlm_dark"]) == pytest.approx(pam4.rlm(dark), abs=1e-3)
+    assert float(printed["rlm_dark"]) < 0.95
+
+
+def test_post_without_the_short_run_fails(tmp_path):
+    print("pam4 post script with the run without photocurrent missing")
+    from measure import post
+    _write(tmp_path / "pam4.txt", *waveform([-0.375, -0.125, 0.125, 0.375])[:2])
+    assert post.main(["pam4", str(tmp_path / "pam4.txt")]) == 1

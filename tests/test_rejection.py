@@ -34,7 +34,7 @@ def write_run(folder, t, supply, output, dc_slope=-10 ** (-47 / 20), ac_db=-36.5
     sweep = np.array([2.49, 2.5, 2.51])
     rows = "\n".join(f"{a:.9e} {a:.9e} {-1.7 + dc_slope * (a - 2.5):.12e}" for a in sweep)
     (folder / "psrr_dc.txt").write_text("v-sweep supply veam\n" + rows + "\n")
-    rows = "\n".join(f"{f:.9e} {ac_db - 0.5 * (f / 1e9 - 1):.6e}" for f in [1e9, 1.05e9, 1.1e9])
+    rows = "\n".join(f"{f:.9e} {ac_db + 0.5 * (f / 1e9 - 1):.6e}" for f in [0.7e9, 0.8e9, 0.9e9, 1e9])
     (folder / "psrr_ac.txt").write_text("frequency gain_db\n" + rows + "\n")
 
 
@@ -80,6 +80,7 @@ def test_post_figures(tmp_path, capsys):
     assert float(printed["psrr_dc_db"]) == pytest.approx(47.0, abs=0.01)
     assert float(printed["psrr_1mhz_db"]) == pytest.approx(44.0, abs=0.02)
     assert float(printed["psrr_50mhz_db"]) == pytest.approx(35.2, abs=0.02)
+    assert float(printed["psrr_700mhz_db"]) == pytest.approx(36.65, abs=0.01)
     assert float(printed["psrr_1ghz_db"]) == pytest.approx(36.5, abs=0.01)
     assert float(printed["psrr_db"]) == pytest.approx(35.2, abs=0.02)
 
@@ -146,3 +147,24 @@ def test_post_bad_files_fail(tmp_path):
     write_run(tmp_path, *ripple())
     shutil.copy(CASES / "psrr_ac_above.txt", tmp_path / "psrr_ac.txt")
     assert post.main(["psrr", str(tmp_path / "psrr.txt")]) == 1
+
+
+def test_post_worst_inside_the_ac_band(tmp_path, capsys):
+    print("psrr post script with the worst AC point at 800 MHz, then at 900 MHz")
+    write_run(tmp_path, *ripple())
+    for worst, other in ((0.8e9, 0.9e9), (0.9e9, 0.8e9)):
+        gains = {0.7e9: -36.0, worst: -32.5, other: -33.5, 1e9: -36.5}
+        rows = "\n".join(f"{f:.9e} {g:.6e}" for f, g in sorted(gains.items()))
+        (tmp_path / "psrr_ac.txt").write_text("frequency gain_db\n" + rows + "\n")
+        post.psrr(tmp_path / "psrr.txt")
+        printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+        assert float(printed["psrr_db"]) == pytest.approx(32.5)
+        assert float(printed[f"psrr_{worst / 1e6:g}mhz_db"]) == pytest.approx(32.5)
+
+
+def test_ac_band_left_short_fails(tmp_path):
+    print("psrr post script with an AC sweep that stops below 1 GHz")
+    write_run(tmp_path, *ripple())
+    (tmp_path / "psrr_ac.txt").write_text("frequency gain_db\n7e8 -36\n8e8 -36\n9e8 -36\n")
+    with pytest.raises(MeasurementError, match="does not cover"):
+        post.psrr(tmp_path / "psrr.txt")
