@@ -240,7 +240,7 @@ Architecture
      - VCC_FE up before VDD_DIG, or TRST_N and TSTART open, may turn the DAC on in data mode.
      - Blocks function in silicon
      - Pull-downs, reset means data mode, the translators need TEN and VDD_DIG.
-     - function_no_logic_supply, levels_translators and seq_reset rows.
+     - function_no_logic_supply, function_no_logic_supply_test_off, levels_translators and seq_reset rows.
    * - R10
      - A fast supply ramp starts the bias without any start-up branch, so the startup row could not fail.
      - Startup row cannot fail
