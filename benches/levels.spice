@@ -22,6 +22,9 @@ vd1 d1 0 pwl(0 0 6u 0 6.001u {vdig})
 * a few mismatch samples need 1 Gohm shunts, more iterations and stricter pivoting to find their operating point
 .option rshunt=1e9 itl1=500 itl2=200 pivtol=1e-15 pivrel=1e-2 noinit
 
+* The levels are read long after each edge has settled, so a loose truncation error only saves time steps.
+.option trtol=30
+
 .control
 * Deselect the transient operating point, so that a failed operating point stops the run instead of
 * starting the codes from wherever a transient left the translators. Skip the direct Newton attempt,

@@ -252,3 +252,18 @@ After the VGA's gain MOS moved between two resistors, the reference without its 
 "timestep too small" at 28 ns of the forced start at ss_hot, so the faults check saw an error instead of a
 failure. The start-up bench now runs with a gmin of 10 pS: the good circuit gives 0.9998 to 1.0000 at every corner,
 and the circuit without the branch 0.0034 to 0.0038 (signoff sim of the bench, and of a patched copy).
+
+Levels bench restarted gmin stepping at each code
+-------------------------------------------------
+
+The levels bench took 31 to 67 s a run in CI, and CI runs it 210 times. It solved an operating point and then a DC
+sweep of the four codes, and ngspice restarted dynamic gmin stepping from scratch at most points of the sweep. In
+copies of the bench at tt, a sweep of an unconnected source restarted at each of its three points although nothing
+changed, and raising itl2 to 3000 did not help. The same sweep went from point to point without a restart with TEN
+low, or with the DAC's LSB segment removed, so the Newton iteration fails to continue from the previous point only in
+test mode. The cause inside ngspice was not found. The bench now steps through the codes in one transient from a
+single operating point and reads each code after 3 µs, when TEST has settled to well under 1 µV. At tt and ss_cold,
+at both photocurrents, on three mismatch samples and at the two project rows' conditions, it gives the old figures
+within 0.003 points of step error, 4.3 µV of output step and 0.8 µV of TEST, in 6 to 11 s a run where the old deck
+took 14 to 31 s (signoff sim of both decks on the same machine, three runs at a time). A 50 ns code edge stopped with
+"timestep too small" in the output stage, so the code edges are 1 ns, as in the test-mode bench.
