@@ -91,6 +91,45 @@ The Verilog-A model (`model/eam_driver.va`) has no fixed parameters. The `model`
 
 `make crossed` runs the shortest bench of each block once at the crossed corners of process, supplies, temperature and passives (`sweeps/crossed.toml`) and writes one line a bench and corner to `build/crossed/summary.txt`. It is not part of CI.
 
+## CI
+
+`.ci/run` is what CI runs. It installs the packages, builds the sequencer, the layout, the stimulus and the HBT list, runs `signoff run` on both configurations side by side, and runs the tests. It must finish within 25 minutes wall and 160 CPU-minutes on 8 cores (150 are aimed for), so that a 2-core machine finishes within CI's 120 minutes. Its last lines give its wall time and its CPU time, and before them the time of each bench summed over its runs, beside the bench's budget. The time of a run is taken from its folder under `build/signoff/`, from the command line that signoff writes first to the last file that the run writes. Every run holds one thread, so on a machine with a free core this is the run's CPU time. The budgets gate nothing, and the rest of the CI is its CPU time less the runs'.
+
+| Bench | Runs in CI | Measured (min) | Budget (CPU-min) |
+|---|---|---|---|
+| levels | 210 | 34.9 and 38.3 | 33 |
+| vce | 15 | 20.2 | 18 |
+| psrr | 5 | 15.7 | 14 |
+| testmode | 5 | 14.5 | 13 |
+| pam4 | 5 | 12.4 | 11 |
+| model | 5 | 8.6 | 17.5 |
+| model (faults) | 5 | 8.6, estimated | 7.5 |
+| startup | 5 | 8.5 | 7.5 |
+| startup (faults) | 5 | 8.5, estimated | 7.5 |
+| core_vce | 10 | 5.3 | 5 |
+| seq_flow | 1 | 2.9 | 2.5 |
+| no_logic_supply | 5 | 2.5 | 2.5 |
+| swing | 5 | 2.0 | 2 |
+| seq_bench | 1 | 1.8 | 1.5 |
+| seq_bench (faults) | 1 | 1.8, estimated | 1.5 |
+| ac | 5 | 1.2 | 1 |
+| headroom | 10 | 0.8 | 0.5 |
+| power | 1 | 0.5 | 0.5 |
+| seq_reset | 1 | 0.0 | 0.5 |
+| rest of the CI | | about 3, estimated | 3 |
+| total | | 157 | 149.5 |
+
+The levels bench was run twice at every condition of its rows (the second time with its final truncation error, under a heavier load), no_logic_supply once, and every other bench at tt, with its figure multiplied by the runs of its rows in CI. A fault reruns the row that it must fail at every corner, so its runs were taken as equal to that row's and were not run. The rest of the CI (building, extraction, DRC and LVS of the core, the faults' copies and the tests) was estimated from `make layout` (0.3 CPU-minutes), `make test` (0.2) and the extraction logs. The runs were measured with the commands below on commit d0c1b9d, the levels bench on 6875b16 and 00c9501, on a machine shared with other jobs (load 7 to 12 on its 8 cores, and 17% steal time in a sample of `/proc/stat`). There the CPU time of the `signoff sim` of all benches at tt was 0.9 of its runs' summed time, so each budget is 0.9 of the measured time (of the mean of the two for levels), rounded. The model's budget adds 10 CPU-minutes for the transistor PAM4 run that the model bench is gaining (about 2 CPU-minutes a corner). Its fault reruns the whole model bench at five corners and would add as much again, which the budget leaves out: it would take the total to about 160.
+
+    signoff sim signoff/eam_driver.toml ac psrr swing vce headroom testmode pam4 power startup model seq_reset seq_flow seq_bench --corner tt -j 3 --out build/bench_tt
+    signoff sim signoff/eam_driver.toml levels -j 3 --out build/levels_full
+    signoff sim signoff/eam_driver.toml levels -j 3 --out build/levels_full2
+    signoff sim signoff/eam_driver.toml no_logic_supply -j 3 --out build/nologic_2
+    signoff sim signoff/bvd_core.toml core_vce --corner tt --out build/core_tt
+    python3 -m measure.run_times build/bench_tt build/levels_full2 build/nologic_2 build/core_tt
+
+On the same machine a levels run now takes 6 to 11 s, where the DC sweep that it replaces took 14 to 31 s (20 runs of each at tt and ss_cold, three at a time). Design failures, section Levels bench restarted gmin stepping at each code, compares their figures.
+
 ## Layout of the repository
 
 | Folder | Contents |
