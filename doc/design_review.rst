@@ -175,7 +175,7 @@ First channel
      - CI took 1585 s before anything was drawn.
      - Blocks CI on a 2-core machine
      - Shorter vce and swing benches, one held DC sweep instead of operating points.
-     - ``.ci/run`` prints its run time.
+     - ``.ci/run`` prints its wall and CPU time, and each bench's time beside its budget (README, section CI).
    * - M7
      - The vce bench wrote the same stanza 30 times, three benches repeated the PAM4 sources.
      - Minor
@@ -250,7 +250,7 @@ Architecture
      - The CI time budget had no line for the drawn core.
      - Minor
      - Added.
-     - ``.ci/run`` prints its run time.
+     - ``.ci/run`` prints its wall and CPU time, and each bench's time beside its budget (README, section CI).
    * - S1
      - A DC tester that leaves the inputs open doubles the node resistance seen by the DAC.
      - Hides a levels failure in production
