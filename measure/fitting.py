@@ -3,6 +3,7 @@
 import numpy as np
 from scipy.optimize import brentq, least_squares
 
+from .pam4 import BAUD
 from .waveform import MeasurementError
 
 
@@ -234,3 +235,49 @@ def fit_line(x, y, degree=1):
     if len(x) != len(y) or len(np.unique(x)) <= degree:
         raise MeasurementError(f"a fit of degree {degree} needs more distinct points than {len(np.unique(x))}")
     return np.polyfit(x, y, degree)
+
+
+def pattern_features(t, v, sequence, read, start, delay, offsets, baud=BAUD):
+    """Samples of a PAM4 waveform around the symbol centres, and the mean of each level at each offset.
+
+    Symbol n of sequence is launched at start + n/baud, and read holds the indices of the symbols that count.
+    Returns the samples at start + delay + (n + 0.5 + offset)/baud, one row an offset, and the mean sample of each
+    of the four levels, one row an offset.
+    """
+    t, v = np.asarray(t, float), np.asarray(v, float)
+    sequence, read = np.asarray(sequence), np.asarray(read)
+    if len(t) != len(v) or len(t) < 16 or not np.all(np.diff(t) > 0) or not np.all(np.isfinite(v)):
+        raise MeasurementError("the waveform is short, garbled or its time axis does not rise strictly")
+    levels = [sequence[read] == k for k in range(4)]
+    if not all(level.any() for level in levels):
+        raise MeasurementError("a PAM4 level never occurs in the symbols read")
+    samples = []
+    for offset in offsets:
+        times = start + delay + (read + 0.5 + offset) / baud
+        if times[0] < t[0] or times[-1] > t[-1]:
+            raise MeasurementError("the waveform does not cover every symbol read")
+        samples.append(np.interp(times, t, v))
+    samples = np.array(samples)
+    return samples, np.array([[row[level].mean() for level in levels] for row in samples])
+
+
+def fit_terms(target, base, responses):
+    """Coefficients of terms whose effect on the output is linear in them.
+
+    base is the output with every coefficient at zero and responses[k] the output with coefficient k at one. Returns
+    the coefficients that bring the output closest to target in least squares, and the rms of what is left.
+    """
+    target, base = np.asarray(target, float), np.asarray(base, float)
+    responses = [np.asarray(response, float) for response in responses]
+    if not responses or any(response.shape != base.shape for response in responses) or target.shape != base.shape:
+        raise MeasurementError("the term fit needs responses of the same length as its target")
+    if len(target) <= len(responses):
+        raise MeasurementError("the term fit has no more points than terms")
+    if not all(np.all(np.isfinite(a)) for a in [target, base, *responses]):
+        raise MeasurementError("the term fit data hold nan or inf")
+    columns = np.column_stack([response - base for response in responses])
+    if np.any(np.max(np.abs(columns), axis=0) == 0):
+        raise MeasurementError("a term does not move the output")
+    coefficients, *_ = np.linalg.lstsq(columns, target - base, rcond=None)
+    rest = target - base - columns @ coefficients
+    return [float(c) for c in coefficients], float(np.sqrt(np.mean(rest ** 2)))

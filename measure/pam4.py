@@ -35,6 +35,26 @@ def prbs13q_symbols(lead=32):
     return period[-lead:] + period if lead else period
 
 
+def de_bruijn(levels=4, order=2):
+    """One cycle of a de Bruijn sequence: every run of order symbols occurs exactly once, the wrap included."""
+    word, cycle = [0] * (order + 1), []
+
+    # extend the Lyndon words (Fredricksen, Kessler and Maiorana)
+    def extend(position, period):
+        if position > order:
+            if order % period == 0:
+                cycle.extend(word[1:period + 1])
+            return
+        word[position] = word[position - period]
+        extend(position + 1, period)
+        for symbol in range(word[position - period] + 1, levels):
+            word[position] = symbol
+            extend(position + 1, position)
+
+    extend(1, 1)
+    return cycle
+
+
 def symbols(count=127, lead=16):
     """Gray-coded PAM4 symbols (0 to 3) from bit pairs of PRBS7, one full period led by its last lead symbols."""
     bits = prbs7(2 * count)

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from measure import compression, fitting, pam4
+from measure import compression, fitting, pam4, stimulus
 from measure.waveform import MeasurementError
 
 FREQUENCY = np.logspace(9, 11, 81)
@@ -128,3 +128,58 @@ def test_tone_and_second_known_answer():
     first, second = compression.tone_and_second(t, v, 1e9, 2e-9, 4e-9)
     assert first == pytest.approx(0.3, rel=1e-3)
     assert second == pytest.approx(-0.02, rel=1e-2)
+
+
+def staircase(sequence, delay=0.0):
+    """A unit PAM4 waveform of sequence with 20 ps edges, delayed."""
+    points = stimulus.pwl_points(sequence)
+    t = np.arange(0, stimulus.START + len(sequence) / pam4.BAUD, 0.25e-12)
+    return t, np.interp(t - delay, [p[0] for p in points], [p[1] for p in points])
+
+
+def test_pattern_features_known_answer():
+    print("samples and level means of a unit staircase, read 0.1 UI either side of the centres, with a 5 ps delay")
+    sequence = pam4.de_bruijn() * 2 + [0, 0]
+    read = range(4, 32)
+    t, v = staircase(sequence, delay=5e-12)
+    samples, means = fitting.pattern_features(t, v, sequence, read, stimulus.START, 5e-12, (-0.1, 0.0, 0.1))
+    unit = (2 * np.array(sequence)[list(read)] - 3) / 3
+    assert samples.shape == (3, len(read))
+    for row in samples:
+        assert row == pytest.approx(unit, abs=1e-9)
+    assert means == pytest.approx(np.tile([-1, -1 / 3, 1 / 3, 1], (3, 1)), abs=1e-9)
+
+
+def test_pattern_features_short_or_incomplete_input_fails():
+    print("features of a waveform that ends early, and of symbols that miss a level")
+    sequence = pam4.de_bruijn() * 2 + [0, 0]
+    t, v = staircase(sequence)
+    with pytest.raises(MeasurementError):
+        fitting.pattern_features(t[:len(t) // 2], v[:len(t) // 2], sequence, range(4, 32), stimulus.START, 0, (0,))
+    with pytest.raises(MeasurementError):
+        fitting.pattern_features(t, v, [0, 1, 2] * 11, range(4, 30), stimulus.START, 0, (0,))
+
+
+def test_fit_terms_known_answer():
+    print("coefficients 0.3, -0.7, 1.2 and 0.05 of four terms, with the base and each term as the fit sees them")
+    x = np.linspace(0, 1, 200)
+    base = 0.2 + np.sin(7 * x)
+    columns = [np.cos(3 * x), x ** 2, np.sin(19 * x), np.exp(-x)]
+    wanted = [0.3, -0.7, 1.2, 0.05]
+    target = base + sum(c * column for c, column in zip(wanted, columns))
+    coefficients, rms = fitting.fit_terms(target, base, [base + column for column in columns])
+    assert coefficients == pytest.approx(wanted, abs=1e-9)
+    assert rms < 1e-9
+
+
+def test_fit_terms_garbled_input_fails():
+    print("term fit with nan in the target, a term that moves nothing, and responses of another length")
+    x = np.linspace(0, 1, 50)
+    base, response = np.sin(x), np.sin(x) + x
+    with pytest.raises(MeasurementError):
+        fitting.fit_terms(np.where(x > 0.5, np.nan, base), base, [response])
+    with pytest.raises(MeasurementError):
+        fitting.fit_terms(base + x, base, [response, base])
+    with pytest.raises(MeasurementError):
+        fitting.fit_terms(base + x, base, [response[:-1]])
+

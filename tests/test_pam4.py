@@ -99,3 +99,14 @@ def test_garbled_waveform_fails():
         pam4.analyse(t, v, sequence, stimulus.START)
     with pytest.raises(MeasurementError, match="rise"):
         pam4.analyse(t[::-1], v, sequence, stimulus.START)
+
+
+def test_de_bruijn_holds_every_pair_once():
+    print("de Bruijn cycle of 4 levels, order 2: 16 symbols, every pair once with the wrap")
+    cycle = pam4.de_bruijn()
+    assert len(cycle) == 16
+    pairs = {(cycle[n - 1], cycle[n]) for n in range(len(cycle))}
+    assert pairs == {(a, b) for a in range(4) for b in range(4)}
+    triples = pam4.de_bruijn(2, 3)
+    assert len(triples) == 8
+    assert len({tuple(triples[(n + k) % 8] for k in range(3)) for n in range(8)}) == 8
