@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from . import compression, fitting
+from . import compression, fitting, model_runs, pam4, stimulus
 from .model_transistors import complex_column, environment, gain_sweeps, level_points, transistor_bandwidth
 from .waveform import MeasurementError, check_scale, read_columns
 
@@ -10,6 +10,12 @@ TONE_HZ = 1e9
 STEP_START = 0.2e-9
 TEST_LOAD = 100e3
 POLE_ERROR_DB = 1.0
+
+# edge fit: fast time constants tried, sampling offsets in UI, weight of the level means
+EDGE_TAUS = (8e-12, 11e-12, 16e-12, 22e-12)
+EDGE_OFFSETS = (-0.3, -0.15, 0.0, 0.15, 0.3)
+LEVEL_WEIGHT = 3
+EDGE_TERMS = ("square_fast", "square_slow", "cube_fast", "cube_slow")
 
 
 def fit(folder):
@@ -129,3 +135,50 @@ def fit(folder):
     report["dc_gain"] = dc_gain
     return parameters, report, {"expected_test": test_model, "levels": levels}
 
+
+def fit_edges(folder, parameters, report, transistors, drive, sequence, read):
+    """Fit the compression on edges to the transistors' run on the short pattern.
+
+    transistors holds the time and EAM voltage of that run at the peak EMF drive, and read the indices of the
+    symbols that the fit reads. The terms move the model's output linearly, so one model run with each coefficient
+    at one gives the least-squares fit at each time constant tried. Returns the updated parameters, and the time
+    and EAM voltage of the fitted model on the pattern.
+    """
+    stop = model_runs.stop_time(sequence)
+    end = read[-1] + 1
+    phase = pam4.analyse(*transistors, sequence[:end], stimulus.START, skip=read[0], max_delay_ui=2)["delay"]
+
+    # compare at the transistors' sampling phase, the model earlier by the bulk delay that it leaves out
+    def features(t, v, delay):
+        samples, means = fitting.pattern_features(t, v, sequence, read, stimulus.START, delay, EDGE_OFFSETS)
+        return np.concatenate([samples.ravel(), LEVEL_WEIGHT * means.ravel()])
+
+    target = features(*transistors, phase)
+    shifted = phase - report["delay_ps"] * 1e-12
+
+    def response(extra, name):
+        model_runs.write_card(folder, dict(parameters, **extra))
+        return features(*model_runs.run_pattern(folder, drive, stop, name), shifted)
+
+    # fit the coefficients at each time constant, the slow one twice the fast
+    base = response({}, "edge_base")
+    best = None
+    for tau in EDGE_TAUS:
+        times = {"edge_tau_fast": tau, "edge_tau_slow": 2 * tau}
+        responses = [response(dict(times, **{term: 1.0}), f"edge_{term}_{tau * 1e12:.0f}ps") for term in EDGE_TERMS]
+        coefficients, rms = fitting.fit_terms(target, base, responses)
+        print(f"edge fit at {tau * 1e12:.0f} ps: " + ", ".join(f"{term} {c:.4g}" for term, c in zip(EDGE_TERMS, coefficients))
+              + f"; rms {rms * 1e3:.2f} mV", flush=True)
+        if best is None or rms < best[0]:
+            best = (rms, times, coefficients)
+    _, times, coefficients = best
+    fitted = dict(parameters, **times, **dict(zip(EDGE_TERMS, coefficients)))
+
+    # read the fitted model's miss on the samples alone
+    model_runs.write_card(folder, fitted)
+    waveform = model_runs.run_pattern(folder, drive, stop, "edge_fitted")
+    model = features(*waveform, shifted)
+    samples = len(read) * len(EDGE_OFFSETS)
+    report["edge_tau_ps"] = times["edge_tau_fast"] * 1e12
+    report["edge_error_mv"] = 1e3 * float(np.sqrt(np.mean((model[:samples] - target[:samples]) ** 2)))
+    return fitted, waveform

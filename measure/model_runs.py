@@ -14,6 +14,14 @@ SWING_TOLERANCE = 0.01
 DRIVE_RUNS = 4
 
 
+def stop_time(sequence):
+    """End of a run of sequence, half a symbol after its last PWL point.
+
+    The transistors stalled with timestep too small at ss_cold when the run ended on that point.
+    """
+    return stimulus.START + (len(sequence) + 0.5) / pam4.BAUD
+
+
 def write_logic(folder, text=None):
     """Write the sequencer's drive of the model: held in reset unless text gives it."""
     default = "* data mode\nvten ten 0 0\nvd0 d0 0 0\nvd1 d1 0 0\n"
@@ -50,6 +58,29 @@ def model_values(folder, drive, analysis):
             "VDIG": environment("SIGNOFF_VDIG"), "DRIVE": f"{drive:.9g}", "ANALYSIS": analysis}
 
 
+def run_pattern(folder, drive, stop, name, step_ps=0.5, data=None):
+    """The model on the pattern in folder/pattern.spice at a peak EMF of drive; returns time and EAM voltage.
+
+    The deck and log take name, and the waveform data (name unless given).
+    """
+    data = data or name
+    write_logic(folder)
+    analysis = "\n".join([f"tran {step_ps / 2:g}p {stop:.6g} 0 {step_ps:g}p", "let veam = v(anode)-v(eam)",
+                          f"wrdata {folder}/{data}.txt veam"])
+    run_ngspice(fill("benches/model_channel.spice", model_values(folder, drive, analysis)), folder, name)
+    columns = read_columns(folder / f"{data}.txt", ["time", "veam"])
+    check_scale(columns["time"], "time", folder / f"{data}.txt")
+    return columns["time"], columns["veam"]
+
+
+def first_drive(parameters):
+    """Peak EMF whose outer levels reach 750 mVpp through the model's limiter at DC."""
+    divider = parameters["r_term"] / (parameters["r_term"] + 50)
+    outer = brentq(lambda u: fitting.limiter(u, parameters["saturation"], parameters["sharpness"]) - TARGET_VPP / 2,
+                   0, 10 * parameters["saturation"])
+    return outer / abs(parameters["gain"] * divider)
+
+
 def model_bandwidth(folder):
     write_pattern(folder)
     write_logic(folder)
@@ -63,35 +94,34 @@ def model_bandwidth(folder):
     return frequency.response(data["frequency"], gains, 1e6)["bw_hz"]
 
 
-def model_pam4(folder, parameters):
-    """Ratio of level mismatch of the model on PRBS13Q at 750 mVpp, 10 mA; the drive is searched by count."""
-    sequence = pam4.prbs13q_symbols()
-    write_pattern(folder, sequence)
-    write_logic(folder)
-    stop = stimulus.START + len(sequence) / pam4.BAUD
-    analysis = "\n".join([f"tran 1p {stop:.6g} 0 2p", "let veam = v(anode)-v(eam)",
-                          f"wrdata {folder}/model_pam4.txt veam"])
-    # start from the drive whose outer levels reach the target through the limiter
-    divider = parameters["r_term"] / (parameters["r_term"] + 50)
-    outer = brentq(lambda u: fitting.limiter(u, parameters["saturation"], parameters["sharpness"]) - TARGET_VPP / 2,
-                   0, 10 * parameters["saturation"])
-    drive = outer / abs(parameters["gain"] * divider)
+def swing_search(folder, drive, stop, name, read, step_ps=0.5):
+    """Model runs by count until read gives outer levels within 1% of 750 mVpp; returns the last run's result and drive.
+
+    read takes time and EAM voltage and returns the pam4.analyse result of the part that counts.
+    """
     tried = []
     for run in range(DRIVE_RUNS):
-        run_ngspice(fill("benches/model_channel.spice", model_values(folder, drive, analysis)),
-                    folder, f"model_pam4_{run}")
-        data = read_columns(folder / "model_pam4.txt", ["time", "veam"])
-        check_scale(data["time"], "time", folder / "model_pam4.txt")
-        result = pam4.analyse(data["time"], data["veam"], sequence, stimulus.START, skip=32)
+        result = read(*run_pattern(folder, drive, stop, f"{name}_{run}", step_ps, data=name))
         swing = abs(result["levels"][3] - result["levels"][0])
-        print(f"model PRBS13Q run {run}: drive {2 * drive * 1e3:.1f} mVppd EMF, {swing * 1e3:.1f} mVpp, "
+        print(f"{name} run {run}: drive {2 * drive * 1e3:.1f} mVppd EMF, {swing * 1e3:.1f} mVpp, "
               f"ratio of level mismatch {result['rlm']:.4f}", flush=True)
         tried.append((drive, swing))
         if abs(swing / TARGET_VPP - 1) <= SWING_TOLERANCE:
-            return result, swing, drive, data
+            return result, drive
         if len(tried) >= 2:
             (d0, s0), (d1, s1) = tried[-2], tried[-1]
             drive = d1 + (TARGET_VPP - s1) * (d1 - d0) / (s1 - s0)
         else:
             drive *= TARGET_VPP / swing
-    raise MeasurementError(f"the model's swing did not reach {TARGET_VPP} Vpp within 1% in {DRIVE_RUNS} runs")
+    raise MeasurementError(f"{name}: the model's swing did not reach {TARGET_VPP} Vpp within 1% in {DRIVE_RUNS} runs")
+
+
+def model_pam4(folder, drive):
+    """The model on PRBS13Q at 750 mVpp, 10 mA, from a first drive; returns the pam4.analyse result and the drive."""
+    sequence = pam4.prbs13q_symbols()
+    write_pattern(folder, sequence)
+
+    def read(t, v):
+        return pam4.analyse(t, v, sequence, stimulus.START, skip=32)
+
+    return swing_search(folder, drive, stop_time(sequence), "model_pam4", read, step_ps=2)

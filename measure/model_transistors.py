@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from . import frequency
-from .waveform import MeasurementError, read_columns
+from .waveform import MeasurementError, check_scale, read_columns
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -59,6 +59,15 @@ def _values(folder):
 def transistor_runs(folder):
     """DC, AC, step, stepped sine and test-path runs of the transistors, in one deck."""
     run_ngspice(fill("benches/model_transistors.spice", _values(folder)), folder, "transistors")
+
+
+def pattern_run(folder, drive, stop, name):
+    """The transistors on the unit pattern in folder/pattern.spice at a peak EMF of drive; returns time and EAM voltage."""
+    values = dict(_values(folder), DRIVE=f"{drive:.9g}", STOP=f"{stop:.6g}", NAME=name)
+    run_ngspice(fill("benches/model_pattern.spice", values), folder, name)
+    data = read_columns(folder / f"{name}.txt", ["time", "veam"])
+    check_scale(data["time"], "time", folder / f"{name}.txt")
+    return data["time"], data["veam"]
 
 
 def gain_sweeps(folder):

@@ -5,7 +5,8 @@
 module eam_driver(inp, inn, outp, test, vgain, ten, d0, d1, vcc_fe, gnd);
     inout inp, inn, outp, test, vgain, ten, d0, d1, vcc_fe, gnd;
     electrical inp, inn, outp, test, vgain, ten, d0, d1, vcc_fe, gnd;
-    electrical thermal, real_pole, pair1_p, pair1_q, pair2_p, pair2_q, collector, shift;
+    electrical thermal, real_pole, pair1_p, pair1_q, pair2_p, pair2_q, square_lag_fast, square_lag_slow, cube_lag_fast,
+        cube_lag_slow, collector, shift;
 
     // input termination
     parameter real r_term = 50 from (0:inf);
@@ -36,6 +37,14 @@ module eam_driver(inp, inn, outp, test, vgain, ten, d0, d1, vcc_fe, gnd);
     parameter real sharpness = 2 from [1:inf);
     parameter real even = 0;
 
+    // compression on edges only: the output's square and cube, each less its lagged self
+    parameter real edge_tau_fast = 10e-12 from (0:inf);
+    parameter real edge_tau_slow = 20e-12 from (0:inf);
+    parameter real square_fast = 0;
+    parameter real square_slow = 0;
+    parameter real cube_fast = 0;
+    parameter real cube_slow = 0;
+
     // output network and level
     parameter real r_backterm = 30 from (0:inf);
     parameter real c_collector = 100e-15 from [0:inf);
@@ -54,7 +63,7 @@ module eam_driver(inp, inn, outp, test, vgain, ten, d0, d1, vcc_fe, gnd);
     parameter real tap_gain = 0.25;
     parameter real r_follower = 500 from (0:inf);
 
-    real control, law, x, x_thermal, x_zero, u, limited, y, current, enable, bit0, bit1, i_p, i_n;
+    real control, law, x, x_thermal, x_zero, u, limited, square, cube, y, current, enable, bit0, bit1, i_p, i_n;
 
     analog begin
         // termination and pins
@@ -88,6 +97,16 @@ module eam_driver(inp, inn, outp, test, vgain, ten, d0, d1, vcc_fe, gnd);
         // compression
         limited = u / pow(1 + pow(u * u / (saturation * saturation), sharpness / 2), 1 / sharpness);
         y = limited + even * limited * limited / saturation;
+
+        // compression on edges
+        square = limited * limited / saturation;
+        cube = limited * limited * limited / (saturation * saturation);
+        I(square_lag_fast, gnd) <+ V(square_lag_fast, gnd) - square + edge_tau_fast * ddt(V(square_lag_fast, gnd));
+        I(square_lag_slow, gnd) <+ V(square_lag_slow, gnd) - square + edge_tau_slow * ddt(V(square_lag_slow, gnd));
+        I(cube_lag_fast, gnd) <+ V(cube_lag_fast, gnd) - cube + edge_tau_fast * ddt(V(cube_lag_fast, gnd));
+        I(cube_lag_slow, gnd) <+ V(cube_lag_slow, gnd) - cube + edge_tau_slow * ddt(V(cube_lag_slow, gnd));
+        y = y + square_fast * (square - V(square_lag_fast, gnd)) + square_slow * (square - V(square_lag_slow, gnd))
+            + cube_fast * (cube - V(cube_lag_fast, gnd)) + cube_slow * (cube - V(cube_lag_slow, gnd));
 
         // back-termination, damping and pad
         current = V(outp, collector) / r_damping;

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from measure import compression, fitting, pam4, stimulus
+from measure import compression, fitting, model_bench, pam4, stimulus
 from measure.waveform import MeasurementError
 
 FREQUENCY = np.logspace(9, 11, 81)
@@ -183,3 +183,12 @@ def test_fit_terms_garbled_input_fails():
     with pytest.raises(MeasurementError):
         fitting.fit_terms(base + x, base, [response[:-1]])
 
+
+def test_short_pattern_holds_every_transition_twice():
+    print("the model bench's short pattern: every one of the 16 transitions twice among the symbols read")
+    sequence, read = model_bench.short_pattern()
+    counts = {}
+    for n in read:
+        counts[(sequence[n - 1], sequence[n])] = counts.get((sequence[n - 1], sequence[n]), 0) + 1
+    assert counts == {(a, b): 2 for a in range(4) for b in range(4)}
+    assert len(sequence) <= 160
