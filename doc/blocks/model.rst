@@ -36,6 +36,10 @@ The signal runs through these stages in order.
    * - Compression
      - y = L(u) + ``even`` · L(u)² / S, with the limiter L(u) = u / (1 + \|u/S\|^n)^(1/n), S = ``saturation`` and
        n = ``sharpness``.
+   * - Compression on edges
+     - y is raised by a_f (q − q_f) + a_s (q − q_s) + b_f (r − r_f) + b_s (r − r_s), with q = L²/S, r = L³/S², and
+       q_f, r_f and q_s, r_s those signals through 1 / (1 + s τ) with τ = ``edge_tau_fast`` and ``edge_tau_slow``.
+       a_f, a_s, b_f and b_s are ``square_fast``, ``square_slow``, ``cube_fast`` and ``cube_slow``.
    * - Output level
      - A source of ``v_rest`` + y + ``shift_linear`` · i + ``shift_square`` · i² behind ``r_backterm`` drives the
        collector node, which has ``c_collector`` to GND and ``r_damping`` to OUTP. OUTP has ``c_pad``. i is the
@@ -47,6 +51,12 @@ The signal runs through these stages in order.
      - With TEN high, TEST is driven from ``tap_offset`` + ``tap_gain`` · V(OUTP) through ``r_follower``. With TEN
        low it floats, and the load pulls it to GND.
 
+Each edge term is a square or a cube of the output less its own lagged copy, so it is zero for a held level and for
+a small signal about rest. The DC transfer, the test path and the small-signal response are therefore set by the
+other stages alone, and the edge terms act only while a large step settles. They carry what the transistors do at
+28 GBd and the 1 GHz sine does not show: at tt a step into the top level arrives short and a step into the bottom
+level overshoots, while the held levels agree with the limiter within 3 mV.
+
 The model's pins are INP, INN, OUTP, TEST, VGAIN, TEN, D0, D1, VCC_FE and GND, in that order. VCC_OUT, EAM_BIAS,
 VPEAK and VSHIFT are not pins, because their effects are fitted at the corner's supplies and at VPEAK = VSHIFT =
 1.25 V. OUTP drives the same bond wire and EAM load as the transistor benches (``benches/load.spice``).
@@ -54,9 +64,12 @@ VPEAK and VSHIFT are not pins, because their effects are fitted at the corner's 
 Fit
 ---
 
-The model bench (``measure/model_bench.py``, bench ``model``) runs one ngspice deck on the transistors
+The model bench (bench ``model``, ``python3 -m measure.model_bench``) runs one ngspice deck on the transistors
 (``benches/model_transistors.spice``, through ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``), fits, compiles the
-model and runs it. Each fit is a function of ``measure/fitting.py``.
+model, and then runs the transistors and the model on a short PAM4 pattern (``benches/model_pattern.spice``)
+to fit the edge terms. The transistor runs are in ``measure/model_transistors.py``, the fits in
+``measure/model_fit.py`` (each fit a function of ``measure/fitting.py``), and the model runs in
+``measure/model_runs.py``.
 
 .. list-table::
    :header-rows: 1
@@ -83,6 +96,9 @@ model and runs it. Each fit is a function of ``measure/fitting.py``.
    * - Operating points of codes 0 to 3 with the inputs open, 0 mA, and ±5 µA into TEST
      - DAC currents, ``tap_gain``, ``tap_offset``, ``r_follower``
      - see below
+   * - Short PAM4 pattern at 28 GBd, 750 mVpp, 10 mA, 44 symbols in 0.5 ps steps
+     - ``edge_tau_fast``, ``edge_tau_slow``, ``square_fast``, ``square_slow``, ``cube_fast``, ``cube_slow``
+     - least squares on samples and level means (below)
 
 The output network is fitted first, to the source impedance at OUTP (the injected voltage over the current that
 does not flow into the bond wire). The poles are then fitted to the transistors' OUTP over the model's own input
@@ -102,77 +118,161 @@ that code, and keeps the common-mode current as measured. The equivalent input d
 to 3.2 mV. The tap and follower are fitted to TEST unloaded by 100 kΩ, because the model's follower drives the same
 load.
 
+Short pattern and edge fit
+--------------------------
+
+The short pattern is a de Bruijn cycle of the four levels (16 symbols, every transition once) played twice, led by
+its own last 8 symbols and followed by its first 4. The 32 symbols that are read hold every one of the 16
+transitions exactly twice, the transition into the first one included. The drive is found by count. The model
+without its edge terms is searched to 750 mVpp within 1% on those symbols (at most four runs), the transistors run
+at that drive, and if their outer levels are more than 2% from 750 mVpp they run once more at the drive scaled to
+750 mVpp. A third miss fails the bench.
+
+The fit reads the transistors' waveform at five phases, from 0.3 UI before to 0.3 UI after their own sampling
+phase, and the model's at the same instants less the bulk delay of the pole fit. It also reads the mean of each
+level at each phase, weighed three times, because the ratio of level mismatch depends on those means. The four
+edge coefficients move the model's output linearly, so the bench runs the model once with all of them at zero and
+once with each at one, and solves the least squares exactly. It does this with ``edge_tau_fast`` at 8, 11, 16 and
+22 ps, ``edge_tau_slow`` at twice that, and keeps the time constants with the smallest residual. The bench prints
+the rms miss of the fitted model on the samples as ``edge_error_mv``.
+
 Agreement and figures
 ---------------------
 
 The bench prints the bandwidth of the transistors and of the model, both against their own gain at 1 MHz and
-from the same 40-point-a-decade grid, and ``bw_error_pct``. It then drives the model with PRBS13Q at 28 GBd from
-two 50 Ω sources with 20 ps edges (``measure.pam4.prbs13q_symbols``, IEEE Std 802.3 clause 120.5.11.2.1) at
-10 mA, searches the drive by count (at most four runs) until the outer levels are within 1% of 750 mVpp, and prints
-``model_swing_vpp``, ``model_eye_mv`` and ``rlm``. Every one of those figures is from the model.
+from the same 40-point-a-decade grid, and ``bw_error_pct``.
 
-The table is from the model bench in the CI run named in the README.
+It then reads the short pattern on the transistors and on the fitted model at the same drive with
+``measure.pam4.analyse``, each waveform at its own sampling phase, and prints ``transistor_swing_vpp``,
+``transistor_rlm``, ``transistor_eye_mv``, ``model_short_rlm``, ``model_short_eye_mv`` and ``rlm_agreement``, the
+model's ratio of level mismatch less the transistors'. The fit reads the same 32 symbols, so ``rlm_agreement``
+shows how closely the fitted form follows the transistors rather than how it does on a pattern that it has not
+seen. On these 32 symbols the ratio of level mismatch moves by more than 0.1 across the open eye (at tt from 0.86
+at the widest eye to 0.96 a third of a UI later, where the eye is 20 mV smaller), so each waveform's own choice of
+phase matters, and a model whose eyes differ by a few millivolts can pick another phase. The fit reads five phases
+across the eye for that reason.
+
+Last, the bench drives the model with PRBS13Q at 28 GBd from two 50 Ω sources with 20 ps edges
+(``measure.pam4.prbs13q_symbols``, IEEE Std 802.3 clause 120.5.11.2.1) at 10 mA, searches the drive by count from
+the transistors' drive (at most four runs) until the outer levels are within 1% of 750 mVpp, and prints
+``model_swing_vpp``, ``eye_mv`` and ``rlm``. Every one of those three figures is from the model.
+
+The table is from ``signoff sim signoff/eam_driver.toml model`` at each corner on commit 9d90cc7 (the model bench
+of that commit, run by hand). Bandwidths are on the transistors with the extracted core, and on the model.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Transistors' bandwidth, extracted core (GHz)
-     - Model's bandwidth (GHz)
+     - Transistors' bandwidth (GHz)
      - bw_error_pct
-     - Model rlm
-     - Pole fit error (dB)
+     - Transistors' rlm, short pattern
+     - rlm_agreement
+     - Model rlm, PRBS13Q
+     - Model eye_mv, PRBS13Q
+     - edge_error_mv
    * - tt
      - 42.29
-     - 42.37
      - 0.19
-     - 0.969
-     - 0.44
+     - 0.863
+     - +0.002
+     - 0.847
+     - 181.3
+     - 1.99
    * - ss_cold
      - 20.19
-     - 20.21
      - 0.11
-     - 0.966
-     - 0.27
+     - 0.929
+     - −0.002
+     - 0.897
+     - 183.7
+     - 1.40
    * - ss_hot
      - 20.01
-     - 20.04
      - 0.15
-     - 0.956
-     - 0.20
+     - 0.914
+     - −0.002
+     - 0.863
+     - 176.5
+     - 1.53
    * - ff_cold
      - 43.92
-     - 43.96
      - 0.09
-     - 0.972
-     - 0.60
+     - 0.883
+     - −0.005
+     - 0.865
+     - 159.9
+     - 3.95
    * - ff_hot
      - 43.83
-     - 43.86
      - 0.08
-     - 0.968
-     - 0.46
+     - 0.858
+     - −0.002
+     - 0.847
+     - 160.9
+     - 3.53
 
 At tt the transistors' response sags to −2.74 dB near 30 GHz and climbs again before it falls, so its first fall
 through −3 dB is at 42.3 GHz. An earlier circuit sagged to −2.99 dB and read 29.8 GHz, and a first fit that missed
 that sag by 0.01 dB read 41.7 GHz, so the fit weighs the band edge ten times, and it fails the bench if it misses
 the transistors anywhere by more than 1 dB (see Design failures, Model bandwidth on a -2.99 dB dip).
 
-The model's ratio of level mismatch is 0.956 at ss_hot, its worst corner, against the specification's 0.95. It is
-set by the fitted compression and the slow corner's overshoot into the limiter. The transistors' own PAM4 run
-gives 0.840 to 0.900 (row pam4_rlm, open), well below the model, because the transistors also compress the top
-level within a symbol, which a static limiter after a linear filter cannot do. The model's ratio is therefore an
-optimistic estimate of the channel's.
+As a check on a pattern that the fit has not read, the cards fitted in those runs were run by hand on the pam4
+bench's PRBS7 (127 symbols after 16 of lead-in) and compared with the transistors on the same symbols at the same
+drive (a scratch command bench, not kept, that ran the transistors on the short pattern followed by PRBS7). The
+drive was the pam4 bench's at tt and that of the earlier model's PRBS13Q search at the other two corners, where
+the transistors' swing is 0.746 and 0.750 Vpp.
 
-The planted circuit fault ``tests/faults/narrow_tail_resistor.patch`` draws one of the four BVD tail emitter
-resistors at a tenth of its width. In the faults check of the same CI run the model fitted to that circuit gives
-0.743 to 0.785 at the five corners, and the rlm_model row fails.
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Transistors' rlm, PRBS7
+     - Model rlm, PRBS7
+     - Transistors' eye (mV)
+     - Model eye (mV)
+   * - tt
+     - 0.845
+     - 0.846
+     - 212
+     - 211
+   * - ss_hot
+     - 0.881
+     - 0.877
+     - 193
+     - 192
+   * - ff_hot
+     - 0.839
+     - 0.835
+     - 209
+     - 205
+
+The model's ratio of level mismatch on PRBS13Q is 0.85 to 0.90 over the corners, below the specification's 0.95,
+and it follows the transistors, which give 0.84 to 0.90 on PRBS7 (row pam4_rlm) and 0.86 to 0.93 on the short
+pattern. Rows pam4_rlm and rlm_model both stand in ``signoff/pending``. The transistors compress the top step
+within a symbol, which the edge terms now carry. An earlier model with the limiter alone gave 0.95 to 0.97 and
+passed rlm_model on a figure that the transistors do not reach (see Design failures, Model level mismatch from a
+limiter fitted at 1 GHz).
+
+The smallest PRBS13Q eye of the model is judged by the project row eye_model (at least 150 mV). It is smaller
+than the transistors' eye on the pam4 bench's PRBS7, because PRBS13Q holds longer runs and rarer neighbours. The
+planted circuit fault ``tests/faults/narrow_tail_resistor.patch`` draws one of the four BVD tail emitter resistors
+at a tenth of its width. The model is fitted to the faulty transistors in the same run, so rlm_agreement cannot
+see it, and the fault's target is eye_model. The model bench on patched copies (``signoff sim`` at each corner)
+gave the model's eye as 155 mV at tt, 179 mV at ss_cold, 174 mV at ss_hot, 144 mV at ff_cold and 136 mV at ff_hot,
+so the row fails at the fast corners, where the clean design gives 160 and 161 mV. The transistors' own eye on the
+short pattern falls with the fault too, from 214 to 182 mV at ff_hot, and the fitted model follows it (188 mV).
 
 Limits of the model
 -------------------
 
 - Supply rejection is not modelled: VCC_FE only sets the termination's top.
 - The poles are fitted at full VGAIN. Gain below full follows the DC law with the same poles.
-- The compression is fitted at full VGAIN, 10 mA and the corner's supplies.
+- The compression and the edge terms are fitted at full VGAIN, 10 mA and the corner's supplies, and the edge terms
+  at 750 mVpp only. At other swings they scale with the square and the cube of the output, which has not been
+  compared with the transistors.
+- The edge terms are fitted to 32 symbols. Their cross-check on PRBS7 is a hand run, not part of CI.
+- The sequencer bench (``measure/sequencer_bench.py``) fits the model without the short pattern, so its card has
+  no edge terms. It reads only settled test levels, where those terms are zero.
 - The test path is fitted with the inputs open and 0 mA, as production test runs it.
 - The bulk delay of the channel (under 1 ps after the fit) is left out.
