@@ -125,3 +125,14 @@ def test_post_without_the_short_run_fails(tmp_path):
     from measure import post
     _write(tmp_path / "pam4.txt", *waveform([-0.375, -0.125, 0.125, 0.375])[:2])
     assert post.main(["pam4", str(tmp_path / "pam4.txt")]) == 1
+
+
+def test_de_bruijn_holds_every_pair_once():
+    print("de Bruijn cycle of 4 levels, order 2: 16 symbols, every pair once with the wrap")
+    cycle = pam4.de_bruijn()
+    assert len(cycle) == 16
+    pairs = {(cycle[n - 1], cycle[n]) for n in range(len(cycle))}
+    assert pairs == {(a, b) for a in range(4) for b in range(4)}
+    triples = pam4.de_bruijn(2, 3)
+    assert len(triples) == 8
+    assert len({tuple(triples[(n + k) % 8] for k in range(3)) for n in range(8)}) == 8
