@@ -81,6 +81,7 @@ xshift_out_cascode IB_LS cascode_gate shift_out_mid shift_out_mid sg13_hv_pmos w
 * of VBE/R, less 0.7 (VCC_OUT - VBE)/R, so that the common mode ignores VCC_FE and rises 0.7 V per
 * volt of VCC_OUT, as the output stack needs.
 xrbleed VCC_FE bleed_top GND rppd w=1u l=36.8u b=0 ; 9.6 kohm, R of the law, 400 times the VGA's 24 ohm
+xcbleed_law VCC_FE bleed_top cap_cmim w=25.8u l=25.8u ; 1 pF, zero near 16 MHz against the pole of the law's mirrors
 xqbleed bleed_top bleed_top GND GND npn13G2 Nx=10 selft=0 ; low density, near the VBE/R cell
 xqbleed_mirror bleed_mirror bleed_top GND GND npn13G2 Nx=10 selft=0 ; copies the diode current
 xqbleed_cascode bleed_diode shift_top bleed_mirror GND npn13G2 Nx=10 selft=0 ; holds the mirror at one VBE

@@ -3,7 +3,7 @@
 
 * terminate the collectors
 xrbtp VCC_OUT COLP GND rppd w=40u l=4.35u b=0 ; 30 ohm, 40 um wide for 51 mA held overdrive
-xrbtn VCC_OUT COLN GND rppd w=40u l=4.35u b=0 ; same as xrbtp
+xrbtn VCC_OUT COLN GND rppd w=40u l=2.17u b=0 ; 15 ohm, OUTN drives only its pad, so its cascode keeps room at the PAM4 peak
 
 * damp the bond-wire section
 xrsp COLP OUTP GND rppd w=20u l=0.65u b=0 ; 12 ohm, bond-wire peaking near 2 dB
@@ -38,10 +38,14 @@ xmcb AUXCB IB_OUT GND GND sg13_hv_nmos w=200u l=1u ng=40 ad=60p as=60p pd=280u p
 
 * turn IB_TAIL around
 * The MIM on the IB_TAIL input shunts the ripple that the bias output's drain-to-well
-* capacitance injects above a few tens of MHz.
+* capacitance injects above a few tens of MHz. The tail copies IB_TAIL about 230 times, so the
+* copying gate is filtered as well. The bias output's own VCC_FE sensitivity then stays off the tail
+* above about 1 MHz.
 xctin IB_TAIL GND cap_cmim w=81.6u l=81.6u ; 10 pF, pole near 30 MHz with the diode
 xmt0 IB_TAIL IB_TAIL GND GND sg13_hv_nmos w=20u l=1u ng=4 ad=6p as=6p pd=28u ps=28u ; 200 uA reference near 1.05 V
-xmt1 tref IB_TAIL GND GND sg13_hv_nmos w=48.5u l=1u ng=10 ad=14.6p as=14.6p pd=68u ps=68u ; 0.485 mA, sets I_T x R_BT at 1.34 V
+xrtg IB_TAIL tgate GND rhigh w=0.5u l=73u b=0 ; 237 kohm at tt, no DC current through it
+xctg tgate GND cap_cmim w=25.8u l=25.8u ; 1 pF, pole near 0.7 MHz, settled within 2 us of a start from zero
+xmt1 tref tgate GND GND sg13_hv_nmos w=48.5u l=1u ng=10 ad=14.6p as=14.6p pd=68u ps=68u ; 0.485 mA, sets I_T x R_BT at 1.34 V
 xmp0 tref tref VCC_OUT VCC_OUT sg13_hv_pmos w=80u l=1u ng=10 ad=24p as=24p pd=100u ps=100u ; wide for low VSG
 xmp1 tdiode tref VCC_OUT VCC_OUT sg13_hv_pmos w=176u l=1u ng=22 ad=53p as=53p pd=220u ps=220u ; 2.2 times xmp0, 1.15 mA
 
@@ -77,8 +81,11 @@ xrta1 eta1 GND GND rppd w=20u l=0.83u b=0 ; 14.3 ohm, 0.10 V
 xqta2 AUXEP tbias eta2 GND npn13G2 Nx=6 ; same as xqta1
 xrta2 eta2 GND GND rppd w=20u l=0.83u b=0 ; same as xrta1
 
-* hold the main emitters' common mode
-xcem EMID VCC_FE cap_cmim w=36.5u l=36.5u ; 2 pF
+* slow the emitters' common dip
+* On the release of a held overdrive both emitters follow the falling base before the other side
+* conducts, and the cut-off middle node is still at its held level. The MIM returns to ground, because
+* every common-mode charge it takes at a PAM4 transition comes out of both collectors.
+xcem EMID GND cap_cmim w=14u l=14u ; 0.3 pF, the smallest that keeps the release under 1.6 V
 
 * decouple the supplies
 xcdo1 VCC_OUT GND cap_cmim w=50u l=50u ; 3.75 pF each

@@ -9,6 +9,7 @@ xq2 VOP LSN en GND npn13G2 Nx=5 ; same as xq1
 * The common-mode resistor carries the tails and the bleed, so that the bleed sink stays off the
 * signal nodes.
 xrcm VCC_FE top GND rppd w=40e-6 l=3.42e-6 b=0 ; 24 ohm, small enough that the tails alone never drop more than the law allows
+xctop top GND cap_cmim w=258e-6 l=258e-6 ; 100 pF, holds the node above the law's bandwidth, 66 MHz with the 24 ohm
 xrlp VON lp GND rppd w=20e-6 l=3.58e-6 b=0 ; 50 ohm
 xlp lp top GND lumped_inductor l=400p q=10 f0=14g ; series peaking against about 220 fF of output-stage input and wiring
 xrln VOP ln GND rppd w=20e-6 l=3.58e-6 b=0 ; 50 ohm
@@ -24,7 +25,7 @@ xrgn gn en GND rppd w=7.4e-6 l=0.5e-6 b=0 ; same as xrgp
 xmg gp VGAIN gn GND sg13_hv_nmos w=52e-6 l=0.45e-6 ng=8 ad=11.84e-12 as=11.84e-12 pd=69.6e-6 ps=69.6e-6 ; 44 ohm at VGAIN = VCC_FE, 98 ohm with the resistors
 
 * emitter peaking
-xcpk ep en cap_cmim w=6.3e-6 l=6.3e-6 ; 60 fF, zero near 12 GHz with the degeneration at ss_hot
+xcpk ep en cap_cmim w=6.8e-6 l=6.8e-6 ; 69 fF, zero near 11 GHz with the degeneration at ss_hot, lifts the sag near 30 GHz at tt
 
 * peaking varactors
 xmvp ep VPEAK ep GND sg13_hv_nmos w=10e-6 l=1e-6 ng=2 ad=2.65e-12 as=2.65e-12 pd=16.1e-6 ps=16.1e-6 ; about 12 to 45 fF from emitter to VPEAK

@@ -161,7 +161,10 @@ AC analysis with 1 V on VCC_FE and every output held at 0.8 V by a voltage sourc
      - 227 / 206 / 249 µA/V (tracking)
      - tracking falls 3 dB at 19 to 27 MHz
 
-The bleed tracking, which holds the VGA common mode against the supply, is a mirror path and does not reach 1 GHz. Above about 20 MHz the VGA common mode follows VCC_FE.
+The bleed tracking, which holds the VGA common mode against the supply, is a mirror path with a pole near 12 MHz.
+A 1 pF MIM across the law's 9.6 kΩ resistor puts a zero against that pole, so the VGA common mode holds VCC_FE
+ripple out to about 20 MHz. Beyond that the law overshoots (its next poles lie near 70 MHz), and the 100 pF on the
+VGA's TOP node takes over (see the VGA note). The tables above were measured without the zero.
 
 Start-up
 --------

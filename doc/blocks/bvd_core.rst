@@ -10,8 +10,8 @@ The main bases take the VGA outputs directly, with no emitter follower in betwee
 
 Each main device and each cascode is two Nx=9 transistors (18 stripes a side), so that a side that carries both
 tails in held overdrive stays under 3 mA a stripe. The tails are split, one a side at the emitter nodes EN and EP,
-and the two 2.65 ohm rppd degeneration resistors meet at EMID, which the output network decouples to VCC_FE with
-2 pF. The resistors carry no current at rest. Each auxiliary device is one Nx=8 with 12.9 ohm to the auxiliary
+and the two 2.65 ohm rppd degeneration resistors meet at EMID, which has 0.3 pF to ground in the output network.
+The resistors carry no current at rest. Each auxiliary device is one Nx=8 with 12.9 ohm to the auxiliary
 centre tap.
 
 In a BVD the middle node of each side follows its cascode base, so the main device's base-collector capacitance is
@@ -34,7 +34,7 @@ CASBP/CASBN internal  cascode bases, auxiliary loads R_A parallel C_A to VA
 AUXMIDP/N   internal  auxiliary middle nodes, keep-alive sinks
 AUXCB       bias      auxiliary cascode bases, decoupled
 EP, EN      internal  main emitters, one split tail each
-EMID        internal  degeneration centre tap, 2 pF to VCC_FE
+EMID        internal  degeneration centre tap, 0.3 pF to ground
 AUXEP/AUXEN internal  auxiliary emitters, one tail each
 GND         supply    substrate
 =========== ========= ==============================================================
@@ -61,6 +61,117 @@ sum from the tail ground to the collector node at rest is
 against a collector node of 2.46 V with no photocurrent (VCC_OUT less 30 ohm times the side current). The tail's
 emitter drop therefore has to stay at about 0.1 V, and the plan has no room for a base-collector limit on the tails,
 which hold a VCE floor instead.
+
+The stack at the PAM4 peak
+--------------------------
+
+At a PAM4 outer level one side carries its rest current plus 12.5 mA, and its back-termination drops that from
+VCC_OUT. The two stacked junctions of that side share what is left between the collector node and the emitter
+node:
+
+    V_BC,main + V_BC,cascode = V_E + V_BE,main + V_BE,cascode - V_collector
+
+With 10 mA the photocurrent lifts COLP by 0.3 V, and at the top level OUTP's back-termination carries under 1 mA,
+so a current fed into COLP could not help and would raise the cut-off cascode's held VCE by 30 ohm times that
+current. With no photocurrent and VCC_OUT at 3.135 V at ss_cold, COLP falls from 2.46 V at rest to about 2.0 V at
+the peak, where V_E near 0.53 V and two junctions held at 0 V need about 2.4 V. The cheaper measures have no room
+there: the emitter level is set by the tail's 0.35 V floor at ss_cold, more emitter area costs bandwidth that the
+extracted core does not have, and the excursion is the swing itself. About 0.35 V of combined forward bias is left,
+and the plan gives it to the OUTP cascode.
+
+OUTN drives nothing but its pad, so its back-termination is 15 ohm. Its currents equal OUTP's, which keeps the
+pair's transfer symmetric, and its collector rests 0.35 V higher, so that the OUTN cascode stays reverse biased at
+its peak. In held overdrive a cut-off OUTN sits at VCC_OUT, below a cut-off OUTP with photocurrent.
+
+The base-collector forward voltage that the plan allows at the PAM4 peak (largest of the main pair, the cascodes,
+the auxiliary pair and its cascodes, in the pam4 bench at the corner's own supplies):
+
+============================== ============ ==========================================
+Photocurrent                   Allowed      Largest (corner)
+============================== ============ ==========================================
+10 mA (the PRBS7 run)          0.25 V       0.197 V (ss_cold), a main device
+0 mA (a short PRBS7 run)       0.30 V       0.250 V (ff_cold), the OUTP cascode
+============================== ============ ==========================================
+
+The figures are from ``signoff sim`` of the pam4 bench at the five corners on the netlist of this note, before the
+CI run named in the README. The ratio of level mismatch at 0 mA is within 0.016 of the 10 mA figure at every corner
+(0.913 to 0.965 against 0.910 to 0.964), so the forward bias that the cascode takes at 0 mA does not compress the
+bottom step measurably. The rows pam4_vbc and pam4_vbc_dark hold the allowed values.
+
+The ratio of level mismatch
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The landed channel's top step was 11% short (ratio 0.846 at tt). Copies of the pam4 deck that saved the core's
+nodes traced it to the 2 pF that EMID then had to VCC_FE: at each transition into an outer level the emitters'
+common mode rises by about 35 mV, because the emitters follow the higher base, and the capacitor draws that charge
+out of both collectors at once. Halving OUTN's back-termination, which took the OUTN cascode from +0.27 V to
+-0.21 V at its peak, left the ratio at 0.842. Without the capacitor the ratio is 0.941 at tt and the steps are
+symmetric, and the 0.3 pF that the release needs costs 0.023 of it (0.918 at tt).
+
+What is left is a dynamic compression. The static transfer at the four PAM4 input levels gives 0.984 at tt, and a
+quarter-amplitude PRBS7 run gives 0.986, the floor that linear ISI leaves in the level means. At full swing the
+ratio did not move with the main devices' forward bias at the peak (0.14 V and 0.05 V gave 0.941 and 0.939), with
+emitter area (Nx = 10, 0.947 on the schematic core against 0.947), or with the main degeneration (3.5 ohm, 0.948).
+Without the neutralization devices it was 0.966 on the schematic core, but the bandwidth at ss_hot fell from 25.7 to
+22.1 GHz there, which the extracted core (19.7 GHz with them) cannot give up. The slow corners reach 0.95 to 0.965
+and tt and the fast corners 0.91 to 0.93, so pam4_rlm stays in ``signoff/pending``.
+
+Stack at the peak, by corner
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The largest base-collector voltage (V) of each device group during a PRBS7 PAM4 run at 750 mVpp, the lowest OUTP
+collector node (V) and the ratio of level mismatch at the EAM, with VCC_OUT at both ends of its range at every
+corner. The runs are ``signoff sim`` of a copy of the pam4 deck that saves the core's nodes and stops after about
+86 symbols, extracted core, on the netlist of this note. The OUTN cascode stays reverse biased everywhere, the OUTP
+cascode takes the forward bias with no photocurrent, and the main devices take theirs with VCC_OUT at 3.135 V.
+
+======= ======= ===== ====== ====== ========= ========= ========= ============= ======== =====
+Corner  VCC_OUT Iph   Main N Main P Cascode N Cascode P Aux. pair Aux. cascodes COLP min RLM  
+======= ======= ===== ====== ====== ========= ========= ========= ============= ======== =====
+tt      3.135   0 mA  +0.163 +0.193 -0.212    +0.227    +0.070    +0.115        2.010    0.924
+tt      3.135   10 mA +0.163 +0.187 -0.212    -0.072    +0.069    +0.114        2.310    0.921
+tt      3.465   0 mA  +0.089 +0.122 -0.221    +0.230    -0.015    +0.128        2.312    0.923
+tt      3.465   10 mA +0.089 +0.116 -0.221    -0.069    -0.015    +0.127        2.612    0.921
+ss_cold 3.135   0 mA  +0.183 +0.203 -0.210    +0.210    +0.099    +0.094        2.053    0.971
+ss_cold 3.135   10 mA +0.183 +0.197 -0.210    -0.117    +0.099    +0.094        2.380    0.971
+ss_cold 3.465   0 mA  +0.102 +0.124 -0.219    +0.211    +0.011    +0.102        2.361    0.974
+ss_cold 3.465   10 mA +0.102 +0.119 -0.220    -0.116    +0.011    +0.102        2.688    0.973
+ss_hot  3.135   0 mA  +0.145 +0.163 -0.219    +0.203    +0.055    +0.096        2.047    0.962
+ss_hot  3.135   10 mA +0.145 +0.157 -0.219    -0.125    +0.055    +0.096        2.377    0.963
+ss_hot  3.465   0 mA  +0.047 +0.067 -0.227    +0.205    -0.048    +0.103        2.357    0.965
+ss_hot  3.465   10 mA +0.046 +0.061 -0.227    -0.124    -0.048    +0.102        2.688    0.971
+ff_cold 3.135   0 mA  +0.206 +0.238 -0.200    +0.249    +0.086    +0.149        1.953    0.917
+ff_cold 3.135   10 mA +0.206 +0.233 -0.200    -0.021    +0.086    +0.148        2.224    0.916
+ff_cold 3.465   0 mA  +0.136 +0.172 -0.213    +0.251    +0.004    +0.163        2.255    0.919
+ff_cold 3.465   10 mA +0.136 +0.166 -0.213    -0.020    +0.004    +0.163        2.526    0.917
+ff_hot  3.135   0 mA  +0.150 +0.184 -0.213    +0.246    +0.026    +0.150        1.951    0.911
+ff_hot  3.135   10 mA +0.150 +0.177 -0.213    -0.026    +0.026    +0.148        2.224    0.908
+ff_hot  3.465   0 mA  +0.070 +0.106 -0.224    +0.247    -0.067    +0.164        2.256    0.912
+ff_hot  3.465   10 mA +0.070 +0.099 -0.224    -0.025    -0.067    +0.162        2.530    0.908
+======= ======= ===== ====== ====== ========= ========= ========= ============= ======== =====
+
+Supply paths from VCC_FE
+------------------------
+
+Every path from VCC_FE to the EAM goes through the output stage's currents, because the output stage runs from
+VCC_OUT. The budget of each path, as rejection at the EAM:
+
+=================================================== ====== ======= ======= ============================================
+Path                                                DC     20 MHz  1 GHz   Held by
+=================================================== ====== ======= ======= ============================================
+VGA common mode into the main and auxiliary         40 dB  37 dB   40 dB   the bleed law with its zero, 100 pF on TOP
+emitters, then the tails' self-heating, Early
+effect and collector capacitance
+Tail reference (IB_TAIL, copied about 230 times)    45 dB  60 dB   --      200 kohm and 10 pF on the mirror gate
+EMID capacitor                                      --     --      50 dB   returned to ground, TOP holds V_E
+Beta helper, keep-alive and AUXCB mirrors           50 dB  50 dB   50 dB   cascoded bias outputs
+Whole channel                                       34 dB  34 dB   36 dB
+=================================================== ====== ======= ======= ============================================
+
+The psrr bench gives 32.3 dB at ff_hot to 32.9 dB at tt as the worst, always at the 50 MHz tone, where the law
+overshoots before TOP's capacitor takes over. DC is 34.6 dB at ff_hot and 39.6 to 47.2 dB elsewhere, 20 MHz is
+36.6 to 38.2 dB, and 700 MHz to 1 GHz is 36.6 to 40.0 dB (``signoff sim`` of the psrr bench at the five corners on
+the netlist of this note). The whole channel misses its 34 dB aim by about 2 dB between 30 and 70 MHz.
 
 Stack at rest
 -------------
@@ -123,14 +234,20 @@ Peak VCE and stripe current
 ---------------------------
 
 The vce bench holds the input across its whole range (1.2 Vppd at the source, in a DC sweep), then drives a
-1.2 Vppd square wave and a 1.2 Vppd PAM4 pattern, with VCC_OUT at 3.465 V and 0, 5 and 10 mA of photocurrent. The
-output stage peaks at 1.585 V (ss_cold, on the square wave's release) and the held states at 1.578 V. The
-drawn core's stripe current is bounded from its tails and keep-alive sinks, because its parallel devices lose their
-names in extraction, and the largest is 2.97 mA (ff_hot).
+1.2 Vppd square wave and a 1.2 Vppd PAM4 pattern, with VCC_OUT at 3.465 V and 0, 5 and 10 mA of photocurrent. A
+second, short transient starts from the held state of the other polarity, so that each side is released from a
+settled hold, which matters now that OUTN's load differs from OUTP's. With the netlist of this note, the output
+stage peaks at 1.594 V (ff_hot, 10 mA) and the held states at 1.579 V (ss_hot), from ``signoff sim`` of the vce
+bench at every corner and photocurrent before the CI run. The drawn core's stripe current is bounded from its tails
+and keep-alive sinks, because its parallel devices lose their names in extraction, and the largest is 2.97 mA
+(ff_hot).
 
-Without the 2 pF on EMID the transient peak is 1.626 V at ss_hot, because both emitters dip together while the pair
-switches. The capacitor returns to VCC_FE and not to ground: the VGA output common mode follows VCC_FE above a few
-megahertz, and a capacitor to ground turned that ripple into output current (15.8 dB of rejection at 1 GHz).
+On the release of a held overdrive the cut-off side's emitter follows the falling base of the other side through
+the degeneration before its own device conducts, while its middle node is still at the held level. Both emitters
+dip together, and without a capacitor on EMID the release peaks at 1.615 V (ss_hot, 10 mA). The 0.3 pF from EMID
+to ground slows the dip. It is kept small, because every common-mode charge that it takes at a PAM4 transition
+comes out of both collectors at once (see The stack at the PAM4 peak). It returns to ground, since the 100 pF on
+the VGA's TOP node holds the emitters' common mode against VCC_FE ripple where the capacitor conducts.
 
 What was simulated
 ------------------

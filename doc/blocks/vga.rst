@@ -11,8 +11,8 @@ each from one emitter to VPEAK, add 12 to 45 fF of adjustable peaking. The loads
 with 400 pH peaking inductors (lumped_inductor, Q = 10 at 14 GHz) to the node TOP. The collector of the pair device
 on LSP is VON, so VOP − VON rises with LSP − LSN.
 
-TOP is fed from VCC_FE by a 24 Ω common-mode resistor, which carries both tails and a bleed. The bleed sets the
-output common mode on the law that the output stack needs,
+TOP is fed from VCC_FE by a 24 Ω common-mode resistor, which carries both tails and a bleed, and it has 100 pF of
+MIM to ground. The bleed sets the output common mode on the law that the output stack needs,
 
     V_CM = 1.42 V + 0.33 mV/K x T + 0.7 x (VCC_OUT − 3.135 V)
 
