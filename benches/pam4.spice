@@ -84,7 +84,7 @@ set input_vppd = "$&input_vppd"
 
 * run the PAM4, then a short run without photocurrent
 * At 0 mA the OUTP collector sits 0.3 V lower, and its cascode takes the forward bias that the plan allows. The
-* short run's 90 symbols cover every level and the delay search.
+* short run's 70 symbols cover every level and the delay search.
 alterparam pam4_share = 1
 alterparam vppd = $input_vppd
 set bases = ( von vop casbp casbn von vop auxcb auxcb )
@@ -96,7 +96,7 @@ foreach dark 0 1
   else
     alterparam iph = 0
     reset
-    tran 0.25p 3.5n 0 0.5p
+    tran 0.25p 2.7n 0 0.5p
   end
   let veam = v(anode)-v(eam)
 

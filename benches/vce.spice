@@ -100,13 +100,15 @@ print ic_stripe_ma
 * square, then PAM4, then the release of the other side
 set peak = "$&vce_peak_v"
 set channel = "$&vce_channel_v"
+* Steps of 1 ps at most: with 2 ps the run at ss_cold without photocurrent stopped with timestep too small
+* on the bias start-up device at a square edge.
 foreach release 1 -1
   alterparam release = $release
   reset
   if $release = 1
-    tran 1p 7n 0 2p
+    tran 1p 7n 0 1p
   else
-    tran 1p 1.2n 0 2p
+    tran 1p 1.2n 0 1p
   end
   let vce_peak_v = $peak
   let vce_channel_v = $channel
