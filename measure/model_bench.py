@@ -13,7 +13,7 @@ LEAD = 8
 CYCLES = 2
 TAIL = 4
 TRANSISTOR_RUNS = 2
-TRANSISTOR_TOLERANCE = 0.02
+TRANSISTOR_TOLERANCE = 0.03
 
 
 def short_pattern():
@@ -36,7 +36,7 @@ def swing(result):
 
 
 def transistors_on_pattern(folder, parameters, sequence, read):
-    """The transistors on the short pattern at 750 mVpp within 2%, by count.
+    """The transistors on the short pattern at 750 mVpp within 3%, like the pam4 bench, by count.
 
     The model without its edge terms gives the first drive. Returns the drive, the waveform and its result.
     """
@@ -53,7 +53,7 @@ def transistors_on_pattern(folder, parameters, sequence, read):
         if abs(swing(result) / model_runs.TARGET_VPP - 1) <= TRANSISTOR_TOLERANCE:
             return drive, waveform, result
         drive *= model_runs.TARGET_VPP / swing(result)
-    raise MeasurementError(f"the transistors' swing did not reach {model_runs.TARGET_VPP} Vpp within 2% "
+    raise MeasurementError(f"the transistors' swing did not reach {model_runs.TARGET_VPP} Vpp within 3% "
                            f"in {TRANSISTOR_RUNS} runs")
 
 

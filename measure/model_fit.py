@@ -14,7 +14,7 @@ POLE_ERROR_DB = 1.0
 # edge fit: fast time constants tried, sampling offsets in UI, weight of the level means
 EDGE_TAUS = (8e-12, 11e-12, 16e-12, 22e-12)
 EDGE_OFFSETS = (-0.3, -0.15, 0.0, 0.15, 0.3)
-LEVEL_WEIGHT = 3
+LEVEL_WEIGHT = 10
 EDGE_TERMS = ("square_fast", "square_slow", "cube_fast", "cube_slow")
 
 

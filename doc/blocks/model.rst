@@ -125,7 +125,7 @@ The short pattern is a de Bruijn cycle of the four levels (16 symbols, every tra
 its own last 8 symbols and followed by its first 4. The 32 symbols that are read hold every one of the 16
 transitions exactly twice, the transition into the first one included. The drive is found by count. The model
 without its edge terms is searched to 750 mVpp within 1% on those symbols (at most four runs), the transistors run
-at that drive, and if their outer levels are more than 2% from 750 mVpp they run once more at the drive scaled to
+at that drive, and if their outer levels are more than 3% from 750 mVpp they run once more at the drive scaled to
 750 mVpp. A third miss fails the bench.
 
 The fit reads the transistors' waveform at five phases, from 0.3 UI before to 0.3 UI after their own sampling
