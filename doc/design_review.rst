@@ -300,6 +300,129 @@ followed it, and hunted requirements that contradict each other or cannot be met
      - The model's compression comes from an isothermal 1 GHz stepped sine, and the DC sweep sets only the gain.
      - model bench, rlm_model row.
 
+Landed channel
+--------------
+
+The whole specification was built when this review ran. It repeated the CI run in a fresh clone, recomputed the
+eyes and ratios of level mismatch from the pam4 waveforms, ran the fitted model on the transistors' own PRBS7
+pattern, saved the core's nodes in a copy of the pam4 deck at tt, and took each bench's CPU time from the run
+folders. The fixes are in the output-stack plan of the BVD core note.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, result
+   * - L1
+     - PAM4 at 761 mVpp, 10 mA, tt: the OUTN cascode +0.27 V base-collector at its peak, the main devices
+       +0.14 V, the top step 11% short, ratio of level mismatch 0.840 to 0.900.
+     - Blocks linearity
+     - The short top step came from the 2 pF on EMID, not from OUTN (halving OUTN's load cleared its cascode and
+       left 0.842). EMID now has 0.3 pF to ground. OUTN's back-termination is 15 ohm, which keeps its cascode
+       reverse biased at the peak.
+     - pam4 bench, rows pam4_rlm, pam4_vbc and pam4_vbc_dark. Ratio 0.910 to 0.964, pam4_rlm still pending.
+   * - L2
+     - The fitted model on the same pattern: 0.967 against 0.847 at tt. rlm_model passed on a figure the
+       transistors do not reach.
+     - Passes rlm_model falsely
+     - The model adds compression on edges, fitted to a short transistor PAM4 run at 28 GBd in each run.
+     - model bench, row rlm_agreement. rlm_model pending (see the model note).
+   * - L3
+     - Supply rejection 17.1 dB at 1 GHz (ss_cold) and 24.6 dB at 20 MHz (ff_hot).
+     - Blocks psrr
+     - No capacitor from the output stage to VCC_FE, a zero on the bleed law, 100 pF on the VGA's TOP node, the
+       tail mirror's gate filtered. The psrr bench reads 700 MHz to 1 GHz in AC.
+     - psrr row. 32.3 dB worst (ff_hot, 50 MHz) in runs before the CI run.
+   * - L4
+     - VGA pair 1.733 V VCE held overdriven (ff_cold).
+     - Reliability
+     - No fix in this plan (see Design failures and the pending list).
+     - vce_channel row, pending.
+   * - L5
+     - CI 2071 s and 242 CPU-minutes on 8 cores.
+     - Blocks landing on a 2-core machine
+     - Levels from one operating point, the VDD_DIG 0 V row on a short bench, CPU time printed per bench.
+     - CI's own print.
+
+Output-stack plan
+-----------------
+
+One reviewer had the specification and the first version of the output-stack plan (no capacitor on EMID, VA
+25 mV lower, R_A 36 ohm, OUTN at 15 ohm, the three supply measures) and a scratch copy with the plan applied. It
+ran 19 bench invocations with ``signoff sim`` and reported the findings below, and the plan was changed before it
+was built. Rows S4 and S5 come from the plan's own check runs, which found the same two failures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, result
+   * - S1
+     - Start from zero current at tt: the tail reaches 0.081 of its forced-start current by the 3 us read,
+       because the tail mirror's gate filter (237 kohm, 10 pF) settles in 11 us.
+     - Blocks startup
+     - 1 pF instead of 10 pF, a pole near 0.7 MHz.
+     - startup row at every corner.
+   * - S2
+     - vce at ff_cold, 10 mA: the OUTP main device 1.601 V at the square-to-PAM4 step.
+     - Blocks vce
+     - VA back at 0.40 V below VCC_OUT, and 0.3 pF from EMID to ground slows the emitters' dip.
+     - vce row, 1.594 V worst (ff_hot) before the CI run.
+   * - S3
+     - vce at ss_cold, 10 mA: the OUTP cascode 1.607 V on the release from a settled hold. No VA passes both S2
+       and S3.
+     - Blocks vce
+     - As S2: the capacitor lowers the main device's release, so VA returns to the balance of the landed channel.
+     - vce row, both releases.
+   * - S4
+     - vce, vce_channel and stripe current gave no value at ss_hot, 5 mA, and at ss_cold, 0 mA: timestep too
+       small on the bias start-up device during the transient.
+     - Blocks rows in CI
+     - The vce bench's transients take steps of 1 ps at most.
+     - vce bench at every corner and photocurrent.
+   * - S5
+     - headroom_signal at rest, 0 mA: the OUTP cascode +0.016 to +0.024 V with R_A at 36 ohm.
+     - Blocks headroom_signal
+     - R_A back at 47 ohm (see Design failures).
+     - headroom row, -0.028 V worst.
+   * - S6
+     - PAM4 at ff_cold with 3.135 V: 0.166 V base-collector, above the plan's 0.15 V.
+     - Blocks a new row
+     - With R_A at 47 ohm the main devices take more forward bias at the peak. The allowance was set from the
+       runs at every corner: 0.25 V with 10 mA, 0.30 V with 0 mA.
+     - rows pam4_vbc and pam4_vbc_dark.
+   * - S7
+     - Ratio of level mismatch 0.937 to 0.968 over the plan's table, below 0.96 at tt and the fast corners.
+     - Blocks pam4_rlm
+     - None found. The analysis and the attempts are in the BVD core note and the pending list.
+     - pam4_rlm, pending.
+   * - S8
+     - vce_channel worse than landed: 1.854 V at ff_cold, 1.660 V at ss_hot.
+     - Reliability
+     - Not isolated beyond the emitters' capacitor. A damping resistor across the VGA's peaking inductors did
+       not move it (1.715 V at ss_cold).
+     - vce_channel, pending.
+   * - S9
+     - Rejection 32.05 dB at 50 MHz (ff_hot), short of the 34 dB aim, in a band the budget had no column for.
+     - Degrades a margin
+     - The budget names the band. The law's zero and TOP's capacitor were kept as they are.
+     - psrr row, met.
+
+The reviewer found sound: the bandwidth (19.7 GHz at ss_hot extracted), the stripe current, the sinks' headroom,
+start-up from supply ramps, the rejection with VCC_OUT at 3.135 V at ff_hot (33.8 dB), and the agreement of the
+AC points at 700 MHz with a 600 MHz transient tone (42.2 against 43.2 dB). It did not check the model rows, levels
+under mismatch, power, swing, testmode, crossed corners or the intermediate states of power-up, and it left open
+whether a 15 ohm back-termination on the pad-only OUTN side reads on the specification's 30 ohm back-termination
+on the output. The plan reads it as applying to OUTP, the output that drives the EAM.
+
 Crossed corners
 ---------------
 

@@ -301,3 +301,88 @@ The transistors' run on the short pattern stopped with "timestep too small" at s
 device, at exactly the time of the pattern's last PWL point, where the run also ended. The runs of the short
 pattern, on the transistors and on the model, now end half a symbol after that point, and the bench completes at
 every corner.
+
+Top PAM4 step short by the emitters' centre-tap capacitor
+---------------------------------------------------------
+
+The landed channel's PAM4 run at tt gave a ratio of level mismatch of 0.846, with the top step at the EAM 11% short
+of the others. In copies of the pam4 deck that saved the core's nodes, the OUTN cascode's base-collector junction
+reached +0.27 V at its peak, but halving OUTN's back-termination took it to -0.21 V and left the ratio at 0.842. The
+cause was the 2 pF from EMID to VCC_FE. At each transition into an outer level the emitters' common mode rises by
+about 35 mV, because the emitters follow the higher base, and the capacitor draws that charge out of both
+collectors at once. The common-mode current shortens the step at the low-current end of each side, which at the
+EAM is the top step. Without the capacitor the ratio was 0.941 and the three steps were symmetric (248, 260 and
+246 mV). The same capacitor carried 12.6 mA/V of VCC_FE ripple into both collectors at 1 GHz, where the rejection
+rose from 17.1 dB to 37.7 dB at ss_cold without it. EMID now has 0.3 pF to ground (see the next note).
+
+Release of a held overdrive without the centre-tap capacitor
+------------------------------------------------------------
+
+Without any capacitor on EMID, the release of a held overdrive peaked at 1.615 V on the OUTP main device (ss_hot,
+VCC_OUT 3.465 V, 10 mA). As the on-side base falls, the cut-off side's emitter follows it down through the
+degeneration before its own device conducts, while its middle node is still at the held level. Moving VA 25 mV
+lower paid for it on the main device (1.587 V) but put the OUTP cascode at 1.604 V at ss_cold on the new release
+from a settled hold of the other polarity, and raising the keep-alive to 0.8 mA held the release at 1.586 V but took
+the vce bench's bound on the drawn core's stripe current to about 3.02 mA at ff_hot. The two cut-off devices then
+share 3.20 V between them with no margin. A MIM from EMID to ground slows the common dip instead: 0.5 pF gave
+1.584 V and a ratio of level mismatch of 0.907 at tt, 0.3 pF gave 1.592 V and 0.918. The channel keeps 0.3 pF.
+Returned to ground rather than to VCC_FE, it costs no supply rejection, because the 100 pF on the node above the VGA
+loads holds the emitters' common mode where the MIM conducts.
+
+Auxiliary loads at 36 ohm
+-------------------------
+
+The plan first lowered the auxiliary loads R_A from 47 to 36 ohm, so that the cascode bases would rest 77 mV higher
+and give the main devices room at the PAM4 peak (their forward bias at tt fell from 0.14 to 0.05 V). At rest with no
+photocurrent the OUTP cascode's base-collector junction then sat at +0.021 to +0.024 V at every corner with VCC_OUT
+at 3.135 V, which misses the headroom_signal row. The ratio of level mismatch did not move with it (0.939 against
+0.941 at tt). R_A stays at 47 ohm.
+
+Beta helper's collector on VCC_OUT
+----------------------------------
+
+Moving the tail reference's beta helper's collector from VCC_FE to VCC_OUT, to take one more supply path off the
+tail, put 2.01 V across the helper at ff_cold in held overdrive, where its current is smallest, and bought under
+0.1 dB of rejection. The collector stays on VCC_FE through 2 kohm.
+
+Supply rejection between 10 and 100 MHz
+---------------------------------------
+
+Without the EMID capacitor the channel rejected VCC_FE ripple by 24.3 dB at 20 MHz at ff_hot. Single-tone copies of
+the psrr deck showed two paths. The node above the VGA loads followed VCC_FE at 0.86 at 20 MHz, because the bleed
+law's mirrors have a pole near 12 MHz, and the main emitters followed it into the tails' self-heating. The tail
+reference node carried 20 uV for 4 mV of ripple from 2 to 50 MHz, the bias output's own supply sensitivity copied
+about 230 times. A 1 pF MIM across the law's 9.6 kohm resistor put a zero against the law's pole (28.9 dB at 20 MHz,
+but the law then overshot to 1.4 times the ripple near 70 MHz), a 200 kohm and 10 pF filter on the tail's mirror gate
+took the reference path out above 80 kHz (30.7 dB, worst at 50 MHz), and 100 pF on the node above the VGA loads took
+the overshoot down (32.1 dB at ff_hot, worst at 50 MHz). A compensated divider on the bleed cascode's gate and a top
+capacitor alone (24.4 dB) did nothing measurable.
+
+Model bandwidth on a sag at -3 dB
+---------------------------------
+
+With the EMID capacitor at 0.3 pF to ground and OUTN at 15 ohm, the response at tt sagged to just below -3 dB near
+29 GHz and recovered, so the transistors read 29.1 GHz while the model, which stays a few hundredths of a decibel
+higher there, read 42.3 GHz, a 45% error on model_bw. With OUTN at 30 ohm or 2 pF on EMID the same sag stopped at
+-2.91 and -2.92 dB and both read 42 GHz. The -3 dB point of a response that sags to about -3 dB is ill-conditioned,
+so the sag was lifted instead: the VGA's emitter peaking MIM went from 60 to 69 fF, which gives -2.59 dB at tt,
+42.9 GHz against the model's 42.9 GHz, 20.7 GHz at ss_hot, and 1.72 dB of peaking at ff_cold, above the 1.5 dB
+budget of the plan (ac bench at tt, ss_hot and ff_cold).
+
+Release run stopped on the bias start-up device
+-----------------------------------------------
+
+On the re-planned stack the vce bench stopped with timestep too small at a square edge at ss_cold without
+photocurrent, on the bias start-up npn, which sits in saturation when the bias runs. A gmin of 10 pS did not help.
+The transients now take steps of 1 ps at most, and the bench runs at every corner and photocurrent.
+
+Narrow tail resistor no longer moves the model's eye
+----------------------------------------------------
+
+The fault that draws one BVD tail emitter resistor at a tenth of its width took the model's smallest PRBS13Q eye to
+136 mV at ff_hot on the landed stack, but on the re-planned one to 153 to 157 mV at the fast corners and 169 to
+193 mV elsewhere, so the eye_model row no longer failed. The model cannot follow the compression on edges that the
+faulty side adds: its ratio of level mismatch on the short pattern leaves the transistors' by -0.035 at ss_hot and
+-0.046 at ss_cold, against -0.009 to +0.018 for the clean design. The fault now fails rlm_agreement. The edge fit
+weighs the level means ten times instead of three, which brought the clean design's agreement at tt from +0.019 to
++0.018 (model bench at tt and ff_hot on a patched copy and on the clean netlist).
