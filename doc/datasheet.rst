@@ -44,7 +44,7 @@ Pins
    * - OUTN
      - output
      - 1.6 to 4.0 V
-     - Unused side, pad only, with the same back-termination.
+     - Unused side, pad only, with a 15 Ω back-termination that keeps its cascode out of saturation at the PAM4 peak.
    * - EAM_BIAS
      - bias
      - 4.0 to 6.0 V
@@ -85,7 +85,7 @@ Pins
 Specification
 -------------
 
-The figures are from the CI run of commit 7d00ea3 (``.ci/run`` in a fresh clone), taken from its specification
+The figures are from the CI run of commit 13de9c3 (``.ci/run`` in a fresh clone), taken from its specification
 table and per-corner values. "Transistors, extracted core" means the channel benches with the drawn output core as
 its extracted layout and every other block as schematic. The model rows come from the Verilog-A model fitted to
 those transistors at each corner in the same run. The pending rows and their analysis are listed under Open items.
@@ -102,124 +102,136 @@ those transistors at each corner in the same run. The pending rows and their ana
      - Run
    * - −3 dB bandwidth at maximum gain, source EMF to EAM, against the 1 MHz gain
      - at least 18 GHz
-     - 42.3 GHz
-     - 20.0 GHz (ss_hot)
+     - 42.9 GHz
+     - 20.7 GHz (ss_hot)
      - transistors, extracted core
-     - CI 7d00ea3
+     - CI 13de9c3
    * - Stretch: the same bandwidth
      - at least 25 GHz
-     - 42.3 GHz
-     - 20.0 GHz (ss_hot), missed at ss_cold and ss_hot
+     - 42.9 GHz
+     - 20.7 GHz (ss_hot), missed at ss_cold and ss_hot
      - transistors, extracted core
-     - CI 7d00ea3
+     - CI 13de9c3
    * - Swing at 1 dB compression, 10 mA, VCC_OUT 3.135 V
      - at least 1.0 Vpp
      - 1.32 Vpp
      - 1.29 Vpp (ss_hot)
      - transistors, extracted core
-     - CI 7d00ea3
+     - CI 13de9c3
    * - Peak VCE of the output stage, overdriven, 0 to 10 mA, VCC_OUT 3.465 V
      - at most 1.6 V
-     - 1.560 V
-     - 1.585 V (ss_cold)
+     - 1.590 V
+     - 1.593 V (ff_hot)
      - transistors, extracted core
-     - CI 7d00ea3
+     - CI 13de9c3
    * - Rejection of VCC_FE ripple at the EAM, DC to 1 GHz
      - at least 30 dB
-     - 19.4 dB
-     - 17.1 dB (ss_cold), missed, worst at 1 GHz
+     - 33.0 dB
+     - 32.3 dB (ff_hot), worst at 50 MHz
      - transistors, extracted core
-     - CI 7d00ea3
+     - CI 13de9c3
    * - Level step at TEST over the tap ratio against the output step, 20 mismatch samples, 0 and 10 mA
      - at most 5%
-     - 0.53 to 0.87%
-     - 0.99% (ss_hot)
+     - 0.64 to 0.85%
+     - 0.98% (ss_hot)
      - transistors, extracted core
-     - CI 7d00ea3
+     - CI 13de9c3
    * - Ratio of level mismatch, 28 GBd PRBS13Q, 750 mVpp, 10 mA
      - at least 0.95
-     - 0.969
-     - 0.956 (ss_hot)
+     - 0.936
+     - 0.931 (ff_hot), missed
      - model
-     - CI 7d00ea3
+     - CI 13de9c3
    * - Model bandwidth against the transistors
      - at most 10%
-     - 0.19%
-     - 0.19% (tt)
+     - 0.07%
+     - 0.70% (ss_hot)
      - model and transistors
-     - CI 7d00ea3
+     - CI 13de9c3
    * - Power from both rails, photocurrent excluded
      - at most 450 mW
      - 311 mW
      -
      - transistors, extracted core
-     - CI 7d00ea3
+     - CI 13de9c3
    * - Smallest PAM4 eye at the EAM, PRBS7, 750 mVpp, 10 mA
      - at least 150 mV
-     - 209 mV
-     - 191 mV (ss_hot)
+     - 220 mV
+     - 216 mV (ff_cold)
      - transistors, extracted core
-     - CI 7d00ea3
+     - CI 13de9c3
    * - Bias start-up, ramps in both orders and a zero-current start
      - 0.95 to 1.05
-     - 1.000
-     - 0.9998 (ss_hot)
+     - 0.999
+     - 0.975 (ss_cold)
      - transistors, extracted core
-     - CI 7d00ea3
+     - CI 13de9c3
    * - Sequencer self-checking bench, failures
      - 0
      - 0
      -
      - logic in Icarus around the model
-     - CI 7d00ea3
+     - CI 13de9c3
    * - Sequencer outputs unknown after reset
      - 0
      - 0
      -
      - logic in Icarus
-     - CI 7d00ea3
+     - CI 13de9c3
    * - Sequencer route violations, worst setup and hold slack, slow and fast, 5% derate
      - 0, at least 0 ns
      - 0, 14.23 ns, 0.136 ns
      -
      - stock flow
-     - CI 7d00ea3
+     - CI 13de9c3
    * - TEST at each strobe against its settled value (project row)
      - at most 1% of a step
-     - 0.004%
-     - 0.007% (ff_hot)
+     - 0.010%
+     - 0.021% (ss_cold)
      - transistors, extracted core
-     - CI 7d00ea3
+     - CI 13de9c3
    * - Gain from the source EMF to the EAM at 1 GHz (project row)
      - at least −0.56 dB
      - 2.78 dB
      - 2.18 dB (ss_hot)
      - transistors, extracted core
-     - CI 7d00ea3
+     - CI 13de9c3
    * - PAM4 outer levels set by the bench (project row)
      - 0.73 to 0.77 Vpp
-     - 0.761 Vpp
-     - 0.746 Vpp (ss_hot)
+     - 0.752 Vpp
+     - 0.748 Vpp (ss_cold)
      - transistors, extracted core
-     - CI 7d00ea3
+     - CI 13de9c3
    * - Ratio of level mismatch of the PAM4 run (project row)
      - at least 0.96
-     - 0.846
-     - 0.840 (ff_hot), missed
+     - 0.914
+     - 0.907 (ff_hot), missed
      - transistors, extracted core
-     - CI 7d00ea3
+     - CI 13de9c3
+   * - Base-collector forward voltage of the output stage in the PAM4 run, 10 mA and 0 mA (project rows)
+     - at most 0.25 V and 0.30 V
+     - 0.155 V, 0.232 V
+     - 0.198 V (ss_cold), 0.254 V (ff_cold)
+     - transistors, extracted core
+     - CI 13de9c3
    * - Peak VCE of every HBT of the channel, input held (project row)
      - at most 1.6 V
-     - 1.665 V
-     - 1.733 V (ff_cold), missed on the VGA pair
+     - 1.743 V
+     - 1.803 V (ff_cold), missed on the VGA pair
      - transistors, extracted core
-     - CI 7d00ea3
+     - CI 13de9c3
    * - Collector current of one emitter stripe, input held (project row)
      - at most 3 mA
      - 2.64 mA
      - 2.97 mA (ff_hot)
      - transistors, extracted core
-     - CI 7d00ea3
+     - CI 13de9c3
+   * - Model's ratio of level mismatch less the transistors' on a short PAM4 pattern (project row)
+     - −0.02 to +0.02
+     - +0.018
+     - −0.007 (ss_cold) to +0.018 (tt)
+     - model and transistors
+     - CI 13de9c3
 
 Operating conditions
 --------------------
@@ -273,9 +285,9 @@ The curves are drawn by ``make datasheet-plots`` from the run folders of the sam
 .. figure:: plots/response.png
 
    Gain from the source EMF to the EAM against its 1 MHz value, maximum gain, 10 mA, at tt and at the corner of
-   least bandwidth (transistors, extracted core), with the model fitted at tt. At tt the response sags to −2.74 dB
-   near 30 GHz and recovers before it falls, so its −3 dB point is 42.3 GHz; a sag a few hundredths of a decibel
-   deeper would put it near 30 GHz.
+   least bandwidth (transistors, extracted core), with the model fitted at tt. At tt the response sags to −2.6 dB
+   near 30 GHz and recovers before it falls, so its −3 dB point is 42.9 GHz; a sag 0.4 dB deeper would put it
+   near 30 GHz.
 
 .. figure:: plots/pam4_eye_tt.png
 
@@ -311,13 +323,14 @@ Open items
 
 These rows of the specification are not met and stand in ``signoff/pending`` with their analysis:
 
-- Rejection of VCC_FE ripple: 17.1 dB at ss_cold, worst at 1 GHz, against 30 dB. Above a few megahertz the VGA's
-  output common mode follows VCC_FE, and the capacitor that the output stage's held overdrive needs on the
-  degeneration centre tap turns it into output current.
-- Peak VCE of every HBT of the channel with the input held (a project row): 1.73 V on the VGA pair at ff_cold.
-  The output-stage devices, which the specification's row covers, stay at 1.585 V or below.
-- Ratio of level mismatch of the transistor PAM4 run (a project row): 0.840 to 0.900 against 0.96. The top level
-  compresses within a symbol, which the model does not reproduce, so the model's 0.956 to 0.972 is optimistic.
+- Ratio of level mismatch on the model: 0.931 to 0.957 against 0.95. The model now follows the transistors' PAM4
+  compression at 28 GBd (within 0.018 on a short pattern at every corner), so this row shows what the transistors
+  reach. They compress all three steps within a symbol (0.907 to 0.957 on the PAM4 run, the slow corners best),
+  which is not the static transfer (0.984 at tt) and did not move with the forward bias of the output stage at the
+  peak, its emitter area or its degeneration.
+- Ratio of level mismatch of the transistor PAM4 run (a project row): 0.907 to 0.957 against 0.96.
+- Peak VCE of every HBT of the channel with the input held (a project row): 1.80 V on the VGA pair at ff_cold.
+  The output-stage devices, which the specification's row covers, stay at 1.593 V or below.
 - The stretch bandwidth of 25 GHz is missed at ss_cold and ss_hot.
 
 The four-channel version is not built.

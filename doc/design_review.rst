@@ -324,7 +324,8 @@ folders. The fixes are in the output-stack plan of the BVD core note.
      - The short top step came from the 2 pF on EMID, not from OUTN (halving OUTN's load cleared its cascode and
        left 0.842). EMID now has 0.3 pF to ground. OUTN's back-termination is 15 ohm, which keeps its cascode
        reverse biased at the peak.
-     - pam4 bench, rows pam4_rlm, pam4_vbc and pam4_vbc_dark. Ratio 0.910 to 0.964, pam4_rlm still pending.
+     - pam4 bench, rows pam4_rlm, pam4_vbc and pam4_vbc_dark. Ratio 0.907 to 0.957 in the CI run named in the
+       README, pam4_rlm still pending.
    * - L2
      - The fitted model on the same pattern: 0.967 against 0.847 at tt. rlm_model passed on a figure the
        transistors do not reach.
@@ -336,7 +337,7 @@ folders. The fixes are in the output-stack plan of the BVD core note.
      - Blocks psrr
      - No capacitor from the output stage to VCC_FE, a zero on the bleed law, 100 pF on the VGA's TOP node, the
        tail mirror's gate filtered. The psrr bench reads 700 MHz to 1 GHz in AC.
-     - psrr row. 32.3 dB worst (ff_hot, 50 MHz) in runs before the CI run.
+     - psrr row. 32.3 dB worst (ff_hot, 50 MHz) in the CI run named in the README.
    * - L4
      - VGA pair 1.733 V VCE held overdriven (ff_cold).
      - Reliability
@@ -346,7 +347,7 @@ folders. The fixes are in the output-stack plan of the BVD core note.
      - CI 2071 s and 242 CPU-minutes on 8 cores.
      - Blocks landing on a 2-core machine
      - Levels from one operating point, the VDD_DIG 0 V row on a short bench, CPU time printed per bench.
-     - CI's own print.
+     - CI's own print: 1217 s and 129.8 CPU-minutes in the CI run named in the README.
 
 Output-stack plan
 -----------------
@@ -375,7 +376,7 @@ was built. Rows S4 and S5 come from the plan's own check runs, which found the s
      - vce at ff_cold, 10 mA: the OUTP main device 1.601 V at the square-to-PAM4 step.
      - Blocks vce
      - VA back at 0.40 V below VCC_OUT, and 0.3 pF from EMID to ground slows the emitters' dip.
-     - vce row, 1.594 V worst (ff_hot) before the CI run.
+     - vce row, 1.593 V worst (ff_hot) in the CI run named in the README.
    * - S3
      - vce at ss_cold, 10 mA: the OUTP cascode 1.607 V on the release from a settled hold. No VA passes both S2
        and S3.
@@ -427,8 +428,8 @@ Crossed corners
 ---------------
 
 Each block's shortest bench was run once at the crossings that the specification's ranges allow, with
-``make crossed`` (``sweeps/crossed.toml``, outside CI), on the netlist of the CI run named in the README. The
-locked corners are unchanged.
+``make crossed`` (``sweeps/crossed.toml``, outside CI), on the re-planned output stack (commit 13de9c3), in 4
+minutes on 8 cores. The locked corners are unchanged.
 
 .. list-table::
    :header-rows: 1
@@ -442,71 +443,71 @@ locked corners are unchanged.
      - levels (%)
      - startup
    * - ss, 0 C, high supplies
-     - -0.028, 0.371
-     - 20.0
+     - -0.034, 0.371
+     - 20.5
      - 2.99
-     - 1.582, 1.671
+     - 1.590, 1.741
      - 0.74
      - no convergence
    * - ss, 85 C, high supplies
-     - -0.029, 0.363
-     - 19.6
-     - 2.63
-     - 1.557, 1.619
+     - -0.058, 0.363
+     - 20.2
+     - 2.64
+     - 1.561, 1.661
      - 0.81
-     - 0.9999
+     - 0.9964
    * - ff, 85 C, low supplies
-     - -0.032, 0.456
-     - 44.1
+     - -0.037, 0.456
+     - 44.7
      - 2.28
-     - 1.583, 1.639
+     - **1.621**, 1.715
      - 0.78
      - 1.0000
    * - ff, 0 C, low supplies
      - -0.016, 0.398
-     - 44.1
+     - 44.7
      - 2.46
-     - 1.554, 1.683
+     - **1.609**, 1.757
      - 0.72
      - 1.0000
    * - ss, 0 C, bcs passives
      - -0.009, 0.364
-     - 41.6
+     - 42.4
      - -0.21
-     - **1.601**, 1.632
+     - **1.622**, 1.695
      - 0.76
      - 1.0000
    * - ss, 85 C, bcs passives
      - -0.023, 0.355
-     - 41.6
-     - -0.47
-     - **1.632**, 1.632
+     - 42.4
+     - -0.46
+     - **1.646**, 1.646
      - 0.83
      - 1.0000
    * - ff, 0 C, wcs passives
-     - -0.024, 0.378
-     - 42.9
+     - -0.051, 0.378
+     - 43.7
      - 5.45
-     - 1.572, 1.717
+     - 1.574, 1.795
      - 0.71
-     - 0.9999
+     - 0.9803
    * - ff, 85 C, wcs passives
-     - -0.021, 0.419
-     - 42.7
+     - -0.057, 0.419
+     - 43.5
      - 5.16
-     - 1.548, 1.661
-     - 0.77
      - no convergence
+     - 0.77
+     - 0.9965
 
 The headroom runs use VCC_OUT 3.135 V and the vce runs VCC_OUT 3.465 V with 10 mA, as the rows do. The levels runs
-leave mismatch out. Two cases fail, and each stands in ``signoff/pending``:
+leave mismatch out. Three cases fail, and each stands in ``signoff/pending``:
 
-* The output stage reaches 1.601 V and 1.632 V with slow HBTs and bcs passives (``crossed_vce``). The lower
-  back-termination and VA drop lift the held collector node while the slow VBE lowers the emitters.
-* The start-up bench stops with "timestep too small" at two of the eight crossings (ss with high supplies at 0 C,
-  ff with wcs passives at 85 C), in a supply ramp (``crossed_startup``). At the locked corners it converges.
-
-The gain at 1 GHz with slow HBTs and bcs passives at 85 C, -0.97 dB before the VGA's gain MOS moved between two
-resistors, is now -0.47 dB, above the -0.56 dB that 750 mVpp from 400 mVppd needs.
+* The output stage reaches 1.609 to 1.646 V at four crossings (``crossed_vce``), against 1.601 and 1.632 V at two
+  on the landed stack. The held states stay at or below 1.604 V, so most of each figure is the release, which the
+  landed 2 pF on EMID slowed more than the 0.3 pF does. The crossings were not analysed further.
+* The vce bench stops with "timestep too small" on the bias start-up device at 4.7 ns with fast HBTs and wcs
+  passives at 85 C, in steps of 1 ps (``crossed_vce``).
+* The start-up bench stops with "timestep too small" in a supply ramp with slow HBTs and high supplies at 0 C
+  (``crossed_startup``). At the locked corners it converges.
 
 The vce_channel figures exceed 1.6 V at every crossing, as at the locked corners (VGA pair, open).

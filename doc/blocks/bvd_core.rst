@@ -89,14 +89,13 @@ the auxiliary pair and its cascodes, in the pam4 bench at the corner's own suppl
 ============================== ============ ==========================================
 Photocurrent                   Allowed      Largest (corner)
 ============================== ============ ==========================================
-10 mA (the PRBS7 run)          0.25 V       0.197 V (ss_cold), a main device
-0 mA (a short PRBS7 run)       0.30 V       0.250 V (ff_cold), the OUTP cascode
+10 mA (the PRBS7 run)          0.25 V       0.198 V (ss_cold), a main device
+0 mA (a short PRBS7 run)       0.30 V       0.254 V (ff_cold), the OUTP cascode
 ============================== ============ ==========================================
 
-The figures are from ``signoff sim`` of the pam4 bench at the five corners on the netlist of this note, before the
-CI run named in the README. The ratio of level mismatch at 0 mA is within 0.016 of the 10 mA figure at every corner
-(0.913 to 0.965 against 0.910 to 0.964), so the forward bias that the cascode takes at 0 mA does not compress the
-bottom step measurably. The rows pam4_vbc and pam4_vbc_dark hold the allowed values.
+The figures are from the pam4 bench in the CI run named in the README. The ratio of level mismatch at 0 mA is
+within 0.005 of the 10 mA figure at every corner (0.912 to 0.953 against 0.907 to 0.957), so the forward bias that
+the cascode takes at 0 mA does not compress the bottom step measurably. The rows pam4_vbc and pam4_vbc_dark hold the allowed values.
 
 The ratio of level mismatch
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -113,8 +112,9 @@ quarter-amplitude PRBS7 run gives 0.986, the floor that linear ISI leaves in the
 ratio did not move with the main devices' forward bias at the peak (0.14 V and 0.05 V gave 0.941 and 0.939), with
 emitter area (Nx = 10, 0.947 on the schematic core against 0.947), or with the main degeneration (3.5 ohm, 0.948).
 Without the neutralization devices it was 0.966 on the schematic core, but the bandwidth at ss_hot fell from 25.7 to
-22.1 GHz there, which the extracted core (19.7 GHz with them) cannot give up. The slow corners reach 0.95 to 0.965
-and tt and the fast corners 0.91 to 0.93, so pam4_rlm stays in ``signoff/pending``.
+22.1 GHz there, which the extracted core (19.7 GHz with them) cannot give up. In the CI run named in the README the
+slow corners reach 0.953 to 0.957 and tt and the fast corners 0.907 to 0.924, so pam4_rlm stays in
+``signoff/pending``.
 
 Stack at the peak, by corner
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -168,18 +168,20 @@ Beta helper, keep-alive and AUXCB mirrors           50 dB  50 dB   50 dB   casco
 Whole channel                                       34 dB  34 dB   36 dB
 =================================================== ====== ======= ======= ============================================
 
-The psrr bench gives 32.3 dB at ff_hot to 32.9 dB at tt as the worst, always at the 50 MHz tone, where the law
-overshoots before TOP's capacitor takes over. DC is 34.6 dB at ff_hot and 39.6 to 47.2 dB elsewhere, 20 MHz is
-36.6 to 38.2 dB, and 700 MHz to 1 GHz is 36.6 to 40.0 dB (``signoff sim`` of the psrr bench at the five corners on
-the netlist of this note). The whole channel misses its 34 dB aim by about 2 dB between 30 and 70 MHz.
+In the CI run named in the README the psrr bench gives 32.3 dB at ff_hot to 33.0 dB at tt as the worst, always at
+the 50 MHz tone, where the law overshoots before TOP's capacitor takes over. DC is 34.6 dB at ff_hot and 39.6 to
+47.2 dB elsewhere, 20 MHz is 36.6 to 38.3 dB, and 700 MHz to 1 GHz is 36.6 to 40.0 dB. The whole channel misses its
+34 dB aim by about 2 dB near 50 MHz.
 
 Stack at rest
 -------------
 
 The tables list the nodes of the plan at rest, on the OUTP side, from the headroom bench (``signoff sim
-signoff/eam_driver.toml headroom --at vcco=...``, extracted core, other blocks schematic) on the netlist of the CI
-run named in the README. Each corner keeps its own VCC_FE (2.5, 2.375 and 2.625 V). The collector node is given with
-0 and 10 mA of photocurrent, and every other node moves by less than 5 mV between the two.
+signoff/eam_driver.toml headroom --at vcco=...``, extracted core, other blocks schematic) on the netlist of the
+earlier CI run of commit 7d00ea3. The re-plan leaves the OUTP side at rest as it was: the headroom bench of the CI
+run named in the README gives the 3.135 V nodes below to the millivolt, and the 3.465 V table was not rerun. Each
+corner keeps its own VCC_FE (2.5, 2.375 and 2.625 V). The collector node is given with 0 and 10 mA of photocurrent,
+and every other node moves by less than 5 mV between the two.
 
 VCC_OUT at 3.135 V:
 
@@ -236,9 +238,8 @@ Peak VCE and stripe current
 The vce bench holds the input across its whole range (1.2 Vppd at the source, in a DC sweep), then drives a
 1.2 Vppd square wave and a 1.2 Vppd PAM4 pattern, with VCC_OUT at 3.465 V and 0, 5 and 10 mA of photocurrent. A
 second, short transient starts from the held state of the other polarity, so that each side is released from a
-settled hold, which matters now that OUTN's load differs from OUTP's. With the netlist of this note, the output
-stage peaks at 1.594 V (ff_hot, 10 mA) and the held states at 1.579 V (ss_hot), from ``signoff sim`` of the vce
-bench at every corner and photocurrent before the CI run. The drawn core's stripe current is bounded from its tails
+settled hold, which matters now that OUTN's load differs from OUTP's. In the CI run named in the README the output
+stage peaks at 1.593 V (ff_hot, 10 mA) and the held states at 1.579 V (ss_hot). The drawn core's stripe current is bounded from its tails
 and keep-alive sinks, because its parallel devices lose their names in extraction, and the largest is 2.97 mA
 (ff_hot).
 
@@ -252,7 +253,8 @@ the VGA's TOP node holds the emitters' common mode against VCC_FE ripple where t
 What was simulated
 ------------------
 
-Every figure here comes from channel benches with the extracted core (the headroom and vce benches, and the ac,
-swing and pam4 benches quoted in the README), on the netlist of the CI run named in the README. The core alone is
-judged by the core_vce row of ``signoff/bvd_core.toml``. Not simulated: mismatch in the core, and the four-channel
-version.
+Every figure here comes from channel benches with the extracted core. Where a section names the CI run, the figure
+is from the CI run named in the README; the peak table and the comparisons of the ratio of level mismatch come from
+copies of the pam4 deck run with ``signoff sim`` on the netlists they name, which are not kept. The core alone is
+judged by the core_vce row of ``signoff/bvd_core.toml`` (1.579 V at ss_cold in the same CI run). Not simulated:
+mismatch in the core, the intermediate states of a power-up, and the four-channel version.

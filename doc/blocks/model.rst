@@ -157,8 +157,8 @@ Last, the bench drives the model with PRBS13Q at 28 GBd from two 50 Ω sources w
 the transistors' drive (at most four runs) until the outer levels are within 1% of 750 mVpp, and prints
 ``model_swing_vpp``, ``eye_mv`` and ``rlm``. Every one of those three figures is from the model.
 
-The table is from ``signoff sim signoff/eam_driver.toml model`` at each corner on commit 9d90cc7 (the model bench
-of that commit, run by hand). Bandwidths are on the transistors with the extracted core, and on the model.
+The table is from the model bench in the CI run named in the README, on the re-planned output stack. Bandwidths are
+on the transistors with the extracted core, and on the model.
 
 .. list-table::
    :header-rows: 1
@@ -172,96 +172,73 @@ of that commit, run by hand). Bandwidths are on the transistors with the extract
      - Model eye_mv, PRBS13Q
      - edge_error_mv
    * - tt
-     - 42.29
-     - 0.19
-     - 0.863
-     - +0.002
-     - 0.847
-     - 181.3
-     - 1.99
+     - 42.93
+     - 0.07
+     - 0.927
+     - +0.018
+     - 0.936
+     - 184.9
+     - 5.06
    * - ss_cold
-     - 20.19
-     - 0.11
-     - 0.929
-     - −0.002
-     - 0.897
-     - 183.7
-     - 1.40
+     - 20.76
+     - 0.65
+     - 0.960
+     - −0.007
+     - 0.957
+     - 202.4
+     - 3.13
    * - ss_hot
-     - 20.01
-     - 0.15
-     - 0.914
-     - −0.002
-     - 0.863
-     - 176.5
-     - 1.53
-   * - ff_cold
-     - 43.92
-     - 0.09
-     - 0.883
+     - 20.73
+     - 0.70
+     - 0.952
      - −0.005
-     - 0.865
-     - 159.9
-     - 3.95
+     - 0.946
+     - 199.5
+     - 2.52
+   * - ff_cold
+     - 44.52
+     - 0.13
+     - 0.942
+     - +0.013
+     - 0.944
+     - 175.2
+     - 7.03
    * - ff_hot
-     - 43.83
-     - 0.08
-     - 0.858
-     - −0.002
-     - 0.847
-     - 160.9
-     - 3.53
+     - 44.42
+     - 0.12
+     - 0.923
+     - +0.012
+     - 0.931
+     - 172.6
+     - 6.65
 
-At tt the transistors' response sags to −2.74 dB near 30 GHz and climbs again before it falls, so its first fall
-through −3 dB is at 42.3 GHz. An earlier circuit sagged to −2.99 dB and read 29.8 GHz, and a first fit that missed
+At tt the transistors' response sags to −2.6 dB near 30 GHz and climbs again before it falls, so its first fall
+through −3 dB is at 42.9 GHz. An earlier circuit sagged to −2.99 dB and read 29.8 GHz, and a first fit that missed
 that sag by 0.01 dB read 41.7 GHz, so the fit weighs the band edge ten times, and it fails the bench if it misses
-the transistors anywhere by more than 1 dB (see Design failures, Model bandwidth on a -2.99 dB dip).
+the transistors anywhere by more than 1 dB (see Design failures, Model bandwidth on a -2.99 dB dip, and Model
+bandwidth on a sag at -3 dB).
 
-As a check on a pattern that the fit has not read, the cards fitted in those runs were run by hand on the pam4
-bench's PRBS7 (127 symbols after 16 of lead-in) and compared with the transistors on the same symbols at the same
-drive (a scratch command bench, not kept, that ran the transistors on the short pattern followed by PRBS7). The
-drive was the pam4 bench's at tt and that of the earlier model's PRBS13Q search at the other two corners, where
-the transistors' swing is 0.746 and 0.750 Vpp.
+On the landed output stack, before the re-plan, the cards fitted by the model bench of commit 9d90cc7 were run by
+hand on the pam4 bench's PRBS7 (127 symbols after 16 of lead-in) and compared with the transistors on the same
+symbols at the same drive (a scratch command bench, not kept). The model's ratio of level mismatch was within 0.004
+of the transistors' at tt, ss_hot and ff_hot (0.845 against 0.846 at tt), and its eyes within 1 to 4 mV. That check
+was not repeated on the re-planned stack.
 
-.. list-table::
-   :header-rows: 1
+The model's ratio of level mismatch on PRBS13Q is 0.931 to 0.957 over the corners, below the specification's 0.95
+at four of them, and it follows the transistors, which give 0.907 to 0.957 on PRBS7 (row pam4_rlm) and 0.923 to
+0.960 on the short pattern. Rows pam4_rlm and rlm_model both stand in ``signoff/pending``. An earlier model with the
+limiter alone gave 0.95 to 0.97 on the landed stack, where the transistors gave 0.84 to 0.90, and passed rlm_model
+on a figure that the transistors did not reach (see Design failures, Model level mismatch from a limiter fitted at
+1 GHz).
 
-   * - Corner
-     - Transistors' rlm, PRBS7
-     - Model rlm, PRBS7
-     - Transistors' eye (mV)
-     - Model eye (mV)
-   * - tt
-     - 0.845
-     - 0.846
-     - 212
-     - 211
-   * - ss_hot
-     - 0.881
-     - 0.877
-     - 193
-     - 192
-   * - ff_hot
-     - 0.839
-     - 0.835
-     - 209
-     - 205
-
-The model's ratio of level mismatch on PRBS13Q is 0.85 to 0.90 over the corners, below the specification's 0.95,
-and it follows the transistors, which give 0.84 to 0.90 on PRBS7 (row pam4_rlm) and 0.86 to 0.93 on the short
-pattern. Rows pam4_rlm and rlm_model both stand in ``signoff/pending``. The transistors compress the top step
-within a symbol, which the edge terms now carry. An earlier model with the limiter alone gave 0.95 to 0.97 and
-passed rlm_model on a figure that the transistors do not reach (see Design failures, Model level mismatch from a
-limiter fitted at 1 GHz).
-
-The smallest PRBS13Q eye of the model is judged by the project row eye_model (at least 150 mV). It is smaller
-than the transistors' eye on the pam4 bench's PRBS7, because PRBS13Q holds longer runs and rarer neighbours. The
-planted circuit fault ``tests/faults/narrow_tail_resistor.patch`` draws one of the four BVD tail emitter resistors
-at a tenth of its width. The model is fitted to the faulty transistors in the same run, so rlm_agreement cannot
-see it, and the fault's target is eye_model. The model bench on patched copies (``signoff sim`` at each corner)
-gave the model's eye as 155 mV at tt, 179 mV at ss_cold, 174 mV at ss_hot, 144 mV at ff_cold and 136 mV at ff_hot,
-so the row fails at the fast corners, where the clean design gives 160 and 161 mV. The transistors' own eye on the
-short pattern falls with the fault too, from 214 to 182 mV at ff_hot, and the fitted model follows it (188 mV).
+The smallest PRBS13Q eye of the model is judged by the project row eye_model (at least 150 mV, 172.6 mV at ff_hot
+to 202.4 mV at ss_cold). It is smaller than the transistors' eye on the pam4 bench's PRBS7, because PRBS13Q holds
+longer runs and rarer neighbours. The planted circuit fault ``tests/faults/narrow_tail_resistor.patch`` draws one
+of the four BVD tail emitter resistors at a tenth of its width. On the landed stack it took the model's eye to
+136 mV at ff_hot, but on the re-planned stack only to 153 to 157 mV at the fast corners, so eye_model no longer
+caught it. The faulty side compresses on edges in a way that the model's edge terms cannot follow, and in the CI run
+named in the README its rlm_agreement was −0.033 at ss_cold and −0.028 at ss_hot, so the fault now fails
+rlm_agreement.
 
 Limits of the model
 -------------------

@@ -17,57 +17,51 @@ sequencer (SystemVerilog, VDD_DIG) --> test_block translators
 
 ## Results
 
-The figures below come from the CI run of commit 7d00ea3 (`.ci/run` in a fresh clone with an empty HOME and only PATH set, 2026-12-20, 1379 s),
-copied from its specification table and its per-corner values (`build/signoff/eam_driver/spec/table.md` and
-`values.csv`). The output-stage core is the extracted layout in every channel bench, and every other block is
-schematic (the sign-off report labels these figures "on the schematic", because six blocks are). The two model rows
-are from the Verilog-A model, fitted in the same run to those transistors at each corner. The verdict of that run
-was SIGNOFF OPEN for the channel: every unmet row stands in `signoff/pending`, and nothing is signed off yet. The
-drawn core's own configuration (`signoff/bvd_core.toml`) gave SIGNOFF PASS. The datasheet
-carries the same figures.
+The figures below come from the CI run of commit 13de9c3 (`.ci/run` in a fresh clone with an empty HOME and only PATH set, 2026-12-20, 1217 s wall and 129.8 CPU-minutes on 8 cores), copied from its specification table and its per-corner values (`build/signoff/eam_driver/spec/table.md` and `values.csv`). The output-stage core is the extracted layout in every channel bench, and every other block is schematic (the sign-off report labels these figures "on the schematic", because six blocks are). The model rows are from the Verilog-A model, fitted in the same run to those transistors at each corner. The verdict of that run was SIGNOFF OPEN for the channel, with 30 of 33 rows met: the three unmet rows stand in `signoff/pending`, and nothing is signed off yet. The drawn core's own configuration (`signoff/bvd_core.toml`) gave SIGNOFF PASS. The datasheet carries the same figures.
 
 | Row | Limit | Typical | Worst (corner) | Status |
 |---|---|---|---|---|
-| Bandwidth at maximum gain, against the 1 MHz gain | at least 18 GHz (extracted core) | 42.3 GHz | 20.0 GHz (ss_hot) | met |
-| Stretch: the same bandwidth | at least 25 GHz | 42.3 GHz | 20.0 GHz (ss_hot) | missed at ss_cold and ss_hot, gates nothing |
+| Bandwidth at maximum gain, against the 1 MHz gain | at least 18 GHz (extracted core) | 42.9 GHz | 20.7 GHz (ss_hot) | met |
+| Stretch: the same bandwidth | at least 25 GHz | 42.9 GHz | 20.7 GHz (ss_hot) | missed at ss_cold and ss_hot, gates nothing |
 | Swing at 1 dB compression, 10 mA, VCC_OUT 3.135 V | at least 1.0 Vpp | 1.32 Vpp | 1.29 Vpp (ss_hot) | met |
-| Peak VCE of the output stage, overdriven, VCC_OUT 3.465 V | at most 1.6 V | 1.560 V | 1.585 V (ss_cold) | met |
-| Rejection of VCC_FE ripple, DC to 1 GHz | at least 30 dB | 19.4 dB | 17.1 dB (ss_cold) | open, worst at 1 GHz |
-| Level step at the test pin against the output step, 20 mismatch samples | at most 5% | | 0.99% (ss_hot) | met |
-| Ratio of level mismatch, PRBS13Q, 750 mVpp, 10 mA, on the model | at least 0.95 | 0.969 | 0.956 (ss_hot) | met (model) |
-| Model bandwidth against the transistors | at most 10% | 0.19% | 0.19% (tt) | met (model) |
+| Peak VCE of the output stage, overdriven, VCC_OUT 3.465 V | at most 1.6 V | 1.590 V | 1.593 V (ff_hot) | met |
+| Rejection of VCC_FE ripple, DC to 1 GHz | at least 30 dB | 33.0 dB | 32.3 dB (ff_hot) | met, worst at 50 MHz |
+| Level step at the test pin against the output step, 20 mismatch samples | at most 5% | | 0.98% (ss_hot) | met |
+| Ratio of level mismatch, PRBS13Q, 750 mVpp, 10 mA, on the model | at least 0.95 | 0.936 | 0.931 (ff_hot) | open |
+| Model bandwidth against the transistors | at most 10% | 0.07% | 0.70% (ss_hot) | met (model) |
 | Power from all rails, photocurrent excluded | at most 450 mW | 311 mW | | met |
-| Smallest PAM4 eye at the EAM, 750 mVpp, 10 mA (typical row) | at least 150 mV | 209 mV | | met |
-| Smallest PAM4 eye at the EAM, every corner | at least 150 mV | 209 mV | 191 mV (ss_hot) | met |
-| Bias start-up, ramps in both orders and a zero-current start | 0.95 to 1.05 | 1.000 | 0.9998 (ss_hot) | met |
+| Smallest PAM4 eye at the EAM, 750 mVpp, 10 mA (typical row) | at least 150 mV | 220 mV | | met |
+| Smallest PAM4 eye at the EAM, every corner | at least 150 mV | 220 mV | 216 mV (ff_cold) | met |
+| Bias start-up, ramps in both orders and a zero-current start | 0.95 to 1.05 | 0.999 | 0.975 (ss_cold) | met |
 | Sequencer self-checking bench around the model, failures | 0 | 0 | | met |
 | Sequencer outputs unknown after reset (Icarus) | 0 | 0 | | met |
 | Sequencer in the stock flow: route violations, worst setup and hold slack | 0, at least 0 ns | 0, 14.23 ns, 0.136 ns | | met |
-| TEST at each strobe against its settled value (project row) | at most 1% | 0.004% | 0.007% (ff_hot) | met |
-| Eye with VDD_DIG at 0 V (project row) | at least 150 mV | 209 mV | 191 mV (ss_hot) | met |
-| Level steps at VDD_DIG 1.08 V and VCC_FE 2.625 V (project row) | at most 5% | 0.73% | 0.81% (ss_hot) | met |
-| Level steps with 50 ohm sources on the inputs (project row) | at most 5% | 0.74% | 0.86% (ss_hot) | met |
+| TEST at each strobe against its settled value (project row) | at most 1% | 0.010% | 0.021% (ss_cold) | met |
+| EAM levels with VDD_DIG at 0 V against the corner's VDD_DIG (project row) | at most 1% of a step | | 0.0001% (ss_hot) | met |
+| TEST with VDD_DIG at 0 V (project row) | at most 10 mV | | 0.063 mV (ff_hot) | met |
+| Level steps at VDD_DIG 1.08 V and VCC_FE 2.625 V (project row) | at most 5% | | 0.81% (ss_hot) | met |
+| Level steps with 50 ohm sources on the inputs (project row) | at most 5% | | 0.86% (ss_hot) | met |
 | Gain from the source EMF to the EAM at 1 GHz (project row) | at least -0.56 dB | 2.78 dB | 2.18 dB (ss_hot) | met |
-| PAM4 outer levels at the EAM, set by the bench (project row) | 0.73 to 0.77 Vpp | 0.761 Vpp | 0.746 Vpp (ss_hot) | met |
-| Ratio of level mismatch of the PAM4 run on the transistors (project row) | at least 0.96 | 0.846 | 0.840 (ff_hot) | open |
-| Base-collector voltage of the signal path at rest, VCC_OUT 3.135 V (project row) | at most 0 V | | -0.027 V (ss_cold) | met |
+| PAM4 outer levels at the EAM, set by the bench (project row) | 0.73 to 0.77 Vpp | 0.752 Vpp | 0.748 Vpp (ss_cold) | met |
+| Ratio of level mismatch of the PAM4 run on the transistors (project row) | at least 0.96 | 0.914 | 0.907 (ff_hot) | open |
+| Base-collector forward voltage of the output stage in the PAM4 run, 10 mA (project row) | at most 0.25 V | 0.155 V | 0.198 V (ss_cold) | met |
+| The same in a short PAM4 run at 0 mA (project row) | at most 0.30 V | 0.232 V | 0.254 V (ff_cold) | met |
+| Base-collector voltage of the signal path at rest, VCC_OUT 3.135 V (project row) | at most 0 V | | -0.028 V (ss_cold) | met |
 | VCE of the tail and sink HBTs at rest, VCC_OUT 3.135 V (project row) | at least 0.35 V | | 0.374 V (ff_cold) | met |
-| Peak VCE of every HBT of the channel, held and overdriven (project row) | at most 1.6 V | 1.665 V | 1.733 V (ff_cold) | open: VGA pair |
+| Peak VCE of every HBT of the channel, held and overdriven (project row) | at most 1.6 V | 1.743 V | 1.803 V (ff_cold) | open: VGA pair |
 | Collector current of one emitter stripe, held input (project row) | at most 3 mA | 2.64 mA | 2.97 mA (ff_hot) | met |
+| Model's ratio of level mismatch less the transistors', short PAM4 pattern (project row) | -0.02 to +0.02 | +0.018 | -0.007 (ss_cold) to +0.018 (tt) | met (model) |
+| Model's smallest PRBS13Q eye (project row) | at least 150 mV | 185 mV | 173 mV (ff_hot) | met (model) |
 
-At tt the response sags to -2.74 dB near 30 GHz and recovers before it falls, so its -3 dB point is 42.3 GHz
-(the datasheet shows the curve). The drawn core alone (`signoff/bvd_core.toml`, same run): DRC clean, LVS matched,
-area 5282 µm², and a peak VCE of 1.598 V (ss_cold, at most 1.6 V) on the extracted core with the output network as
-schematic. The four planted faults are each caught: the layout fault by LVS, the start-up fault by the startup
-row, the narrow tail resistor by the model's rlm_model row, and the early strobe by the seq_bench row.
+The output stack was re-planned in this work (see the BVD core note). The landed channel's short top PAM4 step came from 2 pF on the main emitters' centre tap, which also carried VCC_FE ripple into the output at 1 GHz. That capacitor is now 0.3 pF to ground, OUTN's back-termination is 15 ohm, and three measures keep VCC_FE off the output: a zero on the VGA's bleed law, 100 pF on the node above the VGA's loads, and a filter on the tail mirror's gate. The ratio of level mismatch rose from 0.840 to 0.907 at its worst corner but is still short of 0.95 on the model and 0.96 on the transistors, and the model now follows the transistors' PAM4 compression (within 0.018 at every corner), so rlm_model is open. At 0 mA the ratio is 0.912 to 0.953 (`rlm_dark` of the pam4 bench).
 
-At the typical corner the gain from the source EMF to the EAM is 3.6 dB at 1 MHz, and the PAM4 bench sets
-280 mVppd at the source for 761 mVpp at the EAM. The crossed corners (`make crossed`, outside CI) and what failed
-there are listed in the design review findings, section Crossed corners, run on the same netlist.
+At tt the response sags to -2.6 dB near 30 GHz and recovers before it falls, so its -3 dB point is 42.9 GHz (the datasheet shows the curve). The drawn core alone (`signoff/bvd_core.toml`, same run): DRC clean, LVS matched, area 5282 µm², and a peak VCE of 1.579 V (ss_cold, at most 1.6 V) on the extracted core with the output network as schematic. The core itself is unchanged in this work. The four planted faults are each caught: the layout fault by LVS, the start-up fault by the startup row, the narrow tail resistor by the rlm_agreement row (-0.033 at ss_cold and -0.028 at ss_hot), and the early strobe by the seq_bench row.
+
+At the typical corner the gain from the source EMF to the EAM is 3.6 dB at 1 MHz. The crossed corners (`make crossed`, outside CI) were run on commit 13de9c3, and what failed there is listed in the design review findings, section Crossed corners.
 
 ![PAM4 eye at the typical corner](doc/plots/pam4_eye_tt.png)
 
-The eye plot and the datasheet's curves were made by `make datasheet-plots` from the run folders of the same run.
+The eye plot and the datasheet's curves were made by `make datasheet-plots` from the run folders of the same CI run.
 
 ## Set-up and use
 
@@ -95,40 +89,33 @@ The Verilog-A model (`model/eam_driver.va`) has no fixed parameters. The `model`
 
 `.ci/run` is what CI runs. It installs the packages, builds the sequencer, the layout, the stimulus and the HBT list, runs `signoff run` on both configurations side by side, and runs the tests. It must finish within 25 minutes wall and 160 CPU-minutes on 8 cores (150 are aimed for), so that a 2-core machine finishes within CI's 120 minutes. Its last lines give its wall time and its CPU time, and before them the time of each bench summed over its runs, beside the bench's budget. The time of a run is taken from its folder under `build/signoff/`, from the command line that signoff writes first to the last file that the run writes. Every run holds one thread, so on a machine with a free core this is the run's CPU time. The budgets gate nothing, and the rest of the CI is its CPU time less the runs'.
 
-| Bench | Runs in CI | Measured (min) | Budget (CPU-min) |
+| Bench | Runs in CI | CPU-min in the CI run | Budget (CPU-min) |
 |---|---|---|---|
-| levels | 210 | 34.9 and 38.3 | 33 |
-| vce | 15 | 20.2 | 18 |
-| psrr | 5 | 15.7 | 14 |
-| testmode | 5 | 14.5 | 13 |
-| pam4 | 5 | 12.4 | 11 |
-| model | 5 | 8.6 | 17.5 |
-| model (faults) | 5 | 8.6, estimated | 7.5 |
-| startup | 5 | 8.5 | 7.5 |
-| startup (faults) | 5 | 8.5, estimated | 7.5 |
-| core_vce | 10 | 5.3 | 5 |
-| seq_flow | 1 | 2.9 | 2.5 |
-| no_logic_supply | 5 | 2.5 | 2.5 |
-| swing | 5 | 2.0 | 2 |
-| seq_bench | 1 | 1.8 | 1.5 |
-| seq_bench (faults) | 1 | 1.8, estimated | 1.5 |
-| ac | 5 | 1.2 | 1 |
-| headroom | 10 | 0.8 | 0.5 |
-| power | 1 | 0.5 | 0.5 |
+| levels | 210 | 27.7 | 28 |
+| vce | 15 | 24.9 | 26 |
+| pam4 | 5 | 13.2 | 14.5 |
+| psrr | 5 | 11.8 | 12.5 |
+| model | 5 | 9.6 | 11 |
+| model (faults) | 5 | 9.0 | 10 |
+| startup | 5 | 7.6 | 8 |
+| startup (faults) | 5 | 6.5 | 7.5 |
+| testmode | 5 | 6.9 | 8 |
+| core_vce | 10 | 6.6 | 7 |
+| swing | 5 | 3.2 | 3.5 |
+| seq_flow | 1 | 1.9 | 2 |
+| no_logic_supply | 5 | 1.8 | 2 |
+| ac | 5 | 1.8 | 2 |
+| seq_bench | 1 | 1.1 | 1.5 |
+| seq_bench (faults) | 1 | 1.0 | 1.5 |
+| headroom | 10 | 0.5 | 0.5 |
+| power | 1 | 0.3 | 0.5 |
 | seq_reset | 1 | 0.0 | 0.5 |
-| rest of the CI | | about 3, estimated | 3 |
-| total | | 157 | 149.5 |
+| rest of the CI | | -5.9 | 3 |
+| total | 300 | 129.8 | 149.5 |
 
-The levels bench was run twice at every condition of its rows (the second time with its final truncation error, under a heavier load), no_logic_supply once, and every other bench at tt, with its figure multiplied by the runs of its rows in CI. A fault reruns the row that it must fail at every corner, so its runs were taken as equal to that row's and were not run. The rest of the CI (building, extraction, DRC and LVS of the core, the faults' copies and the tests) was estimated from `make layout` (0.3 CPU-minutes), `make test` (0.2) and the extraction logs. The runs were measured with the commands below on commit d0c1b9d, the levels bench on 6875b16 and 00c9501, on a machine shared with other jobs (load 7 to 12 on its 8 cores, and 17% steal time in a sample of `/proc/stat`). There the CPU time of the `signoff sim` of all benches at tt was 0.9 of its runs' summed time, so each budget is 0.9 of the measured time (of the mean of the two for levels), rounded. The model's budget adds 10 CPU-minutes for the transistor PAM4 run that the model bench is gaining (about 2 CPU-minutes a corner). Its fault reruns the whole model bench at five corners and would add as much again, which the budget leaves out: it would take the total to about 160.
+The figures are the CI run of commit 13de9c3 (1217 s wall, 129.8 CPU-minutes on 8 cores), as `.ci/run` printed them. A run's time is its wall time from its folder, so where runs shared cores their sum exceeds the CPU time that `.ci/run` reads from `/proc`, and the rest of the CI comes out negative. The budgets were set from that run with some room on each bench, and they add up to the 150 CPU-minutes aimed for. On the machine of that run the wall time was 20 minutes, and 129.8 CPU-minutes on 2 cores would take about 65 minutes, within CI's 120.
 
-    signoff sim signoff/eam_driver.toml ac psrr swing vce headroom testmode pam4 power startup model seq_reset seq_flow seq_bench --corner tt -j 3 --out build/bench_tt
-    signoff sim signoff/eam_driver.toml levels -j 3 --out build/levels_full
-    signoff sim signoff/eam_driver.toml levels -j 3 --out build/levels_full2
-    signoff sim signoff/eam_driver.toml no_logic_supply -j 3 --out build/nologic_2
-    signoff sim signoff/bvd_core.toml core_vce --corner tt --out build/core_tt
-    python3 -m measure.run_times build/bench_tt build/levels_full2 build/nologic_2 build/core_tt
-
-On the same machine a levels run now takes 6 to 11 s, where the DC sweep that it replaces took 14 to 31 s (20 runs of each at tt and ss_cold, three at a time). Design failures, section Levels bench restarted gmin stepping at each code, compares their figures.
+The levels bench solves one operating point and steps through the codes in one transient from it, 6 to 11 s a run where the DC sweep that it replaced took 14 to 31 s (20 runs of each at tt and ss_cold, three at a time). Design failures, section Levels bench restarted gmin stepping at each code, compares their figures. The row with VDD_DIG at 0 V is judged on a short bench of held PAM4 levels (no_logic_supply) instead of a second full PAM4 run.
 
 ## Layout of the repository
 
