@@ -83,8 +83,8 @@ print pulse_swing_vpp input_vppd
 set input_vppd = "$&input_vppd"
 
 * run the PAM4, then a short run without photocurrent
-* At 0 mA the OUTP collector sits 0.3 V lower, and its cascode takes the forward bias that the plan allows. The
-* short run's 70 symbols cover every level and the delay search.
+* At 0 mA the OUTP collector sits 0.3 V lower, and its cascode is forward biased at the peak. The short run's
+* 70 symbols cover every level and the delay search.
 alterparam pam4_share = 1
 alterparam vppd = $input_vppd
 set bases = ( von vop casbp casbn von vop auxcb auxcb )

@@ -76,8 +76,8 @@ so a current fed into COLP could not help and would raise the cut-off cascode's 
 current. With no photocurrent and VCC_OUT at 3.135 V at ss_cold, COLP falls from 2.46 V at rest to about 2.0 V at
 the peak, where V_E near 0.53 V and two junctions held at 0 V need about 2.4 V. The cheaper measures have no room
 there: the emitter level is set by the tail's 0.35 V floor at ss_cold, more emitter area costs bandwidth that the
-extracted core does not have, and the excursion is the swing itself. About 0.35 V of combined forward bias is left,
-and the plan gives it to the OUTP cascode.
+extracted core does not have, and the excursion is the swing itself. About 0.4 V of combined forward bias is left,
+shared by the OUTP main device and its cascode (0.20 and 0.21 V at ss_cold in the table below).
 
 OUTN drives nothing but its pad, so its back-termination is 15 ohm. Its currents equal OUTP's, which keeps the
 pair's transfer symmetric, and its collector rests 0.35 V higher, so that the OUTN cascode stays reverse biased at
@@ -105,7 +105,7 @@ nodes traced it to the 2 pF that EMID then had to VCC_FE: at each transition int
 common mode rises by about 35 mV, because the emitters follow the higher base, and the capacitor draws that charge
 out of both collectors at once. Halving OUTN's back-termination, which took the OUTN cascode from +0.27 V to
 -0.21 V at its peak, left the ratio at 0.842. Without the capacitor the ratio is 0.941 at tt and the steps are
-symmetric, and the 0.3 pF that the release needs costs 0.023 of it (0.918 at tt).
+symmetric, and the 0.3 pF that the release needs costs 0.023 of it (0.918 at tt in the same copy).
 
 What is left is a dynamic compression. The static transfer at the four PAM4 input levels gives 0.984 at tt, and a
 quarter-amplitude PRBS7 run gives 0.986, the floor that linear ISI leaves in the level means. At full swing the
