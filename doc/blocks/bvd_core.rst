@@ -122,7 +122,7 @@ Stack at the peak, by corner
 The largest base-collector voltage (V) of each device group during a PRBS7 PAM4 run at 750 mVpp, the lowest OUTP
 collector node (V) and the ratio of level mismatch at the EAM, with VCC_OUT at both ends of its range at every
 corner. The runs are ``signoff sim`` of a copy of the pam4 deck that saves the core's nodes and stops after about
-86 symbols, extracted core, on the netlist of this note. The OUTN cascode stays reverse biased everywhere, the OUTP
+86 symbols, extracted core, on the netlist of commit 13de9c3. The OUTN cascode stays reverse biased everywhere, the OUTP
 cascode takes the forward bias with no photocurrent, and the main devices take theirs with VCC_OUT at 3.135 V.
 
 ======= ======= ===== ====== ====== ========= ========= ========= ============= ======== =====
