@@ -326,8 +326,9 @@ from a settled hold of the other polarity, and raising the keep-alive to 0.8 mA 
 the vce bench's bound on the drawn core's stripe current to about 3.02 mA at ff_hot. The two cut-off devices then
 share 3.20 V between them with no margin. A MIM from EMID to ground slows the common dip instead: 0.5 pF gave
 1.584 V and a ratio of level mismatch of 0.907 at tt, 0.3 pF gave 1.592 V and 0.918. The channel keeps 0.3 pF.
-Returned to ground rather than to VCC_FE, it costs no supply rejection, because the 100 pF on the node above the VGA
-loads holds the emitters' common mode where the MIM conducts.
+Returned to ground rather than to VCC_FE, it costs about 3 dB of rejection at 1 GHz (36.6 to 38.5 dB remain in the
+CI run named in the README), because the 100 pF on the node above the VGA loads holds the emitters' common mode
+where the MIM conducts.
 
 Auxiliary loads at 36 ohm
 -------------------------

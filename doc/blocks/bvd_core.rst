@@ -159,11 +159,11 @@ VCC_OUT. The budget of each path, as rejection at the EAM:
 =================================================== ====== ======= ======= ============================================
 Path                                                DC     20 MHz  1 GHz   Held by
 =================================================== ====== ======= ======= ============================================
-VGA common mode into the main and auxiliary         40 dB  37 dB   40 dB   the bleed law with its zero, 100 pF on TOP
+VGA common mode into the main and auxiliary         40 dB  37 dB   42 dB   the bleed law with its zero, 100 pF on TOP
 emitters, then the tails' self-heating, Early
 effect and collector capacitance
-Tail reference (IB_TAIL, copied about 230 times)    45 dB  60 dB   --      200 kohm and 10 pF on the mirror gate
-EMID capacitor                                      --     --      50 dB   returned to ground, TOP holds V_E
+Tail reference (IB_TAIL, copied about 230 times)    45 dB  50 dB   --      237 kohm and 1 pF on the mirror gate
+EMID capacitor (0.3 pF)                             --     --      42 dB   returned to ground, TOP holds V_E
 Beta helper, keep-alive and AUXCB mirrors           50 dB  50 dB   50 dB   cascoded bias outputs
 Whole channel                                       34 dB  34 dB   36 dB
 =================================================== ====== ======= ======= ============================================
@@ -248,7 +248,8 @@ the degeneration before its own device conducts, while its middle node is still 
 dip together, and without a capacitor on EMID the release peaks at 1.615 V (ss_hot, 10 mA). The 0.3 pF from EMID
 to ground slows the dip. It is kept small, because every common-mode charge that it takes at a PAM4 transition
 comes out of both collectors at once (see The stack at the PAM4 peak). It returns to ground, since the 100 pF on
-the VGA's TOP node holds the emitters' common mode against VCC_FE ripple where the capacitor conducts.
+the VGA's TOP node holds the emitters' common mode against VCC_FE ripple where the capacitor conducts, and it costs
+about 3 dB of the rejection at 1 GHz.
 
 What was simulated
 ------------------
