@@ -17,7 +17,7 @@ sequencer (SystemVerilog, VDD_DIG) --> test_block translators
 
 ## Results
 
-The figures below come from the CI run of commit 13de9c3 (`.ci/run` in a fresh clone with an empty HOME and only PATH set, 2026-12-20, 1217 s wall and 129.8 CPU-minutes on 8 cores), copied from its specification table and its per-corner values (`build/signoff/eam_driver/spec/table.md` and `values.csv`). The output-stage core is the extracted layout in every channel bench, and every other block is schematic (the sign-off report labels these figures "on the schematic", because six blocks are). The model rows are from the Verilog-A model, fitted in the same run to those transistors at each corner. The verdict of that run was SIGNOFF OPEN for the channel, with 30 of 33 rows met: the three unmet rows stand in `signoff/pending`, and nothing is signed off yet. The drawn core's own configuration (`signoff/bvd_core.toml`) gave SIGNOFF PASS. The datasheet carries the same figures.
+The figures below come from the CI run of commit 13de9c3 (`.ci/run` in a fresh clone with an empty HOME and only PATH set, 2026-12-20, 1217 s wall and 129.8 CPU-minutes on 8 cores), copied from its specification table and its per-corner values (`build/signoff/eam_driver/spec/table.md` and `values.csv`). The output-stage core is the extracted layout in every channel bench, and every other block is schematic (the sign-off report labels these figures "on the schematic", because six blocks are). The model rows are from the Verilog-A model, fitted in the same run to those transistors at each corner. The verdict of that run was SIGNOFF OPEN for the channel, with 30 of 33 rows met: the three unmet rows stand in `signoff/pending`, and nothing is signed off yet. The drawn core's own configuration (`signoff/bvd_core.toml`) gave SIGNOFF PASS. The datasheet carries the same figures. The CI run was repeated on commit 7388992, whose changes after 13de9c3 are comments, row texts and documents, and gave the same values to the last digit in 1275 s wall and 139.8 CPU-minutes.
 
 | Row | Limit | Typical | Worst (corner) | Status |
 |---|---|---|---|---|
