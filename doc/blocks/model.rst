@@ -54,8 +54,8 @@ The signal runs through these stages in order.
 Each edge term is a square or a cube of the output less its own lagged copy, so it is zero for a held level and for
 a small signal about rest. The DC transfer, the test path and the small-signal response are therefore set by the
 other stages alone, and the edge terms act only while a large step settles. They carry what the transistors do at
-28 GBd and the 1 GHz sine does not show: at tt a step into the top level arrives short and a step into the bottom
-level overshoots, while the held levels agree with the limiter within 3 mV.
+28 GBd and the 1 GHz sine does not show: on the landed output stack at tt a step into the top level arrived short
+and a step into the bottom level overshot, while the held levels agreed with the limiter within 3 mV.
 
 The model's pins are INP, INN, OUTP, TEST, VGAIN, TEN, D0, D1, VCC_FE and GND, in that order. VCC_OUT, EAM_BIAS,
 VPEAK and VSHIFT are not pins, because their effects are fitted at the corner's supplies and at VPEAK = VSHIFT =
@@ -232,7 +232,9 @@ on a figure that the transistors did not reach (see Design failures, Model level
 1 GHz).
 
 The smallest PRBS13Q eye of the model is judged by the project row eye_model (at least 150 mV, 172.6 mV at ff_hot
-to 202.4 mV at ss_cold). It is smaller than the transistors' eye on the pam4 bench's PRBS7, because PRBS13Q holds
+to 202.4 mV at ss_cold). On the short pattern the model's smallest eye is within 1 mV of the transistors' at
+ss_cold and ss_hot, 2 mV above at ff_hot, 7 mV at ff_cold and 10 mV (4.7%) at tt (``model_short_eye_mv`` against
+``transistor_eye_mv`` in the same CI run), so the row stands on a model that is slightly optimistic at tt. It is smaller than the transistors' eye on the pam4 bench's PRBS7, because PRBS13Q holds
 longer runs and rarer neighbours. The planted circuit fault ``tests/faults/narrow_tail_resistor.patch`` draws one
 of the four BVD tail emitter resistors at a tenth of its width. On the landed stack it took the model's eye to
 136 mV at ff_hot, but on the re-planned stack only to 153 to 157 mV at the fast corners, so eye_model no longer
