@@ -1,8 +1,8 @@
 * Peak VCE of the output core, its inputs overdriven through the VGA's output impedance
 * The core alone (extracted when signoff runs it), with the output network, the bias block and the
 * EAM load as schematic. Each base is driven from a source through the VGA's load (50 ohm rppd and
-* the 400 pH peaking inductor): the VGA's common mode +- 0.30 V, held, swapped with 12 ps edges at
-* 1 ns, held again; and the held level swept across the whole range.
+* the 400 pH peaking inductor): the VGA's common mode +- 0.30 V, held, then bursts out of the hold and
+* back with 12 ps edges; and the held level swept across the whole range.
 .include ../spice/lumped_inductor.spice
 .include ../spice/bvd_core.spice
 .include ../spice/output_network.spice
@@ -30,7 +30,10 @@ xnet colp coln midp midn casbp casbn auxmidp auxmidn auxcb ep en emid auxep auxe
 bcm cm 0 v = 1.42 + 0.33e-3 * temper + 0.7 * (v(vcc_out) - 3.135)
 
 * drive: sw at +1 holds VOP high, at -1 VON high; a DC sweep of sw crosses every held level
-vsw sw 0 dc 1 pwl(0 1 1n 1 1.012n -1)
+* A burst leaves the hold at 100 ps and returns after its length. The DC value is the hold, so each
+* transient starts from the held operating point.
+.param polarity=1 burst=1n
+vsw sw 0 dc {polarity} pwl(0 {polarity} 100p {polarity} 112p {-polarity} {100p+burst} {-polarity} {112p+burst} {polarity})
 bdp srcp 0 v = v(cm) + {dv} * v(sw)
 bdn srcn 0 v = v(cm) - {dv} * v(sw)
 
@@ -80,16 +83,33 @@ foreach node vop von en ep emid midn midp coln colp casbn casbp auxen auxep auxm
   echo "vop_high_v_$node = $&vop_high"
 end
 
-* held, swapped, held again
-tran 0.5p 3n 0 1p
-let n = 1
-while n <= 10
-  let vce = vecmax(v($coll[$&n]) - v($emit[$&n]))
-  echo "peak_vce_$dev[$&n]_v = $&vce"
-  if vce > vce_peak_v
-    let vce_peak_v = vce
+* bursts of 2, 4 and 10 UI at 28 GBd and 1 ns out of each hold, each run 0.4 ns past its return
+set peak = "$&vce_peak_v"
+foreach polarity 1 -1
+  if $polarity > 0
+    set hold = VOP
+  else
+    set hold = VON
   end
-  let n = n + 1
+  foreach burst 71.43e-12 142.86e-12 357.14e-12 1e-9
+    alterparam polarity = $polarity
+    alterparam burst = $burst
+    let stop = $burst + 512e-12
+    reset
+    tran 0.5p $&stop 0 0.5p
+    let ps = $burst*1e12
+    let vce_peak_v = $peak
+    let n = 1
+    while n <= 10
+      let vce = vecmax(v($coll[$&n]) - v($emit[$&n]))
+      echo "burst of $&ps ps from $hold held high: $dev[$&n] peaks at $&vce V"
+      if vce > vce_peak_v
+        let vce_peak_v = vce
+      end
+      let n = n + 1
+    end
+    set peak = "$&vce_peak_v"
+  end
 end
 print vce_peak_v
 .endc

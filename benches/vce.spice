@@ -8,17 +8,23 @@
 .param vppd=1.2
 vgn vgain 0 {vdd}
 
-* input: a held level, then a 1.2 Vppd square, then 1.2 Vppd PAM4
-* In a DC analysis time is 0, where the square sits at -1, so hold from 0 to 2 sweeps -1 to +1.
-* A second, short run starts the square at +1, so that each side is released from a settled hold.
+* A gmin of 100 pS: with the default 1 pS the square-and-PAM4 run stopped with timestep too small on the
+* bias start-up device at the pattern's last edge (ff_cold, 0 mA).
+.options gmin=1e-10
+
+* input: a held level, a 1.2 Vppd square, short bursts and 1.2 Vppd PAM4
+* In a DC analysis time is 0, where the square and the burst sit at -release, so hold from 0 to 2
+* sweeps -1 to +1 with release at 1. Every transient starts from the operating point of its hold,
+* with each device at its held temperature.
 * The gates switch from square to PAM4 at 4 ns. A B-source that tests time misreads it in a DC
 * sweep, so the switch is made by sources whose DC values pick the square.
 vhold hold 0 dc 0
-.param release=1
+.param release=1 burst=71.43p mode=0
 vsquare square 0 pulse({-release} {release} 0.2n 20p 20p 0.98n 2n)
 vsquare_gate square_gate 0 pulse(1 0 4n 20p 20p 1 2)
 vpam_gate pam_gate 0 pulse(0 1 4n 20p 20p 1 2)
-bdrive drive 0 v = v(hold) + v(square)*v(square_gate) + v(pam)*v(pam_gate)
+vburst burst 0 pwl(0 {-release} 0.1n {-release} 0.12n {release} {0.1n+burst} {release} {0.12n+burst} {-release})
+bdrive drive 0 v = v(hold) + (1 - {mode})*(v(square)*v(square_gate) + v(pam)*v(pam_gate)) + {mode}*v(burst)
 
 .control
 set current = ".qnpn13g2[ic]"
@@ -97,45 +103,59 @@ let held_vce_v = vce_peak_v
 print held_vce_v
 print ic_stripe_ma
 
-* square, then PAM4, then the release of the other side
-set peak = "$&vce_peak_v"
-set channel = "$&vce_channel_v"
+* square and PAM4 out of the hold at -1, the square's first excursion out of the hold at +1, and
+* bursts of 2, 4 and 10 UI at 28 GBd out of each hold, each run at least 0.4 ns past its last edge
 * Steps of 1 ps at most: with 2 ps the run at ss_cold without photocurrent stopped with timestep too small
 * on the bias start-up device at a square edge.
+set peak = "$&vce_peak_v"
+set channel = "$&vce_channel_v"
+set worst_run = "held levels"
 foreach release 1 -1
-  alterparam release = $release
-  reset
-  if $release = 1
-    tran 1p 7n 0 1p
-  else
-    tran 1p 1.2n 0 1p
-  end
-  let vce_peak_v = $peak
-  let vce_channel_v = $channel
-  let n = 1
-  while n < count
-    set name = $hbt[$&n]
-    let k = n + 2
-    let stage = $hbt[$&k]
-    let k = n + 3
-    set c = $hbt[$&k]
-    let k = n + 5
-    set e = $hbt[$&k]
-    let vce = vecmax(v($c) - v($e))
-    if vce > vce_channel_v
-      let vce_channel_v = vce
-      set worst_channel = $name
+  foreach burst 0 71.43e-12 142.86e-12 357.14e-12
+    alterparam release = $release
+    if $burst = 0
+      alterparam mode = 0
+      if $release = 1
+        let stop = 5.6e-9
+      else
+        let stop = 1.62e-9
+      end
+    else
+      alterparam mode = 1
+      alterparam burst = $burst
+      let stop = $burst + 520e-12
     end
-    if stage > 0 & vce > vce_peak_v
-      let vce_peak_v = vce
-      set worst_stage = $name
+    reset
+    tran 1p $&stop 0 1p
+    let vce_peak_v = $peak
+    let vce_channel_v = $channel
+    let n = 1
+    while n < count
+      set name = $hbt[$&n]
+      let k = n + 2
+      let stage = $hbt[$&k]
+      let k = n + 3
+      set c = $hbt[$&k]
+      let k = n + 5
+      set e = $hbt[$&k]
+      let vce = vecmax(v($c) - v($e))
+      if vce > vce_channel_v
+        let vce_channel_v = vce
+        set worst_channel = $name
+      end
+      if stage > 0 & vce > vce_peak_v
+        let vce_peak_v = vce
+        set worst_stage = $name
+        set worst_run = "release $release, burst $burst s (0 for the square)"
+      end
+      let n = n + 7
     end
-    let n = n + 7
+    set peak = "$&vce_peak_v"
+    set channel = "$&vce_channel_v"
   end
-  set peak = "$&vce_peak_v"
-  set channel = "$&vce_channel_v"
 end
 echo overall: output stage $worst_stage, channel $worst_channel
+echo output stage peak in the run with $worst_run
 print vce_peak_v vce_channel_v
 .endc
 .end

@@ -19,8 +19,13 @@ xran VA CASBN GND rppd w=20u l=3.35u b=0 ; same as xrap
 xcap VA CASBP cap_cmim w=12u l=12u ; 216 fF, set on the release transient of a held overdrive
 xcan VA CASBN cap_cmim w=12u l=12u ; same as xcap
 
+* offset OUTN's cascode base
+* A cut-off OUTN cascode has about 0.1 V more room than OUTP's, whose collector rises with the
+* photocurrent, so the OUTN cascode base sits lower and its main device gets that room.
+xrcn CASBN GND GND rppd w=2u l=33u b=0 ; 4.3 kohm, about 0.6 mA, 30 mV more across R_A than on OUTP
+
 * drop VCC_OUT to VA
-xrva VCC_OUT VA GND rppd w=40u l=4.04u b=0 ; 28 ohm, 0.40 V with the 14 mA auxiliary current
+xrva VCC_OUT VA GND rppd w=40u l=3.96u b=0 ; 27.5 ohm, 0.41 V with the 14 mA auxiliary current and the OUTN offset
 xcva VA GND cap_cmim w=50u l=50u ; 3.75 pF
 
 * bias the auxiliary cascodes
