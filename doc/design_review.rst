@@ -416,6 +416,11 @@ was built. Rows S4 and S5 come from the plan's own check runs, which found the s
      - Degrades a margin
      - The budget names the band. The law's zero and TOP's capacitor were kept as they are.
      - psrr row, met.
+   * - S10
+     - 2 UI burst from a settled hold: Q5 1.614 V (ff_hot). Review of the fix: vce stalled (ff_cold, 0 mA).
+     - Blocks vce
+     - CASBN 30 mV, VA 12 mV lower; gmin 100 pS.
+     - vce row, 1.595 V worst.
 
 The reviewer found sound: the bandwidth (19.7 GHz at ss_hot extracted), the stripe current, the sinks' headroom,
 start-up from supply ramps, the rejection with VCC_OUT at 3.135 V at ff_hot (33.8 dB), and the agreement of the
@@ -428,8 +433,8 @@ Crossed corners
 ---------------
 
 Each block's shortest bench was run once at the crossings that the specification's ranges allow, with
-``make crossed`` (``sweeps/crossed.toml``, outside CI), on the re-planned output stack (commit 13de9c3), in 4
-minutes on 8 cores. The locked corners are unchanged.
+``make crossed`` (``sweeps/crossed.toml``, outside CI), on the output stack with OUTN's lowered cascode base (commit
+527ee2e), in 4 minutes on 8 cores. The locked corners are unchanged.
 
 .. list-table::
    :header-rows: 1
@@ -446,68 +451,66 @@ minutes on 8 cores. The locked corners are unchanged.
      - -0.034, 0.371
      - 20.5
      - 2.99
-     - 1.590, 1.741
+     - 1.598, 1.731
      - 0.74
      - no convergence
    * - ss, 85 C, high supplies
-     - -0.058, 0.363
+     - -0.048, 0.363
      - 20.2
      - 2.64
-     - 1.561, 1.661
+     - 1.557, 1.652
      - 0.81
      - 0.9964
    * - ff, 85 C, low supplies
-     - -0.037, 0.456
+     - -0.025, 0.456
      - 44.7
      - 2.28
-     - **1.621**, 1.715
+     - **1.620**, 1.700
      - 0.78
      - 1.0000
    * - ff, 0 C, low supplies
      - -0.016, 0.398
      - 44.7
      - 2.46
-     - **1.609**, 1.757
+     - 1.591, 1.739
      - 0.72
      - 1.0000
    * - ss, 0 C, bcs passives
      - -0.009, 0.364
      - 42.4
      - -0.21
-     - **1.622**, 1.695
+     - **1.623**, 1.687
      - 0.76
      - 1.0000
    * - ss, 85 C, bcs passives
      - -0.023, 0.355
      - 42.4
      - -0.46
-     - **1.646**, 1.646
+     - **1.635**, 1.635
      - 0.83
      - 1.0000
    * - ff, 0 C, wcs passives
-     - -0.051, 0.378
+     - -0.036, 0.378
      - 43.7
-     - 5.45
-     - 1.574, 1.795
+     - 5.46
+     - 1.586, 1.788
      - 0.71
-     - 0.9803
+     - 0.9806
    * - ff, 85 C, wcs passives
-     - -0.057, 0.419
+     - -0.031, 0.419
      - 43.5
-     - 5.16
-     - no convergence
+     - 5.17
+     - 1.547, 1.733
      - 0.77
-     - 0.9965
+     - no convergence
 
 The headroom runs use VCC_OUT 3.135 V and the vce runs VCC_OUT 3.465 V with 10 mA, as the rows do. The levels runs
-leave mismatch out. Three cases fail, and each stands in ``signoff/pending``:
+leave mismatch out. Two cases fail, and each stands in ``signoff/pending``:
 
-* The output stage reaches 1.609 to 1.646 V at four crossings (``crossed_vce``), against 1.601 and 1.632 V at two
-  on the landed stack. The held states stay at or below 1.604 V, so most of each figure is the release, which the
-  landed 2 pF on EMID slowed more than the 0.3 pF does. The crossings were not analysed further.
-* The vce bench stops with "timestep too small" on the bias start-up device at 4.7 ns with fast HBTs and wcs
-  passives at 85 C, in steps of 1 ps (``crossed_vce``).
-* The start-up bench stops with "timestep too small" in a supply ramp with slow HBTs and high supplies at 0 C
-  (``crossed_startup``). At the locked corners it converges.
+* The output stage reaches 1.620 to 1.635 V at three crossings (``crossed_vce``): fast HBTs with low supplies at
+  85 C, and slow HBTs with bcs passives at both temperatures. The held states stay at or below 1.596 V, so most of
+  each figure is the release. The crossings were not analysed further.
+* The start-up bench stops with "timestep too small" in a supply ramp with slow HBTs and high supplies at 0 C, and
+  with fast HBTs and wcs passives at 85 C (``crossed_startup``).
 
 The vce_channel figures exceed 1.6 V at every crossing, as at the locked corners (VGA pair, open).

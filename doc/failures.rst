@@ -387,3 +387,32 @@ faulty side adds: its ratio of level mismatch on the short pattern leaves the tr
 -0.046 at ss_cold, against -0.009 to +0.018 for the clean design. The fault now fails rlm_agreement. The edge fit
 weighs the level means ten times instead of three, which brought the clean design's agreement at tt from +0.019 to
 +0.018 (model bench at tt and ff_hot on a patched copy and on the clean netlist).
+
+Return from a short overdriven burst
+------------------------------------
+
+From a settled hold of the 1.2 Vppd overdrive, a burst of 2 UI at 28 GBd to the other level and back took the OUTN
+main device to 1.614 V at ff_hot with 10 mA and VCC_OUT at 3.465 V, and the other polarity took the OUTP main device
+to 1.606 V. The vce bench had not driven this case: its run from the hold at +1 stopped where the square returns,
+and no burst was shorter than 1 ns. The device that was cut off during the burst keeps its middle node at the held
+level while both emitters dip at the return crossing, and after a short burst the on-side base is still in the
+undershoot of the VGA output's ringing. A cut-off OUTN collector stays at VCC_OUT, so the OUTN cascode had 0.11 V
+or more to spare. A 4.3 kohm from CASBN to ground now sets OUTN's cascode base 30 mV below OUTP's, and VA is 12 mV
+lower. In copies of the output network driven with the new bench's bursts (10 mA), VA 11 mV lower alone left the
+OUTN main device at 1.602 V (ff_hot) and the OUTP cascode at 1.597 V (ss_cold), C_A of 300 fF put the OUTP cascode
+at 1.612 V, the built change with C_A of 150 fF on OUTP at 1.602 V, and a 6.8 kohm offset with R_VA at 28 ohm at
+1.597 V. The built change peaks at
+1.595 V on the OUTP cascode at ss_cold and 1.594 V on the OUTP main device at ff_hot. The vce bench now drives bursts
+of 2, 4 and 10 UI from both holds and returns the square from the hold at +1, and core_vce drives the same bursts and
+a 1 ns one.
+
+Square-and-PAM4 run stopped at the pattern's last edge
+------------------------------------------------------
+
+With the OUTN offset in place, the vce bench's run from the hold at -1 stopped with timestep too small on the bias
+start-up device at 5.11 ns, the end of the PAM4 pattern's last edge, at ff_cold without photocurrent, in steps of
+1 ps. Options set by ``option`` in the control section after the circuit was loaded had no effect, so each was
+tried as an ``.options`` line of a copy of the deck. The run completed in steps of 0.5 ps (1.5625 V), with the
+trapezoidal method (1.5628 V), with a Gear order of 1 (1.5623 V) and with a gmin of 100 pS (1.5619 V), and stopped
+again with rshunt at 1 Tohm. The bench sets gmin to 100 pS, which costs no run time. A step of 0.5 ps for that run
+alone would add about a third to the bench.

@@ -44,8 +44,8 @@ DC plan
 
 The stack is set by three sums. With VCC_OUT at its minimum the signal-path junctions must stay reverse biased at
 rest, with VCC_OUT at its maximum the cut-off devices must stay under 1.6 V in held overdrive, and the tails must
-keep 0.35 V in both. VA is a fixed 0.40 V below VCC_OUT (28 ohm carrying the 14 mA auxiliary current), and the main
-bases follow the VGA output common mode, which the bleed of the VGA sets to
+keep 0.35 V in both. VA is a fixed 0.41 V below VCC_OUT (27.5 ohm carrying the 14 mA auxiliary current and the
+0.6 mA OUTN offset below), and the main bases follow the VGA output common mode, which the bleed of the VGA sets to
 
     V_CM = 1.42 V + 0.33 mV/K x T + 0.7 x (VCC_OUT - 3.135 V)
 
@@ -77,11 +77,13 @@ current. With no photocurrent and VCC_OUT at 3.135 V at ss_cold, COLP falls from
 the peak, where V_E near 0.53 V and two junctions held at 0 V need about 2.4 V. The cheaper measures have no room
 there: the emitter level is set by the tail's 0.35 V floor at ss_cold, more emitter area costs bandwidth that the
 extracted core does not have, and the excursion is the swing itself. About 0.4 V of combined forward bias is left,
-shared by the OUTP main device and its cascode (0.20 and 0.21 V at ss_cold in the table below).
+shared by the OUTP main device and its cascode (0.21 and 0.20 V at ss_cold in the table below).
 
 OUTN drives nothing but its pad, so its back-termination is 15 ohm. Its currents equal OUTP's, which keeps the
 pair's transfer symmetric, and its collector rests 0.35 V higher, so that the OUTN cascode stays reverse biased at
-its peak. In held overdrive a cut-off OUTN sits at VCC_OUT, below a cut-off OUTP with photocurrent.
+its peak. In held overdrive a cut-off OUTN sits at VCC_OUT, below a cut-off OUTP with photocurrent, so its cascode
+has room to spare. A 4.3 kohm from CASBN to ground therefore sets OUTN's cascode base, and with it a cut-off MIDN,
+30 mV below OUTP's, which gives that room to the OUTN main device (see Peak VCE and stripe current).
 
 The base-collector forward voltage that the plan allows at the PAM4 peak (largest of the main pair, the cascodes,
 the auxiliary pair and its cascodes, in the pam4 bench at the corner's own supplies):
@@ -89,12 +91,12 @@ the auxiliary pair and its cascodes, in the pam4 bench at the corner's own suppl
 ============================== ============ ==========================================
 Photocurrent                   Allowed      Largest (corner)
 ============================== ============ ==========================================
-10 mA (the PRBS7 run)          0.25 V       0.198 V (ss_cold), a main device
-0 mA (a short PRBS7 run)       0.30 V       0.254 V (ff_cold), the OUTP cascode
+10 mA (the PRBS7 run)          0.25 V       0.213 V (ss_cold), the OUTN main device
+0 mA (a short PRBS7 run)       0.30 V       0.245 V (ff_cold), the OUTP cascode
 ============================== ============ ==========================================
 
 The figures are from the pam4 bench in the CI run named in the README. The ratio of level mismatch at 0 mA is
-within 0.005 of the 10 mA figure at every corner (0.912 to 0.953 against 0.907 to 0.957), so the forward bias that
+within 0.006 of the 10 mA figure at every corner (0.913 to 0.954 against 0.907 to 0.957), so the forward bias that
 the cascode takes at 0 mA does not compress the bottom step measurably. The rows pam4_vbc and pam4_vbc_dark hold the allowed values.
 
 The ratio of level mismatch
@@ -121,33 +123,36 @@ Stack at the peak, by corner
 
 The largest base-collector voltage (V) of each device group during a PRBS7 PAM4 run at 750 mVpp, the lowest OUTP
 collector node (V) and the ratio of level mismatch at the EAM, with VCC_OUT at both ends of its range at every
-corner. The runs are ``signoff sim`` of a copy of the pam4 deck that saves the core's nodes and stops after about
-86 symbols, extracted core, on the netlist of commit 13de9c3. The OUTN cascode stays reverse biased everywhere, the OUTP
-cascode takes the forward bias with no photocurrent, and the main devices take theirs with VCC_OUT at 3.135 V.
+corner. The runs are ``signoff sim`` of a copy of the pam4 deck that prints each group's largest junction voltage
+(the PRBS7 run at 10 mA, about 160 symbols, and the short run at 0 mA, about 70), extracted core, on the netlist of
+commit 527ee2e. The OUTN cascode stays reverse biased everywhere, the OUTP cascode takes the forward bias with no
+photocurrent, and the main devices take theirs with VCC_OUT at 3.135 V, the OUTN one about 30 mV more than before
+its cascode base was lowered. At ff_cold with VCC_OUT at 3.135 V, a pairing that no locked corner runs, the OUTP
+main device reaches 0.247 V with 10 mA against the 0.25 V allowed.
 
 ======= ======= ===== ====== ====== ========= ========= ========= ============= ======== =====
 Corner  VCC_OUT Iph   Main N Main P Cascode N Cascode P Aux. pair Aux. cascodes COLP min RLM  
 ======= ======= ===== ====== ====== ========= ========= ========= ============= ======== =====
-tt      3.135   0 mA  +0.163 +0.193 -0.212    +0.227    +0.070    +0.115        2.010    0.924
-tt      3.135   10 mA +0.163 +0.187 -0.212    -0.072    +0.069    +0.114        2.310    0.921
-tt      3.465   0 mA  +0.089 +0.122 -0.221    +0.230    -0.015    +0.128        2.312    0.923
-tt      3.465   10 mA +0.089 +0.116 -0.221    -0.069    -0.015    +0.127        2.612    0.921
-ss_cold 3.135   0 mA  +0.183 +0.203 -0.210    +0.210    +0.099    +0.094        2.053    0.971
-ss_cold 3.135   10 mA +0.183 +0.197 -0.210    -0.117    +0.099    +0.094        2.380    0.971
-ss_cold 3.465   0 mA  +0.102 +0.124 -0.219    +0.211    +0.011    +0.102        2.361    0.974
-ss_cold 3.465   10 mA +0.102 +0.119 -0.220    -0.116    +0.011    +0.102        2.688    0.973
-ss_hot  3.135   0 mA  +0.145 +0.163 -0.219    +0.203    +0.055    +0.096        2.047    0.962
-ss_hot  3.135   10 mA +0.145 +0.157 -0.219    -0.125    +0.055    +0.096        2.377    0.963
-ss_hot  3.465   0 mA  +0.047 +0.067 -0.227    +0.205    -0.048    +0.103        2.357    0.965
-ss_hot  3.465   10 mA +0.046 +0.061 -0.227    -0.124    -0.048    +0.102        2.688    0.971
-ff_cold 3.135   0 mA  +0.206 +0.238 -0.200    +0.249    +0.086    +0.149        1.953    0.917
-ff_cold 3.135   10 mA +0.206 +0.233 -0.200    -0.021    +0.086    +0.148        2.224    0.916
-ff_cold 3.465   0 mA  +0.136 +0.172 -0.213    +0.251    +0.004    +0.163        2.255    0.919
-ff_cold 3.465   10 mA +0.136 +0.166 -0.213    -0.020    +0.004    +0.163        2.526    0.917
-ff_hot  3.135   0 mA  +0.150 +0.184 -0.213    +0.246    +0.026    +0.150        1.951    0.911
-ff_hot  3.135   10 mA +0.150 +0.177 -0.213    -0.026    +0.026    +0.148        2.224    0.908
-ff_hot  3.465   0 mA  +0.070 +0.106 -0.224    +0.247    -0.067    +0.164        2.256    0.912
-ff_hot  3.465   10 mA +0.070 +0.099 -0.224    -0.025    -0.067    +0.162        2.530    0.908
+tt      3.135   0 mA  +0.195 +0.207 -0.241    +0.223    +0.074    +0.127        2.001    0.916
+tt      3.135   10 mA +0.200 +0.201 -0.241    -0.075    +0.074    +0.128        2.301    0.911
+tt      3.465   0 mA  +0.123 +0.133 -0.256    +0.223    -0.013    +0.140        2.308    0.928
+tt      3.465   10 mA +0.128 +0.128 -0.256    -0.076    -0.013    +0.143        2.607    0.918
+ss_cold 3.135   0 mA  +0.213 +0.212 -0.241    +0.204    +0.102    +0.115        2.049    0.953
+ss_cold 3.135   10 mA +0.213 +0.207 -0.242    -0.123    +0.102    +0.115        2.376    0.957
+ss_cold 3.465   0 mA  +0.137 +0.136 -0.256    +0.204    +0.014    +0.127        2.356    0.954
+ss_cold 3.465   10 mA +0.137 +0.130 -0.256    -0.123    +0.014    +0.128        2.683    0.959
+ss_hot  3.135   0 mA  +0.173 +0.170 -0.251    +0.197    +0.057    +0.117        2.045    0.951
+ss_hot  3.135   10 mA +0.173 +0.164 -0.251    -0.132    +0.057    +0.117        2.375    0.952
+ss_hot  3.465   0 mA  +0.080 +0.077 -0.263    +0.197    -0.045    +0.127        2.355    0.953
+ss_hot  3.465   10 mA +0.080 +0.071 -0.264    -0.131    -0.045    +0.128        2.685    0.955
+ff_cold 3.135   0 mA  +0.243 +0.252 -0.230    +0.245    +0.090    +0.160        1.946    0.925
+ff_cold 3.135   10 mA +0.244 +0.247 -0.230    -0.025    +0.090    +0.160        2.216    0.916
+ff_cold 3.465   0 mA  +0.179 +0.187 -0.247    +0.245    +0.008    +0.177        2.248    0.929
+ff_cold 3.465   10 mA +0.179 +0.182 -0.247    -0.025    +0.008    +0.176        2.519    0.925
+ff_hot  3.135   0 mA  +0.187 +0.197 -0.242    +0.241    +0.030    +0.161        1.944    0.893
+ff_hot  3.135   10 mA +0.187 +0.191 -0.242    -0.030    +0.030    +0.160        2.217    0.898
+ff_hot  3.465   0 mA  +0.111 +0.120 -0.258    +0.241    -0.063    +0.176        2.249    0.913
+ff_hot  3.465   10 mA +0.112 +0.114 -0.258    -0.031    -0.063    +0.175        2.522    0.908
 ======= ======= ===== ====== ====== ========= ========= ========= ============= ======== =====
 
 Supply paths from VCC_FE
@@ -177,11 +182,10 @@ Stack at rest
 -------------
 
 The tables list the nodes of the plan at rest, on the OUTP side, from the headroom bench (``signoff sim
-signoff/eam_driver.toml headroom --at vcco=...``, extracted core, other blocks schematic) on the netlist of the
-earlier CI run of commit 7d00ea3. The re-plan leaves the OUTP side at rest as it was: the headroom bench of the CI
-run named in the README gives the 3.135 V nodes below to the millivolt, and the 3.465 V table was not rerun. Each
-corner keeps its own VCC_FE (2.5, 2.375 and 2.625 V). The collector node is given with 0 and 10 mA of photocurrent,
-and every other node moves by less than 5 mV between the two.
+signoff/eam_driver.toml headroom --at vcco=3.135,3.465 --at iph=0,0.01``, extracted core, other blocks schematic) on
+the netlist of commit 527ee2e. Each corner keeps its own VCC_FE (2.5, 2.375 and 2.625 V). The collector node is
+given with 0 and 10 mA of photocurrent, every other node at 0 mA, and each moves by less than 5 mV between the two.
+The last two rows are the worst of both. OUTN's cascode base sits 30 mV below the OUTP one in the tables.
 
 VCC_OUT at 3.135 V:
 
@@ -194,17 +198,17 @@ VGA bases               1.361  1.382   1.373  1.332   1.306
 VGA emitters            0.477  0.468   0.525  0.438   0.477
 Node above the loads    1.717  1.718   1.722  1.714   1.717
 VGA output CM           1.405  1.413   1.419  1.397   1.396
-Main emitters           0.519  0.496   0.566  0.502   0.565
+Main emitters           0.519  0.496   0.566  0.501   0.565
 Tail emitters           0.098  0.095   0.094  0.102   0.101
-Middle node             1.535  1.514   1.568  1.516   1.572
-Cascode base            2.424  2.434   2.424  2.414   2.405
-VA                      2.748  2.754   2.748  2.744   2.739
-Collector, Iph 0        2.453  2.461   2.451  2.449   2.437
-Collector, Iph 10 mA    2.753  2.788   2.782  2.720   2.710
+Middle node             1.527  1.506   1.560  1.508   1.564
+Cascode base            2.416  2.425   2.416  2.406   2.397
+VA                      2.740  2.745   2.740  2.735   2.731
+Collector, Iph 0        2.452  2.460   2.451  2.448   2.436
+Collector, Iph 10 mA    2.752  2.788   2.782  2.719   2.709
 AUXCB                   2.351  2.351   2.341  2.352   2.347
 Auxiliary middle node   1.484  1.454   1.510  1.471   1.534
 Auxiliary emitters      0.538  0.517   0.590  0.518   0.584
-Largest vbc, signal     -0.029 -0.027  -0.028 -0.035  -0.031
+Largest vbc, signal     -0.037 -0.032  -0.035 -0.028  -0.025
 Smallest VCE, sinks     0.421  0.401   0.409  0.374   0.414
 ======================= ====== ======= ====== ======= ======
 
@@ -217,39 +221,52 @@ VGA output CM           1.637  1.643   1.635  1.634   1.623
 Node above the loads    1.950  1.948   1.938  1.951   1.945
 Main emitters           0.750  0.725   0.781  0.738   0.792
 Tail emitters           0.101  0.098   0.097  0.106   0.104
-Middle node             1.842  1.822   1.879  1.819   1.877
-Cascode base            2.732  2.743   2.736  2.719   2.712
-VA                      3.066  3.073   3.068  3.059   3.056
-Collector, Iph 0        2.761  2.771   2.764  2.754   2.744
-Collector, Iph 10 mA    3.061  3.099   3.095  3.025   3.017
+Middle node             1.832  1.812   1.869  1.809   1.867
+Cascode base            2.722  2.733   2.726  2.709   2.703
+VA                      3.057  3.063   3.059  3.050   3.046
+Collector, Iph 0        2.761  2.770   2.763  2.753   2.743
+Collector, Iph 10 mA    3.061  3.098   3.094  3.024   3.016
 AUXCB                   2.670  2.669   2.660  2.670   2.667
-Auxiliary middle node   1.801  1.771   1.829  1.788   1.852
+Auxiliary middle node   1.801  1.770   1.829  1.788   1.852
 Auxiliary emitters      0.770  0.746   0.805  0.754   0.812
-Largest vbc, signal     -0.030 -0.028  -0.028 -0.036  -0.032
+Largest vbc, signal     -0.023 -0.035  -0.036 -0.009  -0.006
 Smallest VCE, sinks     0.430  0.443   0.483  0.374   0.414
 ======================= ====== ======= ====== ======= ======
 
 The front-end nodes do not depend on VCC_OUT and are given once. The largest base-collector voltage of the signal
-path is on a cascode (Q8) at every corner, and the smallest sink VCE is on a level-shift trim tail or a BVD tail.
+path is on the OUTN auxiliary cascode (Q11), whose base sits on AUXCB while its collector is OUTN's lowered cascode
+base, at the fast corners and everywhere at 3.465 V, and on the OUTP cascode (Q8) or the VGA pair elsewhere. The
+headroom_signal row judges it at 3.135 V only. The smallest sink VCE is on a level-shift trim tail, a VGA tail or a
+BVD tail.
 
 Peak VCE and stripe current
 ---------------------------
 
-The vce bench holds the input across its whole range (1.2 Vppd at the source, in a DC sweep), then drives a
-1.2 Vppd square wave and a 1.2 Vppd PAM4 pattern, with VCC_OUT at 3.465 V and 0, 5 and 10 mA of photocurrent. A
-second, short transient starts from the held state of the other polarity, so that each side is released from a
-settled hold, which matters now that OUTN's load differs from OUTP's. In the CI run named in the README the output
-stage peaks at 1.593 V (ff_hot, 10 mA) and the held states at 1.579 V (ss_hot). The drawn core's stripe current is bounded from its tails
-and keep-alive sinks, because its parallel devices lose their names in extraction, and the largest is 2.97 mA
-(ff_hot).
+The vce bench holds the input across its whole range (1.2 Vppd at the source, in a DC sweep) with VCC_OUT at
+3.465 V and 0, 5 and 10 mA of photocurrent. From the settled hold at -1 it then drives a 1.2 Vppd square wave (1 ns
+a level) and a 1.2 Vppd PAM4 pattern, and from the settled hold at +1 the square's first excursion and its return.
+From each hold it also drives bursts of 2, 4 and 10 UI at 28 GBd to the other level and back. Each transient starts
+from the operating point of its hold, with every device at its held temperature, and runs at least 0.4 ns past its
+last edge, by which every VCE is within a few millivolts of its held value. In the CI run named in the README the
+output stage peaks at 1.595 V (ss_cold, 10 mA) and the held states at 1.570 V (ss_hot). The drawn core's stripe
+current is bounded from its tails and keep-alive sinks, because its parallel devices lose their names in
+extraction, and the largest is 2.97 mA (ff_hot).
 
-On the release of a held overdrive the cut-off side's emitter follows the falling base of the other side through
-the degeneration before its own device conducts, while its middle node is still at the held level. Both emitters
-dip together, and without a capacitor on EMID the release peaks at 1.615 V (ss_hot, 10 mA). The 0.3 pF from EMID
-to ground slows the dip. It is kept small, because every common-mode charge that it takes at a PAM4 transition
-comes out of both collectors at once (see The stack at the PAM4 peak). It returns to ground, since the 100 pF on
-the VGA's TOP node holds the emitters' common mode against VCC_FE ripple where the capacitor conducts, and it costs
-about 3 dB of the rejection at 1 GHz.
+When the input returns after a burst, the main device that was cut off turns on again. Its middle node is still at
+the held level while both emitters dip at the crossing, because they follow the higher base, which passes the VGA's
+common mode there. After a short burst the on-side base is also still in the undershoot of the VGA output's
+large-signal ringing, so the emitters start lower. The 0.3 pF from EMID to ground slows the dip. It is kept small,
+because every common-mode charge that it takes at a PAM4 transition comes out of both collectors at once (see The
+stack at the PAM4 peak). It returns to ground, since the 100 pF on the VGA's TOP node holds the emitters' common
+mode against VCC_FE ripple where the capacitor conducts, and it costs about 3 dB of the rejection at 1 GHz.
+
+A cut-off cascode peaks when its side turns on again, because the middle node falls before the collector node. The
+OUTP cascode, whose collector sits 0.3 V higher with 10 mA, peaks most at ss_cold, and the OUTP main device at the
+hot corners. A lower VA moves VCE from the main device to the cascode, so VA sits where the two balance: 1.595 V on
+the cascode at ss_cold and 1.594 V on the main device at ff_hot, both with 10 mA. The OUTN cascode has about 0.1 V
+more room, which the OUTN offset passes to the OUTN main device, and the OUTN devices stay below the OUTP ones at
+every corner. The OUTP side therefore keeps only about 5 mV to the limit. A VA that fell with temperature would
+widen that, since the OUTP main device peaks hot and its cascode cold.
 
 What was simulated
 ------------------
@@ -257,5 +274,6 @@ What was simulated
 Every figure here comes from channel benches with the extracted core. Where a section names the CI run, the figure
 is from the CI run named in the README; the peak table and the comparisons of the ratio of level mismatch come from
 copies of the pam4 deck run with ``signoff sim`` on the netlists they name, which are not kept. The core alone is
-judged by the core_vce row of ``signoff/bvd_core.toml`` (1.579 V at ss_cold in the same CI run). Not simulated:
+judged by the core_vce row of ``signoff/bvd_core.toml`` (1.589 V at ss_cold in the same CI run, on the OUTP cascode
+after a 2 UI burst). Not simulated:
 mismatch in the core, the intermediate states of a power-up, and the four-channel version.

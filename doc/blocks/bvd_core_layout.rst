@@ -110,7 +110,8 @@ All figures below come from the extracted layout unless they say otherwise. ``si
 * Area: 5282 um2 (84.4 um by 62.6 um), where the previous drawing took 5997 um2.
 * Wiring capacitance: 439.0 fF in all, capacitance only (the kit's Magic deck, ``parasitics = "c"``).
 * Fault: the planted fault ``tests/faults/base_bus_wrong_side.patch`` is caught by LVS.
-* core_vce: met at every corner, with 2.4 mV to spare at ss_cold; see below.
+
+The core_vce row is met at every corner, with 11 mV to spare at ss_cold (see Peak VCE).
 
 Wiring capacitance a net, from ``signoff extract signoff/bvd_core.toml bvd_core`` and ``python3 layout/netcap.py
 build/extracted/bvd_core.spice``, for the previous drawing of the previous schematic (main devices Nx = 10, no
@@ -164,33 +165,33 @@ Peak VCE
 
 The bench ``benches/core_vce.spice`` drives VOP and VON through the VGA's load (50 ohm rppd and the 400 pH
 inductor) from the VGA's common mode, 1.42 V + 0.33 mV/K x T + 0.7 x (VCC_OUT - 3.135 V), a B-source with
-``temper`` (1.660 V at tt, 1.651 V at 0 C and 1.679 V at 85 C with VCC_OUT at 3.465 V), +- 0.30 V a side. It sweeps
-the held level across the whole range in 41 steps, then holds VOP high, swaps with 12 ps edges at 1 ns and holds to
-3 ns, with the output network, the bias block and the EAM load as schematic. It prints each device's VCE at both held
-ends and its largest over the sweep, its peak in the transient, and vce_peak_v, the largest of all. The list of
-devices includes the neutralization devices, whose VCE is the reverse voltage on their junction. The figures below
-are the worse of the photocurrent at 0 and 10 mA, from the same ``signoff run`` (extracted) and from ``signoff sim
-signoff/bvd_core.toml core_vce --schematic -j 2``:
+``temper`` (1.660 V at tt, 1.651 V at 0 C and 1.679 V at 85 C with VCC_OUT at 3.465 V), +- 0.30 V a side, with the
+output network, the bias block and the EAM load as schematic. It sweeps the held level across the whole range in 41
+steps. From the settled hold of each polarity it then drives bursts of 2, 4 and 10 UI at 28 GBd and of 1 ns to the
+other level and back, with 12 ps edges, each from the operating point of its hold and run 0.4 ns past its return in
+steps of 0.5 ps (steps of 1 ps read 2 mV low at ss_cold). It prints each device's VCE at both held ends and its
+largest over the sweep, its peak in each burst, and vce_peak_v, the largest of all. The list of devices includes
+the neutralization devices, whose VCE is the reverse voltage on their junction. The figures below are the worse of
+the photocurrent at 0 and 10 mA (10 mA at every corner), from ``signoff sim signoff/bvd_core.toml core_vce`` on the
+extracted layout and with ``--schematic``, on the netlist of commit 527ee2e:
 
-========= ============= ============= ============= ============= =============
-Corner    Swept held    Peak, extr.   Peak device   Peak, schem.  Peak device
-========= ============= ============= ============= ============= =============
-tt        1.541 V       1.550 V       Q8            1.541 V       Q5, Q8
-ss_cold   1.558 V       1.598 V       Q8            1.590 V       Q8
-ss_hot    1.542 V       1.542 V       Q5, Q6        1.542 V       Q5
-ff_cold   1.529 V       1.553 V       Q8            1.542 V       Q8
-ff_hot    1.514 V       1.514 V       Q5, Q6        1.514 V       Q5
-========= ============= ============= ============= ============= =============
+========= ============= ============= =============================== ============= =========
+Corner    Swept held    Peak, extr.   Peak device and burst           Peak, schem.  Device
+========= ============= ============= =============================== ============= =========
+tt        1.533 V       1.570 V       Q6, 2 UI from the VON hold      1.573 V       Q6
+ss_cold   1.549 V       1.589 V       Q8, 2 UI from the VOP hold      1.587 V       Q8
+ss_hot    1.532 V       1.556 V       Q6, 4 UI from the VON hold      1.559 V       Q6
+ff_cold   1.524 V       1.572 V       Q6, 2 UI from the VON hold      1.572 V       Q6
+ff_hot    1.508 V       1.533 V       Q6, 2 UI from the VON hold      1.537 V       Q6
+========= ============= ============= =============================== ============= =========
 
-The row's limit is 1.6 V, so core_vce is met at every corner, narrowly at ss_cold. The held states peak at the edge
-of full steering, not at the ends of the range: Q5 and Q6 reach about 0.1 V more there than fully steered. The
-transient peak is on the OUTP cascode Q8 with 10 mA of photocurrent, as the held overdrive is released; the
-extracted core adds 8 mV to it at ss_cold. The collector nets cause it: in the extracted netlist at ss_cold, taking
-out every capacitor of COLN and COLP lowers the peak by 15 mV, below the schematic's, and the 1.8 fF from COLN to
-COLP alone by 4 mV.
+The row's limit is 1.6 V, so core_vce is met at every corner, with 11 mV to spare at ss_cold. The held states
+peak at the edge of full steering, not at the ends of the range. The transient peaks are on the OUTP side: on the
+main device Q6 as it turns on again at the end of a burst, and at ss_cold on the cascode Q8 as its side turns on
+from cut-off. The OUTN devices stay lower, because OUTN's cascode base sits 30 mV below OUTP's (see the output
+network note). The extracted core and the schematic agree within 4 mV.
 
 Not done
 --------
 
-Wire resistance was not extracted (``parasitics = "c"``), mismatch was not simulated, and the core has no LEF. The
-channel benches of signoff/eam_driver.toml still take the schematic core.
+Wire resistance was not extracted (``parasitics = "c"``), mismatch was not simulated, and the core has no LEF.

@@ -14,9 +14,13 @@ second-order section formed by the collector node, the bond wire and the EAM, an
 so it lifts the EAM anode but not the collector. Each pad has a 40 fF estimate until a pad cell is chosen.
 
 The cascode bases are loaded by R_A = 47 ohm in parallel with C_A = 216 fF from node VA. C_A is set on the release
-of a held overdrive, when a cascode that was saturated would otherwise kick its base above VA. VA is a 28 ohm rppd
-drop from VCC_OUT carrying the 14 mA auxiliary current (0.40 V), decoupled by 3.75 pF, so VA follows VCC_OUT one to
-one. The stack tracks VCC_OUT through the VGA common mode instead (see the BVD core note). The auxiliary cascode
+of a held overdrive, when a cascode that was saturated would otherwise kick its base above VA. A 4.3 kohm rppd from
+CASBN to ground draws about 0.6 mA through OUTN's R_A, so OUTN's cascode base sits 30 mV below OUTP's in every
+state. A cut-off OUTN collector stays at VCC_OUT, while a cut-off OUTP collector rises with the photocurrent, so
+the OUTN cascode has room to spare in held overdrive, and the lower base passes it to the OUTN main device. VA is a
+27.5 ohm rppd drop from VCC_OUT carrying the 14 mA auxiliary current and that offset current (0.41 V), decoupled by
+3.75 pF, so VA follows VCC_OUT one to one. The stack tracks VCC_OUT through the VGA common mode instead (see the BVD
+core note). The auxiliary cascode
 bases (AUXCB) sit below VCC_OUT by 362 ohm carrying a 2 mA sink, which keeps the beta spread of the auxiliary
 cascodes' base current under 10 mV.
 
@@ -50,7 +54,7 @@ Port        Kind      Notes
 =========== ========= =============================================================
 COLP, COLN  internal  collector nodes from the core, 2.61 V at tt and VCC_OUT 3.3 V
 MIDP, MIDN  internal  keep-alive sinks, 0.35 mA each
-CASBP/CASBN internal  auxiliary loads from VA
+CASBP/CASBN internal  auxiliary loads from VA, 4.3 kohm to ground on CASBN
 AUXMIDP/N   internal  auxiliary keep-alive sinks, 0.1 mA each
 AUXCB       bias out  auxiliary cascode bias, 0.78 V below VCC_OUT
 EP, EN      internal  main emitters, split BVD tail, 22.5 mA each at tt
