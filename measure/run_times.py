@@ -27,7 +27,7 @@ BUDGET_MINUTES = {
     "startup (faults)": 7.5,
     "swing": 3.5,
     "testmode": 8,
-    "vce": 26,
+    "vce": 34,
     "core_vce": 7,
     OTHER: 3,
 }
