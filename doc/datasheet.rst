@@ -35,8 +35,8 @@ Pins
    * - INP, INN
      - input
      - common mode VCC_FE − 0.05 V, up to 1.2 Vppd
-     - Signal input, terminated on chip by 50 Ω rsil to VCC_FE on each pin. 400 mVppd gives 750 mVpp at the EAM
-       at maximum gain.
+     - Signal input, terminated on chip by 50 Ω rsil to VCC_FE on each pin. About 284 mVppd gives 750 mVpp at the
+       EAM at maximum gain (tt).
    * - OUTP
      - output
      - 1.6 to 4.0 V
@@ -76,7 +76,8 @@ Pins
    * - VCC_FE, VCC_OUT, VDD_DIG
      - supply
      - 2.5 V ± 5%, 3.3 V ± 5%, 1.2 V ± 10%
-     - Front end, output stage, sequencer. Any power-up order.
+     - Front end, output stage, sequencer. The channel starts in any power-up order, but output-stage HBTs see
+       VCE above 1.6 V while one supply is up without the other and during fast ramps of both (pending).
    * - GND
      - supply
      - 0 V
@@ -89,6 +90,11 @@ The figures are from the CI run of commit 13de9c3 (``.ci/run`` in a fresh clone)
 table and per-corner values. "Transistors, extracted core" means the channel benches with the drawn output core as
 its extracted layout and every other block as schematic. The model rows come from the Verilog-A model fitted to
 those transistors at each corner in the same run. The pending rows and their analysis are listed under Open items.
+
+Every row except the level-step row is judged at the corners without device mismatch, so its worst figure is the
+worst corner's, not the part's. The rows for the rejection of VCC_FE ripple and the peak VCE of the output stage are
+met at the corners without device mismatch. Under device mismatch the bleed law does not hold, and the rejection of
+VCC_FE ripple and the peak VCE of the output stage fail in many samples (see the bias note).
 
 .. list-table::
    :header-rows: 1
@@ -118,13 +124,13 @@ those transistors at each corner in the same run. The pending rows and their ana
      - 1.29 Vpp (ss_hot)
      - transistors, extracted core
      - CI 13de9c3
-   * - Peak VCE of the output stage, overdriven, 0 to 10 mA, VCC_OUT 3.465 V
+   * - Peak VCE of the output stage, overdriven, 0 to 10 mA, VCC_OUT 3.465 V, no device mismatch
      - at most 1.6 V
      - 1.590 V
      - 1.593 V (ff_hot)
      - transistors, extracted core
      - CI 13de9c3
-   * - Rejection of VCC_FE ripple at the EAM, DC to 1 GHz
+   * - Rejection of VCC_FE ripple at the EAM, DC to 1 GHz, no device mismatch
      - at least 30 dB
      - 33.0 dB
      - 32.3 dB (ff_hot), worst at 50 MHz

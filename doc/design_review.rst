@@ -348,6 +348,12 @@ folders. The fixes are in the output-stack plan of the BVD core note.
      - Blocks landing on a 2-core machine
      - Levels from one operating point, the VDD_DIG 0 V row on a short bench, CPU time printed per bench.
      - CI's own print: 1217 s and 129.8 CPU-minutes in the CI run named in the README.
+   * - L6
+     - Device mismatch: the bleed law fails; VCC_FE rejection far below 30 dB and output-stage VCE above 1.6 V in
+       many samples.
+     - Blocks psrr, vce
+     - None; the datasheet says so.
+     - Not covered: those rows run without mismatch.
 
 Output-stack plan
 -----------------

@@ -38,8 +38,9 @@ Set-up
    * - TSTROBE
      - tester comparator at VDD_DIG / 2
 
-Power up in any order. TRST_N and TSTART have on-chip pull-downs, so the channel stays in data mode until the
-tester releases reset and starts a sequence.
+The channel starts in any power-up order, but output-stage HBTs see VCE above 1.6 V while one supply is up without
+the other and during fast ramps of both (pending). TRST_N and TSTART have on-chip pull-downs, so the channel stays
+in data mode until the tester releases reset and starts a sequence.
 
 Sequence
 --------
@@ -75,8 +76,9 @@ itself, the tap against the true output, is what the levels row holds to 5%.
 The figures below are from the CI run named in the README. The lowest and highest values are from the run logs of
 the levels bench (20 mismatch samples at each corner, 0 mA), the tt values from the model bench's transistor
 operating points at tt (no mismatch), and the supply currents from the power bench at tt. The limits leave about
-10% beyond the simulated range, and the supply-current windows are set around the tt value only, because the power
-bench runs at tt alone. Neither the limits nor the readings have been compared with silicon.
+10% beyond the simulated range. The VCC_OUT current window is set around the tt value only, because the power bench
+runs at tt alone. The VCC_FE current in data mode is recorded and has no pass limit, because device mismatch moves
+the VGA bleed that dominates it. Neither the limits nor the readings have been compared with silicon.
 
 .. list-table::
    :header-rows: 1
@@ -130,7 +132,7 @@ bench runs at tt alone. Neither the limits nor the readings have been compared w
      - 39.6 mA
      -
      -
-     - 30 to 50 mA
+     - record it; no pass limit
    * - VCC_OUT current, data mode, no photocurrent
      - 64.2 mA
      -

@@ -232,4 +232,4 @@ The output sources have at least 0.3 V on each mirror device and stay in saturat
 What was simulated
 ------------------
 
-Every figure in this note comes from the schematic, in block testbenches that were run while the block was designed and are not kept in the repository. The netlist has changed since in places, and the figures of the channel benches in the README take precedence. The block was simulated alone with diode-connected npn loads or voltage sources on its outputs: operating points at tt, ss_cold, ss_hot, ff_cold and ff_hot and at tt with 0 °C, 85 °C, 2.375 V and 2.625 V, output compliance at ss_hot, AC from VCC_FE to every output at tt, ss_cold and ff_hot, and the start-up transients at tt. Mismatch, noise, start-up at the other corners, the receiving blocks' own references and layout parasitics were not simulated. The hv PMOS cascodes need n-wells of their own because their bulk is tied to their source.
+Every figure in this note comes from the schematic, in block testbenches that were run while the block was designed and are not kept in the repository. The netlist has changed since in places, and the figures of the channel benches in the README take precedence. The block was simulated alone with diode-connected npn loads or voltage sources on its outputs: operating points at tt, ss_cold, ss_hot, ff_cold and ff_hot and at tt with 0 °C, 85 °C, 2.375 V and 2.625 V, output compliance at ss_hot, AC from VCC_FE to every output at tt, ss_cold and ff_hot, and the start-up transients at tt. Noise, start-up at the other corners, the receiving blocks' own references and layout parasitics were not simulated, and mismatch was not simulated in the block testbenches. Simulations of the channel under the kit's mismatch model (the one that the levels bench draws), which are not among the project's benches, show that the bleed law does not hold under device mismatch. IB_BLEED is a small difference of two currents near 200 µA, taken through single-stripe mirrors and scaled about 110 times into the VGA bleed, so a few percent of mismatch moves the bleed from near zero to several times its nominal value. The VGA output common mode then moves by several hundred millivolts, and in many samples at every corner the rejection of VCC_FE ripple falls far below 30 dB and held overdrive takes output-stage HBTs well above 1.6 V. The rows that judge these run at the corners without mismatch. The hv PMOS cascodes need n-wells of their own because their bulk is tied to their source.

@@ -7,10 +7,11 @@ cycles and raises TSTROBE in the last cycle of each, so that the tester reads TE
 data mode by itself. The logic runs from VDD_DIG, and the test block's translators take its outputs to VCC_FE
 levels.
 
-A start is the first TCK rising edge at which TSTART is high after an edge at which it was low. A start while a
-sequence runs is ignored, so a sequence always ends after 32 cycles. TRST_N low resets every register at once and
-puts the channel in data mode (TEN low, code 0, TSTROBE low). Both pins have on-chip pull-downs, so an open or
-unpowered tester holds the channel in data mode.
+A start is the first TCK rising edge at which TSTART is high after an edge at which it was low. Reset counts as an
+edge with TSTART low, so a TSTART held high through the release of reset starts a sequence at the first rising
+edge. A start while a sequence runs is ignored, so a sequence always ends after 32 cycles. TRST_N low resets every
+register at once and puts the channel in data mode (TEN low, code 0, TSTROBE low). Both pins have on-chip
+pull-downs, so an open or unpowered tester holds the channel in data mode.
 
 .. list-table::
    :header-rows: 1
