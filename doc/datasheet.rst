@@ -86,7 +86,7 @@ Pins
 Specification
 -------------
 
-The figures are from the CI run of commit 13de9c3 (``.ci/run`` in a fresh clone), taken from its specification
+The figures are from the CI run of commit 0177477 (``.ci/run`` in a fresh clone), taken from its specification
 table and per-corner values. "Transistors, extracted core" means the channel benches with the drawn output core as
 its extracted layout and every other block as schematic. The model rows come from the Verilog-A model fitted to
 those transistors at each corner in the same run. The pending rows and their analysis are listed under Open items.
@@ -111,133 +111,133 @@ VCC_FE ripple and the peak VCE of the output stage fail in many samples (see the
      - 42.9 GHz
      - 20.7 GHz (ss_hot)
      - transistors, extracted core
-     - CI 13de9c3
+     - CI 0177477
    * - Stretch: the same bandwidth
      - at least 25 GHz
      - 42.9 GHz
      - 20.7 GHz (ss_hot), missed at ss_cold and ss_hot
      - transistors, extracted core
-     - CI 13de9c3
+     - CI 0177477
    * - Swing at 1 dB compression, 10 mA, VCC_OUT 3.135 V
      - at least 1.0 Vpp
      - 1.32 Vpp
      - 1.29 Vpp (ss_hot)
      - transistors, extracted core
-     - CI 13de9c3
+     - CI 0177477
    * - Peak VCE of the output stage, overdriven, 0 to 10 mA, VCC_OUT 3.465 V, no device mismatch
      - at most 1.6 V
-     - 1.590 V
-     - 1.593 V (ff_hot)
+     - 1.573 V
+     - 1.595 V (ss_cold)
      - transistors, extracted core
-     - CI 13de9c3
+     - CI 0177477
    * - Rejection of VCC_FE ripple at the EAM, DC to 1 GHz, no device mismatch
      - at least 30 dB
      - 33.0 dB
      - 32.3 dB (ff_hot), worst at 50 MHz
      - transistors, extracted core
-     - CI 13de9c3
+     - CI 0177477
    * - Level step at TEST over the tap ratio against the output step, 20 mismatch samples, 0 and 10 mA
      - at most 5%
-     - 0.64 to 0.85%
-     - 0.98% (ss_hot)
+     - 0.66 to 0.89%
+     - 1.00% (ss_hot)
      - transistors, extracted core
-     - CI 13de9c3
+     - CI 0177477
    * - Ratio of level mismatch, 28 GBd PRBS13Q, 750 mVpp, 10 mA
      - at least 0.95
-     - 0.936
-     - 0.931 (ff_hot), missed
+     - 0.937
+     - 0.932 (ff_hot), missed
      - model
-     - CI 13de9c3
+     - CI 0177477
    * - Model bandwidth against the transistors
      - at most 10%
      - 0.07%
-     - 0.70% (ss_hot)
+     - 0.71% (ss_hot)
      - model and transistors
-     - CI 13de9c3
+     - CI 0177477
    * - Power from both rails, photocurrent excluded
      - at most 450 mW
-     - 311 mW
+     - 313 mW
      -
      - transistors, extracted core
-     - CI 13de9c3
+     - CI 0177477
    * - Smallest PAM4 eye at the EAM, PRBS7, 750 mVpp, 10 mA
      - at least 150 mV
      - 220 mV
-     - 216 mV (ff_cold)
+     - 217 mV (ff_cold)
      - transistors, extracted core
-     - CI 13de9c3
+     - CI 0177477
    * - Bias start-up, ramps in both orders and a zero-current start
      - 0.95 to 1.05
      - 0.999
      - 0.975 (ss_cold)
      - transistors, extracted core
-     - CI 13de9c3
+     - CI 0177477
    * - Sequencer self-checking bench, failures
      - 0
      - 0
      -
      - logic in Icarus around the model
-     - CI 13de9c3
+     - CI 0177477
    * - Sequencer outputs unknown after reset
      - 0
      - 0
      -
      - logic in Icarus
-     - CI 13de9c3
+     - CI 0177477
    * - Sequencer route violations, worst setup and hold slack, slow and fast, 5% derate
      - 0, at least 0 ns
      - 0, 14.23 ns, 0.136 ns
      -
      - stock flow
-     - CI 13de9c3
+     - CI 0177477
    * - TEST at each strobe against its settled value (project row)
      - at most 1% of a step
      - 0.010%
-     - 0.021% (ss_cold)
+     - 0.019% (ss_cold)
      - transistors, extracted core
-     - CI 13de9c3
+     - CI 0177477
    * - Gain from the source EMF to the EAM at 1 GHz (project row)
      - at least −0.56 dB
      - 2.78 dB
      - 2.18 dB (ss_hot)
      - transistors, extracted core
-     - CI 13de9c3
+     - CI 0177477
    * - PAM4 outer levels set by the bench (project row)
      - 0.73 to 0.77 Vpp
-     - 0.752 Vpp
-     - 0.748 Vpp (ss_cold)
+     - 0.763 Vpp
+     - 0.748 Vpp (ss_hot)
      - transistors, extracted core
-     - CI 13de9c3
+     - CI 0177477
    * - Ratio of level mismatch of the PAM4 run (project row)
      - at least 0.96
-     - 0.914
-     - 0.907 (ff_hot), missed
+     - 0.915
+     - 0.908 (ff_hot), missed
      - transistors, extracted core
-     - CI 13de9c3
+     - CI 0177477
    * - Base-collector forward voltage of the output stage in the PAM4 run, 10 mA and 0 mA (project rows)
      - at most 0.25 V and 0.30 V
-     - 0.155 V, 0.232 V
-     - 0.198 V (ss_cold), 0.254 V (ff_cold)
+     - 0.164 V, 0.223 V
+     - 0.213 V (ss_cold), 0.245 V (ff_cold)
      - transistors, extracted core
-     - CI 13de9c3
+     - CI 0177477
    * - Peak VCE of every HBT of the channel, input held (project row)
      - at most 1.6 V
-     - 1.743 V
-     - 1.803 V (ff_cold), missed on the VGA pair
+     - 1.729 V
+     - 1.785 V (ff_cold), missed on the VGA pair
      - transistors, extracted core
-     - CI 13de9c3
+     - CI 0177477
    * - Collector current of one emitter stripe, input held (project row)
      - at most 3 mA
      - 2.64 mA
      - 2.97 mA (ff_hot)
      - transistors, extracted core
-     - CI 13de9c3
+     - CI 0177477
    * - Model's ratio of level mismatch less the transistors' on a short PAM4 pattern (project row)
      - −0.02 to +0.02
      - +0.018
-     - −0.007 (ss_cold) to +0.018 (tt)
+     - −0.005 (ss_hot) to +0.018 (tt)
      - model and transistors
-     - CI 13de9c3
+     - CI 0177477
 
 Operating conditions
 --------------------
@@ -329,14 +329,14 @@ Open items
 
 These rows of the specification are not met and stand in ``signoff/pending`` with their analysis:
 
-- Ratio of level mismatch on the model: 0.931 to 0.957 against 0.95. The model now follows the transistors' PAM4
+- Ratio of level mismatch on the model: 0.932 to 0.953 against 0.95. The model now follows the transistors' PAM4
   compression at 28 GBd (within 0.018 on a short pattern at every corner), so this row shows what the transistors
-  reach. They compress all three steps within a symbol (0.907 to 0.957 on the PAM4 run, the slow corners best),
+  reach. They compress all three steps within a symbol (0.908 to 0.957 on the PAM4 run, the slow corners best),
   which is not the static transfer (0.984 at tt) and did not move with the forward bias of the output stage at the
   peak, its emitter area or its degeneration.
-- Ratio of level mismatch of the transistor PAM4 run (a project row): 0.907 to 0.957 against 0.96.
-- Peak VCE of every HBT of the channel with the input held (a project row): 1.80 V on the VGA pair at ff_cold.
-  The output-stage devices, which the specification's row covers, stay at 1.593 V or below.
+- Ratio of level mismatch of the transistor PAM4 run (a project row): 0.908 to 0.957 against 0.96.
+- Peak VCE of every HBT of the channel with the input held (a project row): 1.78 V on the VGA pair at ff_cold.
+  The output-stage devices, which the specification's row covers, stay at 1.595 V or below.
 - The stretch bandwidth of 25 GHz is missed at ss_cold and ss_hot.
 
 The four-channel version is not built.

@@ -324,7 +324,7 @@ folders. The fixes are in the output-stack plan of the BVD core note.
      - The short top step came from the 2 pF on EMID, not from OUTN (halving OUTN's load cleared its cascode and
        left 0.842). EMID now has 0.3 pF to ground. OUTN's back-termination is 15 ohm, which keeps its cascode
        reverse biased at the peak.
-     - pam4 bench, rows pam4_rlm, pam4_vbc and pam4_vbc_dark. Ratio 0.907 to 0.957 in the CI run named in the
+     - pam4 bench, rows pam4_rlm, pam4_vbc and pam4_vbc_dark. Ratio 0.908 to 0.957 in the CI run named in the
        README, pam4_rlm still pending.
    * - L2
      - The fitted model on the same pattern: 0.967 against 0.847 at tt. rlm_model passed on a figure the
@@ -347,7 +347,7 @@ folders. The fixes are in the output-stack plan of the BVD core note.
      - CI 2071 s and 242 CPU-minutes on 8 cores.
      - Blocks landing on a 2-core machine
      - Levels from one operating point, the VDD_DIG 0 V row on a short bench, CPU time printed per bench.
-     - CI's own print: 1217 s and 129.8 CPU-minutes in the CI run named in the README.
+     - CI's own print: 823 s and 88.4 CPU-minutes in the CI run named in the README.
    * - L6
      - Device mismatch: the bleed law fails; VCC_FE rejection far below 30 dB and output-stage VCE above 1.6 V in
        many samples.
@@ -382,7 +382,7 @@ was built. Rows S4 and S5 come from the plan's own check runs, which found the s
      - vce at ff_cold, 10 mA: the OUTP main device 1.601 V at the square-to-PAM4 step.
      - Blocks vce
      - VA back at 0.40 V below VCC_OUT, and 0.3 pF from EMID to ground slows the emitters' dip.
-     - vce row, 1.593 V worst (ff_hot) in the CI run named in the README.
+     - vce row, 1.595 V worst (ss_cold) in the CI run named in the README, with the bursts of S10.
    * - S3
      - vce at ss_cold, 10 mA: the OUTP cascode 1.607 V on the release from a settled hold. No VA passes both S2
        and S3.

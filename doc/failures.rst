@@ -241,7 +241,7 @@ The first fitted model gave a ratio of level mismatch of 0.946 at ss_hot, below 
 0.10 dB at a 0.45 V output peak, and replacing the VGA's triode MOS by an ideal resistor cut the VGA's share to 0.02
 dB. The MOS now sits between two 27 ohm rppd resistors at twice its width, so that it sees about half of the
 emitter swing at the same maximum degeneration, and the model gives 0.956 at ss_hot (0.956 to 0.972 over the
-corners in the CI run named in the README). Two other designs were
+corners in a CI run of that time). Two other designs were
 measured: the same with a 70 fF emitter MIM (0.957, but the pole fit failed at ff_cold), and with 2 x 18 ohm
 (0.954). The rest of the compression is the main pair's own third order at ±11 mA of signal on 20 mA a side.
 
@@ -326,7 +326,7 @@ from a settled hold of the other polarity, and raising the keep-alive to 0.8 mA 
 the vce bench's bound on the drawn core's stripe current to about 3.02 mA at ff_hot. The two cut-off devices then
 share 3.20 V between them with no margin. A MIM from EMID to ground slows the common dip instead: 0.5 pF gave
 1.584 V and a ratio of level mismatch of 0.907 at tt, 0.3 pF gave 1.592 V and 0.918. The channel keeps 0.3 pF.
-Returned to ground rather than to VCC_FE, it costs about 3 dB of rejection at 1 GHz (36.6 to 38.5 dB remain in the
+Returned to ground rather than to VCC_FE, it costs about 3 dB of rejection at 1 GHz (36.5 to 38.5 dB remain in the
 CI run named in the README), because the 100 pF on the node above the VGA loads holds the emitters' common mode
 where the MIM conducts.
 

@@ -66,11 +66,11 @@ Call the four readings T0 to T3 and the nominal tap ratio r = 1/4. Compute:
 - the step linearity, the largest of ΔO_k over the mean step, and the smallest.
 
 The level steps read this way are within 5% of the true output steps at every corner under mismatch (levels row,
-0.99% worst). The DAC's input span is not trimmed and moves with its reference current and the termination, from
+1.00% worst). The DAC's input span is not trimmed and moves with its reference current and the termination, from
 247 mV (ss_cold) to 376 mV (ff_hot) against 299 mV at tt, so G is a coarse reading of the gain. The steps are not
 equal even on a good part. The outer codes drive the output to about ±0.43 V around its rest level at tt, and
 further at ff_hot, where the DAC is strongest and the output stage compresses. With mismatch moving the rest level along that curve, one step
-can fall to 0.57 of the mean at ff_hot, so the linearity limits only catch gross faults. The level-step accuracy
+can fall to 0.71 of the mean at ff_hot, so the linearity limits only catch gross faults. The level-step accuracy
 itself, the tap against the true output, is what the levels row holds to 5%.
 
 The figures below are from the CI run named in the README. The lowest and highest values are from the run logs of
@@ -90,38 +90,38 @@ the VGA bleed that dominates it. Neither the limits nor the readings have been c
      - Pass limits
    * - T0
      - 1.265 V
-     - 1.129 V (ff_hot)
-     - 1.368 V (ss_cold)
+     - 1.126 V (ff_hot)
+     - 1.350 V (ss_cold)
      - 1.10 to 1.40 V
    * - T3
      - 1.481 V
      - 1.369 V (ss_hot)
-     - 1.556 V (ff_cold)
+     - 1.557 V (ff_cold)
      - 1.34 to 1.59 V
    * - T3 − T0
      - 216 mV
-     - 158 mV (ss_cold)
-     - 331 mV (ff_cold)
+     - 163 mV (ss_cold)
+     - 316 mV (ff_hot)
      - 140 to 350 mV
    * - Output span O_span
-     - 0.865 V
-     - 0.632 V
-     - 1.324 V
+     - 0.864 V
+     - 0.651 V
+     - 1.266 V
      - 0.56 to 1.40 V
    * - Gain G
      - 2.88
-     - 2.11
-     - 4.42
+     - 2.17
+     - 4.22
      - 1.9 to 4.7
    * - Largest step over the mean step
      - 1.04
-     - 1.005
-     - 1.29 (ff_hot)
+     - 1.007
+     - 1.33 (ff_hot)
      - at most 1.40
    * - Smallest step over the mean step
      - 0.98
-     - 0.57 (ff_hot)
-     - 0.996
+     - 0.71 (ff_hot)
+     - 0.997
      - at least 0.45
    * - Strobes in one sequence
      - 4
@@ -134,7 +134,7 @@ the VGA bleed that dominates it. Neither the limits nor the readings have been c
      -
      - record it; no pass limit
    * - VCC_OUT current, data mode, no photocurrent
-     - 64.2 mA
+     - 64.8 mA
      -
      -
      - 50 to 80 mA

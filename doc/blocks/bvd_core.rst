@@ -96,7 +96,7 @@ Photocurrent                   Allowed      Largest (corner)
 ============================== ============ ==========================================
 
 The figures are from the pam4 bench in the CI run named in the README. The ratio of level mismatch at 0 mA is
-within 0.006 of the 10 mA figure at every corner (0.913 to 0.954 against 0.907 to 0.957), so the forward bias that
+within 0.006 of the 10 mA figure at every corner (0.913 to 0.953 against 0.908 to 0.957), so the forward bias that
 the cascode takes at 0 mA does not compress the bottom step measurably. The rows pam4_vbc and pam4_vbc_dark hold the allowed values.
 
 The ratio of level mismatch
@@ -115,7 +115,7 @@ ratio did not move with the main devices' forward bias at the peak (0.14 V and 0
 emitter area (Nx = 10, 0.947 on the schematic core against 0.947), or with the main degeneration (3.5 ohm, 0.948).
 Without the neutralization devices it was 0.966 on the schematic core, but the bandwidth at ss_hot fell from 25.7 to
 22.1 GHz there, which the extracted core (19.7 GHz with them) cannot give up. In the CI run named in the README the
-slow corners reach 0.953 to 0.957 and tt and the fast corners 0.907 to 0.924, so pam4_rlm stays in
+slow corners reach 0.952 to 0.957 and tt and the fast corners 0.908 to 0.925, so pam4_rlm stays in
 ``signoff/pending``.
 
 Stack at the peak, by corner
@@ -175,7 +175,7 @@ Whole channel                                       34 dB  34 dB   36 dB
 
 In the CI run named in the README the psrr bench gives 32.3 dB at ff_hot to 33.0 dB at tt as the worst, always at
 the 50 MHz tone, where the law overshoots before TOP's capacitor takes over. DC is 34.6 dB at ff_hot and 39.6 to
-47.2 dB elsewhere, 20 MHz is 36.6 to 38.3 dB, and 700 MHz to 1 GHz is 36.6 to 40.0 dB. The whole channel misses its
+47.2 dB elsewhere, 20 MHz is 36.6 to 38.3 dB, and 700 MHz to 1 GHz is 36.5 to 40.0 dB. The whole channel misses its
 34 dB aim by about 2 dB near 50 MHz.
 
 Stack at rest

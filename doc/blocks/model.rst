@@ -157,7 +157,8 @@ Last, the bench drives the model with PRBS13Q at 28 GBd from two 50 Ω sources w
 the transistors' drive (at most four runs) until the outer levels are within 1% of 750 mVpp, and prints
 ``model_swing_vpp``, ``eye_mv`` and ``rlm``. Every one of those three figures is from the model.
 
-The table is from the model bench in the CI run named in the README, on the re-planned output stack. Bandwidths are
+The table is from the model bench in the CI run named in the README, on the output stack with OUTN's lowered cascode
+base. Bandwidths are
 on the transistors with the extracted core, and on the model.
 
 .. list-table::
@@ -174,42 +175,42 @@ on the transistors with the extracted core, and on the model.
    * - tt
      - 42.93
      - 0.07
-     - 0.927
+     - 0.928
      - +0.018
-     - 0.936
-     - 184.9
-     - 5.06
+     - 0.937
+     - 187.3
+     - 4.98
    * - ss_cold
-     - 20.76
-     - 0.65
-     - 0.960
-     - −0.007
+     - 20.75
+     - 0.66
      - 0.957
+     - −0.004
+     - 0.953
      - 202.4
      - 3.13
    * - ss_hot
-     - 20.73
-     - 0.70
+     - 20.70
+     - 0.71
      - 0.952
      - −0.005
      - 0.946
-     - 199.5
+     - 199.2
      - 2.52
    * - ff_cold
-     - 44.52
+     - 44.53
      - 0.13
      - 0.942
      - +0.013
      - 0.944
-     - 175.2
-     - 7.03
+     - 175.8
+     - 7.05
    * - ff_hot
-     - 44.42
+     - 44.43
      - 0.12
      - 0.923
      - +0.012
-     - 0.931
-     - 172.6
+     - 0.932
+     - 174.2
      - 6.65
 
 At tt the transistors' response sags to −2.6 dB near 30 GHz and climbs again before it falls, so its first fall
@@ -224,23 +225,23 @@ symbols at the same drive (a scratch command bench, not kept). The model's ratio
 of the transistors' at tt, ss_hot and ff_hot (0.845 against 0.846 at tt), and its eyes within 1 to 4 mV. That check
 was not repeated on the re-planned stack.
 
-The model's ratio of level mismatch on PRBS13Q is 0.931 to 0.957 over the corners, below the specification's 0.95
-at four of them, and it follows the transistors, which give 0.907 to 0.957 on PRBS7 (row pam4_rlm) and 0.923 to
-0.960 on the short pattern. Rows pam4_rlm and rlm_model both stand in ``signoff/pending``. An earlier model with the
+The model's ratio of level mismatch on PRBS13Q is 0.932 to 0.953 over the corners, below the specification's 0.95
+at four of them, and it follows the transistors, which give 0.908 to 0.957 on PRBS7 (row pam4_rlm) and 0.923 to
+0.957 on the short pattern. Rows pam4_rlm and rlm_model both stand in ``signoff/pending``. An earlier model with the
 limiter alone gave 0.95 to 0.97 on the landed stack, where the transistors gave 0.84 to 0.90, and passed rlm_model
 on a figure that the transistors did not reach (see Design failures, Model level mismatch from a limiter fitted at
 1 GHz).
 
-The smallest PRBS13Q eye of the model is judged by the project row eye_model (at least 150 mV, 172.6 mV at ff_hot
+The smallest PRBS13Q eye of the model is judged by the project row eye_model (at least 150 mV, 174.2 mV at ff_hot
 to 202.4 mV at ss_cold). On the short pattern the model's smallest eye is within 1 mV of the transistors' at
-ss_cold and ss_hot, 2 mV above at ff_hot, 7 mV at ff_cold and 10 mV (4.7%) at tt (``model_short_eye_mv`` against
+ss_cold, ss_hot and ff_hot, 7 mV above at ff_cold and 10 mV (4.6%) at tt (``model_short_eye_mv`` against
 ``transistor_eye_mv`` in the same CI run), so the row stands on a model that is slightly optimistic at tt. It is smaller than the transistors' eye on the pam4 bench's PRBS7, because PRBS13Q holds
 longer runs and rarer neighbours. The planted circuit fault ``tests/faults/narrow_tail_resistor.patch`` draws one
 of the four BVD tail emitter resistors at a tenth of its width. On the landed stack it took the model's eye to
 136 mV at ff_hot, but on the re-planned stack only to 153 to 157 mV at the fast corners, so eye_model no longer
-caught it. The faulty side compresses on edges in a way that the model's edge terms cannot follow, and in the CI run
-named in the README its rlm_agreement was −0.033 at ss_cold and −0.028 at ss_hot, so the fault now fails
-rlm_agreement.
+caught it, and in the CI run named in the README it gives 146 mV at ff_cold and 152 mV at ff_hot. The faulty side
+compresses on edges in a way that the model's edge terms cannot follow, and in the same run its rlm_agreement was
+−0.033 at ss_cold and −0.028 at ss_hot, so the fault fails rlm_agreement, the row that its entry names.
 
 Limits of the model
 -------------------

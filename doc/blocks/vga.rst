@@ -69,16 +69,16 @@ less than 15 mV over the VCC_FE range at tt. The pair's base-collector junction 
 rest, and the tails keep 0.40 V or more of VCE.
 
 The gain of the whole channel from the source EMF to the EAM at 1 GHz is 2.18 dB (ss_hot) to 2.82 dB (ff_cold) at maximum gain,
-and its bandwidth 20.0 GHz (ss_hot) to 43.9 GHz (ff_cold), with the extracted output core (ac bench). The DC gain from the EMF to OUTP
-falls from 1.36 to 1.58 at VGAIN = VCC_FE to 0.50 to 0.54 (about −6 dB) at VGAIN = VCC_FE/4 and below (model
+and its bandwidth 20.7 GHz (ss_hot) to 44.5 GHz (ff_cold), with the extracted output core (ac bench). The DC gain from the EMF to OUTP
+falls from 1.35 to 1.58 at VGAIN = VCC_FE to 0.50 to 0.54 (about −6 dB) at VGAIN = VCC_FE/4 and below (model
 bench, transistor sweeps).
 
 Held overdrive
 --------------
 
 With the input held at 1.2 Vppd the device that turns off sees TOP on its collector while its emitter is pulled
-down by its own tail through the degeneration, and it reaches 1.58 V (ss_hot) to 1.73 V (ff_cold) with VCC_OUT at
-3.465 V. This is above the 1.6 V of the vce_channel row, which stays open (see ``signoff/pending``). A cascode does
+down by its own tail through the degeneration. Over the vce bench's held sweep and transients it reaches 1.63 V
+(ss_hot) to 1.78 V (ff_cold) with VCC_OUT at 3.465 V. This is above the 1.6 V of the vce_channel row, which stays open (see ``signoff/pending``). A cascode does
 not fit, because the pair's collectors sit only about 50 mV above its bases at rest.
 
 What was simulated
