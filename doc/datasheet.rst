@@ -36,7 +36,8 @@ Pins
      - input
      - common mode VCC_FE − 0.05 V, up to 1.2 Vppd
      - Signal input, terminated on chip by 50 Ω rsil to VCC_FE on each pin. About 284 mVppd gives 750 mVpp at the
-       EAM at maximum gain (tt).
+       EAM at maximum gain (tt, the pam4 bench's input_vppd in the CI run below, transistors with the
+       extracted core).
    * - OUTP
      - output
      - 1.6 to 4.0 V

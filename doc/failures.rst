@@ -392,7 +392,7 @@ Return from a short overdriven burst
 ------------------------------------
 
 From a settled hold of the 1.2 Vppd overdrive, a burst of 2 UI at 28 GBd to the other level and back took the OUTN
-main device to 1.614 V at ff_hot with 10 mA and VCC_OUT at 3.465 V, and the other polarity took the OUTP main device
+main device to 1.614 V at ff_hot with 10 mA and VCC_OUT at 3.465 V (netlist of dd8def5), and the other polarity took the OUTP main device
 to 1.606 V. The vce bench had not driven this case: its run from the hold at +1 stopped where the square returns,
 and no burst was shorter than 1 ns. The device that was cut off during the burst keeps its middle node at the held
 level while both emitters dip at the return crossing, and after a short burst the on-side base is still in the

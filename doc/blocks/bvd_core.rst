@@ -263,7 +263,7 @@ mode against VCC_FE ripple where the capacitor conducts, and it costs about 3 dB
 A cut-off cascode peaks when its side turns on again, because the middle node falls before the collector node. The
 OUTP cascode, whose collector sits 0.3 V higher with 10 mA, peaks most at ss_cold, and the OUTP main device at the
 hot corners. A lower VA moves VCE from the main device to the cascode, so VA sits where the two balance: 1.595 V on
-the cascode at ss_cold and 1.594 V on the main device at ff_hot, both with 10 mA. The OUTN cascode has about 0.1 V
+the cascode at ss_cold and 1.594 V on the main device at ff_hot, both with 10 mA in the same CI run. The OUTN cascode has about 0.1 V
 more room, which the OUTN offset passes to the OUTN main device, and the OUTN devices stay below the OUTP ones at
 every corner. The OUTP side therefore keeps only about 5 mV to the limit. A VA that fell with temperature would
 widen that, since the OUTP main device peaks hot and its cascode cold.

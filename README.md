@@ -55,7 +55,7 @@ The figures below come from the CI run of commit 0177477 (`.ci/run` in a fresh c
 
 The output stack was re-planned after the landed channel (see the BVD core note). The landed channel's short top PAM4 step came from 2 pF on the main emitters' centre tap, which also carried VCC_FE ripple into the output at 1 GHz. That capacitor is now 0.3 pF to ground, OUTN's back-termination is 15 ohm, and three measures keep VCC_FE off the output: a zero on the VGA's bleed law, 100 pF on the node above the VGA's loads, and a filter on the tail mirror's gate. The ratio of level mismatch rose from 0.840 to 0.908 at its worst corner but is still short of 0.95 on the model and 0.96 on the transistors, and the model now follows the transistors' PAM4 compression (within 0.018 at every corner), so rlm_model is open. At 0 mA the ratio is 0.913 to 0.953 (`rlm_dark` of the pam4 bench).
 
-The vce bench drives bursts of 2, 4 and 10 UI at 28 GBd out of settled holds of both polarities and back, besides the held sweep, the square wave and PAM4. Such a burst took the OUTN main device to 1.614 V at ff_hot before OUTN's cascode base was set 30 mV below OUTP's (a 4.3 kohm from CASBN to ground) and VA 12 mV lower. The output stage now peaks at 1.595 V, and the OUTP side keeps only about 5 mV to the limit at ss_cold and ff_hot (BVD core note, section Peak VCE and stripe current).
+The vce bench drives bursts of 2, 4 and 10 UI at 28 GBd out of settled holds of both polarities and back, besides the held sweep, the square wave and PAM4. Such a burst took the OUTN main device to 1.614 V at ff_hot (`signoff sim` of the vce bench on the netlist of dd8def5, extracted core) before OUTN's cascode base was set 30 mV below OUTP's (a 4.3 kohm from CASBN to ground) and VA 12 mV lower. The output stage now peaks at 1.595 V, and the OUTP side keeps only about 5 mV to the limit at ss_cold and ff_hot (BVD core note, section Peak VCE and stripe current).
 
 At tt the response sags to -2.6 dB near 30 GHz and recovers before it falls, so its -3 dB point is 42.9 GHz (the datasheet shows the curve). The drawn core alone (`signoff/bvd_core.toml`, same run): DRC clean, LVS matched, area 5282 µm², and a peak VCE of 1.589 V (ss_cold, at most 1.6 V) on the extracted core with the output network as schematic, driven with the same bursts. The core's layout is unchanged. The four planted faults are each caught: the layout fault by LVS, the start-up fault by the startup row, the narrow tail resistor by the rlm_agreement row (-0.033 at ss_cold and -0.028 at ss_hot), and the early strobe by the seq_bench row.
 
